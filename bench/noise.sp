@@ -1,0 +1,45 @@
+REBAR noise: input-referred noise at 1 kHz and 100 kHz, bolometer resistors noiseless
+.include ../circuit/rebar_channel.spice
+
+Vsup vsupply 0 {vdd}
+Rsup vsupply vdd 1
+Iref 0 iref 10u
+Rref iref 0 100meg noisy=0
+
+* noiseless bolometers, so the figure is the channel's own
+Ract bolo_act sa 10k noisy=0
+Rblind bolo_blind sb 10k noisy=0
+Vsa sa 0 dc 0 ac 0.5
+Vsb sb 0 dc 0 ac -0.5
+
+Xchan vdd 0 iref bolo_act bolo_blind outp outn rebar_channel
+Cloadp outp 0 2p
+Cloadn outn 0 2p
+
+.control
+set num_threads=1
+op
+
+* pin-to-pin gain at the two frequencies
+ac lin 1 1k 1k
+let g1k = abs((v(outp)-v(outn))/(v(bolo_act)-v(bolo_blind)))
+let gain1k = g1k
+ac lin 1 100k 100k
+let g100k = abs((v(outp)-v(outn))/(v(bolo_act)-v(bolo_blind)))
+let gain100k = g100k
+
+* total output noise, then each device
+noise v(outp,outn) Vsa lin 1 1k 1k 1
+let vo1k = onoise_spectrum
+print all > noise_1k.txt
+noise v(outp,outn) Vsa lin 1 100k 100k 1
+let vo100k = onoise_spectrum
+print all > noise_100k.txt
+
+let vn_1k = 1e9*vo1k/gain1k
+let vn_100k = 1e9*vo100k/gain100k
+echo "vn_1k = $&vn_1k"
+echo "vn_100k = $&vn_100k"
+echo "gain_1k = $&gain1k"
+.endc
+.end

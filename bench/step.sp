@@ -1,0 +1,36 @@
+REBAR step: -2 % step of the active bolometer (1 K) at 20 us
+.include ../circuit/rebar_channel.spice
+
+Vsup vsupply 0 {vdd}
+Rsup vsupply vdd 1
+Iref 0 iref 10u
+Rref iref 0 100meg
+
+* The active bolometer is stepped in resistance, so the input step also carries the bias current.
+Vedge edge 0 pwl(0 0 20u 0 21u 1)
+Bact bolo_act 0 i = v(bolo_act)/(10k*(1 - 0.02*v(edge)))
+Rblind bolo_blind 0 10k
+
+Xchan vdd 0 iref bolo_act bolo_blind outp outn rebar_channel
+Cloadp outp 0 2p
+Cloadn outn 0 2p
+
+.control
+set num_threads=1
+tran 0.05u 60u
+let vin = v(bolo_act)-v(bolo_blind)
+let vout = v(outp)-v(outn)
+meas tran vin_before avg vin from=14u to=19u
+meas tran vin_after avg vin from=50u to=59u
+meas tran vout_before avg vout from=14u to=19u
+meas tran vout_after avg vout from=50u to=59u
+let din = vin_after - vin_before
+let dout = vout_after - vout_before
+let step_err_pct = 100*abs(dout/(10^(26/20)*din) - 1)
+let input_step_mv = 1000*din
+let output_step_mv = 1000*dout
+echo "input_step_mv = $&input_step_mv"
+echo "output_step_mv = $&output_step_mv"
+echo "step_err_pct = $&step_err_pct"
+.endc
+.end
