@@ -20,26 +20,24 @@ Cloadn outn 0 2p
 set num_threads=1
 op
 
-* pin-to-pin gain at the two frequencies
+* pin-to-pin gain at the two frequencies (plots ac1 and ac2)
 ac lin 1 1k 1k
-let g1k = abs((v(outp)-v(outn))/(v(bolo_act)-v(bolo_blind)))
-let gain1k = g1k
+let g = abs((v(outp)-v(outn))/(v(bolo_act)-v(bolo_blind)))
 ac lin 1 100k 100k
-let g100k = abs((v(outp)-v(outn))/(v(bolo_act)-v(bolo_blind)))
-let gain100k = g100k
+let g = abs((v(outp)-v(outn))/(v(bolo_act)-v(bolo_blind)))
 
-* total output noise, then each device
+* total output noise and each device's share, referred to the pins with the gains above
 noise v(outp,outn) Vsa lin 1 1k 1k 1
-let vo1k = onoise_spectrum
 print all > noise_1k.txt
-noise v(outp,outn) Vsa lin 1 100k 100k 1
-let vo100k = onoise_spectrum
-print all > noise_100k.txt
-
-let vn_1k = 1e9*vo1k/gain1k
-let vn_100k = 1e9*vo100k/gain100k
+let vn_1k = 1e9*onoise_spectrum/ac1.g
 echo "vn_1k = $&vn_1k"
+noise v(outp,outn) Vsa lin 1 100k 100k 1
+print all > noise_100k.txt
+let vn_100k = 1e9*onoise_spectrum/ac2.g
 echo "vn_100k = $&vn_100k"
-echo "gain_1k = $&gain1k"
+let gain_1k = ac1.g
+let gain_100k = ac2.g
+echo "gain_1k = $&gain_1k"
+echo "gain_100k = $&gain_100k"
 .endc
 .end

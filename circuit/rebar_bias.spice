@@ -34,8 +34,17 @@ XMF2 cf2 vbp sf2 vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.5
 XMFC2 ifoln vbpc cf2 vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * bolometer replica sink, 10 uA
-XMB ibolo vbn sb vss sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XRBO sb vss vss sky130_fd_pr__res_high_po W=1 L=45
-* no cascode, so the pin works down to 0.25 V
+* The ibolo pin sits at 0.29 V at ss_cold, so the sink has its own low-degeneration mirror
+* instead of a share of vbn, whose 0.3 V degeneration would leave it in triode.
+XRO vdd so vss sky130_fd_pr__res_high_po W=1 L=60
+XMO co vbp so vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMOC vbo vbpc co vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* PMOS unit, 10 uA like the reference
+XMBD vbo vbo sbd vss sky130_fd_pr__nfet_01v8 W=64 L=4 nf=4 ad=18.56 as=18.56 pd=133.28 ps=133.28
+XRBD sbd vss vss sky130_fd_pr__res_high_po W=1 L=30
+* weak inversion and 0.1 V of degeneration, so the sink needs only 0.2 V at its drain
+XMB ibolo vbo sb vss sky130_fd_pr__nfet_01v8 W=64 L=4 nf=4 ad=18.56 as=18.56 pd=133.28 ps=133.28
+XRBO sb vss vss sky130_fd_pr__res_high_po W=1 L=30
+* L = 4 keeps the error from the drain voltage below 1 %
 
 .ends rebar_bias

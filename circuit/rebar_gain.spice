@@ -25,45 +25,48 @@ XRSN ssn vss vss sky130_fd_pr__res_high_po W=5.73 L=36
 XMSP foldp vbn ssp vss sky130_fd_pr__nfet_01v8 W=227.2 L=2 nf=16 ad=65.89 as=65.89 pd=463.68 ps=463.68
 XRSP ssp vss vss sky130_fd_pr__res_high_po W=5.73 L=36
 
-* NMOS cascodes, 1.6 x the bias cascode for 16 uA, weak inversion for the most gm
-XMCN gn vbnc foldn vss sky130_fd_pr__nfet_01v8 W=12.8 L=0.5 nf=2 ad=3.71 as=3.71 pd=26.76 ps=26.76
-XMCP gp vbnc foldp vss sky130_fd_pr__nfet_01v8 W=12.8 L=0.5 nf=2 ad=3.71 as=3.71 pd=26.76 ps=26.76
+* NMOS cascodes, weak inversion for the most gm, L = 1 for flicker
+XMCN gn vbnc foldn vss sky130_fd_pr__nfet_01v8 W=25.6 L=1 nf=2 ad=7.42 as=7.42 pd=52.36 ps=52.36
+XMCP gp vbnc foldp vss sky130_fd_pr__nfet_01v8 W=25.6 L=1 nf=2 ad=7.42 as=7.42 pd=52.36 ps=52.36
 
 * composite load, side n
-XM2N m3n lsn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4.4 L=4 ad=1.28 as=1.28 pd=9.38 ps=9.38
-* sense device, overdrive near 0.6 V at 10 uA for the HD3 budget
-XM3N m3n m3n s3n vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=2 ad=5.8 as=5.8 pd=21.16 ps=21.16
-XR3N s3n vss vss sky130_fd_pr__res_high_po W=1 L=60
-* 20 kohm, 0.2 V against mirror flicker, as much as M2's drain can take
-XM4N m5n m3n s4n vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=2 ad=5.8 as=5.8 pd=21.16 ps=21.16
-XR4N s4n vss vss sky130_fd_pr__res_high_po W=1 L=60
-XM5N m5n m5n s5n vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
-XR5N vdd s5n vss sky130_fd_pr__res_high_po W=1 L=60
-* 20 kohm, 0.2 V, the most that M1 can spare below vdd - Vov2
-XM1N gn m5n s1n vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
-* a2 = 2, so IL = 20 uA for I2 = 10 uA, L = 1 keeps the M5 gate pole near 12 MHz
-XR1N vdd s1n vss sky130_fd_pr__res_high_po W=2 L=60
-XMLN gn lsn lsn gn sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=2 ad=4.64 as=4.64 pd=17.16 ps=17.16
-* level shift in its own well, lifts the output by Vov2 - Vov(MLN)
-XMKN lsn vbn skn vss sky130_fd_pr__nfet_01v8 W=6.4 L=2 ad=1.86 as=1.86 pd=13.38 ps=13.38
-XRKN skn vss vss sky130_fd_pr__res_high_po W=1 L=230
+XM2n m3n lsn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=17.6 L=4 nf=2 ad=5.1 as=5.1 pd=21.16 ps=21.16
+* sense device at 2 IL, overdrive near 0.6 V for the HD3 budget
+XM3n m3n m3n s3n vss sky130_fd_pr__nfet_01v8 W=80 L=4 nf=8 ad=23.2 as=23.2 pd=84.64 ps=84.64
+XR3An s3n vss vss sky130_fd_pr__res_high_po W=1 L=50
+XR3Bn s3n vss vss sky130_fd_pr__res_high_po W=1 L=50
+* two 16.7 kohm units in parallel against one for M4, so a1 = 1/2 in resistors as in devices
+XM4n m5n m3n s4n vss sky130_fd_pr__nfet_01v8 W=40 L=4 nf=4 ad=11.6 as=11.6 pd=42.32 ps=42.32
+XR4n s4n vss vss sky130_fd_pr__res_high_po W=1 L=50
+* 0.2 V across the mirror resistors against flicker, as much as M2's drain can take
+XM5n m5n m5n s5n vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
+XR5n vdd s5n vss sky130_fd_pr__res_high_po W=2 L=60
+XM1n gn m5n s1n vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
+XR1n vdd s1n vss sky130_fd_pr__res_high_po W=2 L=60
+* a2 = 1, L = 1 keeps the M5 gate pole near 12 MHz
+XMLn gn lsn lsn gn sky130_fd_pr__pfet_01v8_lvt W=32 L=4 nf=4 ad=9.28 as=9.28 pd=34.32 ps=34.32
+* level shift in its own well, lifts the output by Vov2 - Vov(ML)
+XMKn lsn vbn skn vss sky130_fd_pr__nfet_01v8 W=6.4 L=2 ad=1.86 as=1.86 pd=13.38 ps=13.38
+XRKn skn vss vss sky130_fd_pr__res_high_po W=1 L=230
 * 0.4 bias unit, 4 uA for a level-shift pole above 60 MHz
 XCN gn vdd sky130_fd_pr__cap_mim_m3_1 W=40 L=40
 * output pole near 4 MHz keeps the composite loop clear of its inner poles
 
 * composite load, side p
-XM2P m3p lsp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4.4 L=4 ad=1.28 as=1.28 pd=9.38 ps=9.38
-XM3P m3p m3p s3p vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=2 ad=5.8 as=5.8 pd=21.16 ps=21.16
-XR3P s3p vss vss sky130_fd_pr__res_high_po W=1 L=60
-XM4P m5p m3p s4p vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=2 ad=5.8 as=5.8 pd=21.16 ps=21.16
-XR4P s4p vss vss sky130_fd_pr__res_high_po W=1 L=60
-XM5P m5p m5p s5p vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
-XR5P vdd s5p vss sky130_fd_pr__res_high_po W=1 L=60
-XM1P gp m5p s1p vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
-XR1P vdd s1p vss sky130_fd_pr__res_high_po W=2 L=60
-XMLP gp lsp lsp gp sky130_fd_pr__pfet_01v8_lvt W=16 L=4 nf=2 ad=4.64 as=4.64 pd=17.16 ps=17.16
-XMKP lsp vbn skp vss sky130_fd_pr__nfet_01v8 W=6.4 L=2 ad=1.86 as=1.86 pd=13.38 ps=13.38
-XRKP skp vss vss sky130_fd_pr__res_high_po W=1 L=230
+XM2p m3p lsp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=17.6 L=4 nf=2 ad=5.1 as=5.1 pd=21.16 ps=21.16
+XM3p m3p m3p s3p vss sky130_fd_pr__nfet_01v8 W=80 L=4 nf=8 ad=23.2 as=23.2 pd=84.64 ps=84.64
+XR3Ap s3p vss vss sky130_fd_pr__res_high_po W=1 L=50
+XR3Bp s3p vss vss sky130_fd_pr__res_high_po W=1 L=50
+XM4p m5p m3p s4p vss sky130_fd_pr__nfet_01v8 W=40 L=4 nf=4 ad=11.6 as=11.6 pd=42.32 ps=42.32
+XR4p s4p vss vss sky130_fd_pr__res_high_po W=1 L=50
+XM5p m5p m5p s5p vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
+XR5p vdd s5p vss sky130_fd_pr__res_high_po W=2 L=60
+XM1p gp m5p s1p vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
+XR1p vdd s1p vss sky130_fd_pr__res_high_po W=2 L=60
+XMLp gp lsp lsp gp sky130_fd_pr__pfet_01v8_lvt W=32 L=4 nf=4 ad=9.28 as=9.28 pd=34.32 ps=34.32
+XMKp lsp vbn skp vss sky130_fd_pr__nfet_01v8 W=6.4 L=2 ad=1.86 as=1.86 pd=13.38 ps=13.38
+XRKp skp vss vss sky130_fd_pr__res_high_po W=1 L=230
 XCP gp vdd sky130_fd_pr__cap_mim_m3_1 W=40 L=40
+
 
 .ends rebar_gain
