@@ -44,7 +44,7 @@ XR5n vdd s5n vss sky130_fd_pr__res_high_po W=2 L=60
 XM1n gn m5n s1n vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
 XR1n vdd s1n vss sky130_fd_pr__res_high_po W=2 L=60
 * a2 = 1, L = 1 keeps the M5 gate pole near 12 MHz
-XMLn gn lsn lsn gn sky130_fd_pr__pfet_01v8_lvt W=32 L=4 nf=4 ad=9.28 as=9.28 pd=34.32 ps=34.32
+XMLn lsn lsn gn gn sky130_fd_pr__pfet_01v8_lvt W=32 L=4 nf=4 ad=9.28 as=9.28 pd=34.32 ps=34.32
 * level shift in its own well, lifts the output by Vov2 - Vov(ML)
 XMKn lsn vbn skn vss sky130_fd_pr__nfet_01v8 W=6.4 L=2 ad=1.86 as=1.86 pd=13.38 ps=13.38
 XRKn skn vss vss sky130_fd_pr__res_high_po W=1 L=230
@@ -63,7 +63,7 @@ XM5p m5p m5p s5p vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=4 ad=9.28 as=9.28 p
 XR5p vdd s5p vss sky130_fd_pr__res_high_po W=2 L=60
 XM1p gp m5p s1p vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
 XR1p vdd s1p vss sky130_fd_pr__res_high_po W=2 L=60
-XMLp gp lsp lsp gp sky130_fd_pr__pfet_01v8_lvt W=32 L=4 nf=4 ad=9.28 as=9.28 pd=34.32 ps=34.32
+XMLp lsp lsp gp gp sky130_fd_pr__pfet_01v8_lvt W=32 L=4 nf=4 ad=9.28 as=9.28 pd=34.32 ps=34.32
 XMKp lsp vbn skp vss sky130_fd_pr__nfet_01v8 W=6.4 L=2 ad=1.86 as=1.86 pd=13.38 ps=13.38
 XRKp skp vss vss sky130_fd_pr__res_high_po W=1 L=230
 XCP gp vdd sky130_fd_pr__cap_mim_m3_1 W=40 L=40

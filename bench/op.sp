@@ -1,0 +1,457 @@
+REBAR op: operating point of every MOS in the channel (typed out by scripts/gen_op_bench.py)
+.include ../circuit/rebar_channel.spice
+
+Vsup vsupply 0 {vdd}
+Rsup vsupply vdd 1
+Iref 0 iref 10u
+Rref iref 0 100meg
+Ract bolo_act 0 10k
+Rblind bolo_blind 0 10k
+
+Xchan vdd 0 iref bolo_act bolo_blind outp outn rebar_channel
+Cloadp outp 0 2p
+Cloadn outn 0 2p
+
+.control
+set num_threads=1
+op
+
+* rebar_bias as xbias
+let bias_mnc_vgs = @m.xchan.xbias.xmnc.msky130_fd_pr__nfet_01v8[vgs]
+let bias_mnc_vds = @m.xchan.xbias.xmnc.msky130_fd_pr__nfet_01v8[vds]
+let bias_mnc_vdsat = @m.xchan.xbias.xmnc.msky130_fd_pr__nfet_01v8[vdsat]
+let bias_mnc_vth = @m.xchan.xbias.xmnc.msky130_fd_pr__nfet_01v8[vth]
+let bias_mnc_id = @m.xchan.xbias.xmnc.msky130_fd_pr__nfet_01v8[id]
+let bias_mnc_gm = @m.xchan.xbias.xmnc.msky130_fd_pr__nfet_01v8[gm]
+echo "op bias_mnc $&bias_mnc_vgs $&bias_mnc_vds $&bias_mnc_vdsat $&bias_mnc_vth $&bias_mnc_id $&bias_mnc_gm"
+let bias_mn_vgs = @m.xchan.xbias.xmn.msky130_fd_pr__nfet_01v8[vgs]
+let bias_mn_vds = @m.xchan.xbias.xmn.msky130_fd_pr__nfet_01v8[vds]
+let bias_mn_vdsat = @m.xchan.xbias.xmn.msky130_fd_pr__nfet_01v8[vdsat]
+let bias_mn_vth = @m.xchan.xbias.xmn.msky130_fd_pr__nfet_01v8[vth]
+let bias_mn_id = @m.xchan.xbias.xmn.msky130_fd_pr__nfet_01v8[id]
+let bias_mn_gm = @m.xchan.xbias.xmn.msky130_fd_pr__nfet_01v8[gm]
+echo "op bias_mn $&bias_mn_vgs $&bias_mn_vds $&bias_mn_vdsat $&bias_mn_vth $&bias_mn_id $&bias_mn_gm"
+let bias_mn2_vgs = @m.xchan.xbias.xmn2.msky130_fd_pr__nfet_01v8[vgs]
+let bias_mn2_vds = @m.xchan.xbias.xmn2.msky130_fd_pr__nfet_01v8[vds]
+let bias_mn2_vdsat = @m.xchan.xbias.xmn2.msky130_fd_pr__nfet_01v8[vdsat]
+let bias_mn2_vth = @m.xchan.xbias.xmn2.msky130_fd_pr__nfet_01v8[vth]
+let bias_mn2_id = @m.xchan.xbias.xmn2.msky130_fd_pr__nfet_01v8[id]
+let bias_mn2_gm = @m.xchan.xbias.xmn2.msky130_fd_pr__nfet_01v8[gm]
+echo "op bias_mn2 $&bias_mn2_vgs $&bias_mn2_vds $&bias_mn2_vdsat $&bias_mn2_vth $&bias_mn2_id $&bias_mn2_gm"
+let bias_mnc2_vgs = @m.xchan.xbias.xmnc2.msky130_fd_pr__nfet_01v8[vgs]
+let bias_mnc2_vds = @m.xchan.xbias.xmnc2.msky130_fd_pr__nfet_01v8[vds]
+let bias_mnc2_vdsat = @m.xchan.xbias.xmnc2.msky130_fd_pr__nfet_01v8[vdsat]
+let bias_mnc2_vth = @m.xchan.xbias.xmnc2.msky130_fd_pr__nfet_01v8[vth]
+let bias_mnc2_id = @m.xchan.xbias.xmnc2.msky130_fd_pr__nfet_01v8[id]
+let bias_mnc2_gm = @m.xchan.xbias.xmnc2.msky130_fd_pr__nfet_01v8[gm]
+echo "op bias_mnc2 $&bias_mnc2_vgs $&bias_mnc2_vds $&bias_mnc2_vdsat $&bias_mnc2_vth $&bias_mnc2_id $&bias_mnc2_gm"
+let bias_mp_vgs = @m.xchan.xbias.xmp.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let bias_mp_vds = @m.xchan.xbias.xmp.msky130_fd_pr__pfet_01v8_lvt[vds]
+let bias_mp_vdsat = @m.xchan.xbias.xmp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let bias_mp_vth = @m.xchan.xbias.xmp.msky130_fd_pr__pfet_01v8_lvt[vth]
+let bias_mp_id = @m.xchan.xbias.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
+let bias_mp_gm = @m.xchan.xbias.xmp.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op bias_mp $&bias_mp_vgs $&bias_mp_vds $&bias_mp_vdsat $&bias_mp_vth $&bias_mp_id $&bias_mp_gm"
+let bias_mpc_vgs = @m.xchan.xbias.xmpc.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let bias_mpc_vds = @m.xchan.xbias.xmpc.msky130_fd_pr__pfet_01v8_lvt[vds]
+let bias_mpc_vdsat = @m.xchan.xbias.xmpc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let bias_mpc_vth = @m.xchan.xbias.xmpc.msky130_fd_pr__pfet_01v8_lvt[vth]
+let bias_mpc_id = @m.xchan.xbias.xmpc.msky130_fd_pr__pfet_01v8_lvt[id]
+let bias_mpc_gm = @m.xchan.xbias.xmpc.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op bias_mpc $&bias_mpc_vgs $&bias_mpc_vds $&bias_mpc_vdsat $&bias_mpc_vth $&bias_mpc_id $&bias_mpc_gm"
+let bias_mf1_vgs = @m.xchan.xbias.xmf1.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let bias_mf1_vds = @m.xchan.xbias.xmf1.msky130_fd_pr__pfet_01v8_lvt[vds]
+let bias_mf1_vdsat = @m.xchan.xbias.xmf1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let bias_mf1_vth = @m.xchan.xbias.xmf1.msky130_fd_pr__pfet_01v8_lvt[vth]
+let bias_mf1_id = @m.xchan.xbias.xmf1.msky130_fd_pr__pfet_01v8_lvt[id]
+let bias_mf1_gm = @m.xchan.xbias.xmf1.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op bias_mf1 $&bias_mf1_vgs $&bias_mf1_vds $&bias_mf1_vdsat $&bias_mf1_vth $&bias_mf1_id $&bias_mf1_gm"
+let bias_mfc1_vgs = @m.xchan.xbias.xmfc1.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let bias_mfc1_vds = @m.xchan.xbias.xmfc1.msky130_fd_pr__pfet_01v8_lvt[vds]
+let bias_mfc1_vdsat = @m.xchan.xbias.xmfc1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let bias_mfc1_vth = @m.xchan.xbias.xmfc1.msky130_fd_pr__pfet_01v8_lvt[vth]
+let bias_mfc1_id = @m.xchan.xbias.xmfc1.msky130_fd_pr__pfet_01v8_lvt[id]
+let bias_mfc1_gm = @m.xchan.xbias.xmfc1.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op bias_mfc1 $&bias_mfc1_vgs $&bias_mfc1_vds $&bias_mfc1_vdsat $&bias_mfc1_vth $&bias_mfc1_id $&bias_mfc1_gm"
+let bias_mf2_vgs = @m.xchan.xbias.xmf2.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let bias_mf2_vds = @m.xchan.xbias.xmf2.msky130_fd_pr__pfet_01v8_lvt[vds]
+let bias_mf2_vdsat = @m.xchan.xbias.xmf2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let bias_mf2_vth = @m.xchan.xbias.xmf2.msky130_fd_pr__pfet_01v8_lvt[vth]
+let bias_mf2_id = @m.xchan.xbias.xmf2.msky130_fd_pr__pfet_01v8_lvt[id]
+let bias_mf2_gm = @m.xchan.xbias.xmf2.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op bias_mf2 $&bias_mf2_vgs $&bias_mf2_vds $&bias_mf2_vdsat $&bias_mf2_vth $&bias_mf2_id $&bias_mf2_gm"
+let bias_mfc2_vgs = @m.xchan.xbias.xmfc2.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let bias_mfc2_vds = @m.xchan.xbias.xmfc2.msky130_fd_pr__pfet_01v8_lvt[vds]
+let bias_mfc2_vdsat = @m.xchan.xbias.xmfc2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let bias_mfc2_vth = @m.xchan.xbias.xmfc2.msky130_fd_pr__pfet_01v8_lvt[vth]
+let bias_mfc2_id = @m.xchan.xbias.xmfc2.msky130_fd_pr__pfet_01v8_lvt[id]
+let bias_mfc2_gm = @m.xchan.xbias.xmfc2.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op bias_mfc2 $&bias_mfc2_vgs $&bias_mfc2_vds $&bias_mfc2_vdsat $&bias_mfc2_vth $&bias_mfc2_id $&bias_mfc2_gm"
+let bias_mo_vgs = @m.xchan.xbias.xmo.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let bias_mo_vds = @m.xchan.xbias.xmo.msky130_fd_pr__pfet_01v8_lvt[vds]
+let bias_mo_vdsat = @m.xchan.xbias.xmo.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let bias_mo_vth = @m.xchan.xbias.xmo.msky130_fd_pr__pfet_01v8_lvt[vth]
+let bias_mo_id = @m.xchan.xbias.xmo.msky130_fd_pr__pfet_01v8_lvt[id]
+let bias_mo_gm = @m.xchan.xbias.xmo.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op bias_mo $&bias_mo_vgs $&bias_mo_vds $&bias_mo_vdsat $&bias_mo_vth $&bias_mo_id $&bias_mo_gm"
+let bias_moc_vgs = @m.xchan.xbias.xmoc.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let bias_moc_vds = @m.xchan.xbias.xmoc.msky130_fd_pr__pfet_01v8_lvt[vds]
+let bias_moc_vdsat = @m.xchan.xbias.xmoc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let bias_moc_vth = @m.xchan.xbias.xmoc.msky130_fd_pr__pfet_01v8_lvt[vth]
+let bias_moc_id = @m.xchan.xbias.xmoc.msky130_fd_pr__pfet_01v8_lvt[id]
+let bias_moc_gm = @m.xchan.xbias.xmoc.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op bias_moc $&bias_moc_vgs $&bias_moc_vds $&bias_moc_vdsat $&bias_moc_vth $&bias_moc_id $&bias_moc_gm"
+let bias_mbd_vgs = @m.xchan.xbias.xmbd.msky130_fd_pr__nfet_01v8[vgs]
+let bias_mbd_vds = @m.xchan.xbias.xmbd.msky130_fd_pr__nfet_01v8[vds]
+let bias_mbd_vdsat = @m.xchan.xbias.xmbd.msky130_fd_pr__nfet_01v8[vdsat]
+let bias_mbd_vth = @m.xchan.xbias.xmbd.msky130_fd_pr__nfet_01v8[vth]
+let bias_mbd_id = @m.xchan.xbias.xmbd.msky130_fd_pr__nfet_01v8[id]
+let bias_mbd_gm = @m.xchan.xbias.xmbd.msky130_fd_pr__nfet_01v8[gm]
+echo "op bias_mbd $&bias_mbd_vgs $&bias_mbd_vds $&bias_mbd_vdsat $&bias_mbd_vth $&bias_mbd_id $&bias_mbd_gm"
+let bias_mb_vgs = @m.xchan.xbias.xmb.msky130_fd_pr__nfet_01v8[vgs]
+let bias_mb_vds = @m.xchan.xbias.xmb.msky130_fd_pr__nfet_01v8[vds]
+let bias_mb_vdsat = @m.xchan.xbias.xmb.msky130_fd_pr__nfet_01v8[vdsat]
+let bias_mb_vth = @m.xchan.xbias.xmb.msky130_fd_pr__nfet_01v8[vth]
+let bias_mb_id = @m.xchan.xbias.xmb.msky130_fd_pr__nfet_01v8[id]
+let bias_mb_gm = @m.xchan.xbias.xmb.msky130_fd_pr__nfet_01v8[gm]
+echo "op bias_mb $&bias_mb_vgs $&bias_mb_vds $&bias_mb_vdsat $&bias_mb_vth $&bias_mb_id $&bias_mb_gm"
+* rebar_bolo_bias as xbolo
+let bolo_m1_vgs = @m.xchan.xbolo.xm1.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let bolo_m1_vds = @m.xchan.xbolo.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]
+let bolo_m1_vdsat = @m.xchan.xbolo.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let bolo_m1_vth = @m.xchan.xbolo.xm1.msky130_fd_pr__pfet_01v8_lvt[vth]
+let bolo_m1_id = @m.xchan.xbolo.xm1.msky130_fd_pr__pfet_01v8_lvt[id]
+let bolo_m1_gm = @m.xchan.xbolo.xm1.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op bolo_m1 $&bolo_m1_vgs $&bolo_m1_vds $&bolo_m1_vdsat $&bolo_m1_vth $&bolo_m1_id $&bolo_m1_gm"
+let bolo_m2_vgs = @m.xchan.xbolo.xm2.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let bolo_m2_vds = @m.xchan.xbolo.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]
+let bolo_m2_vdsat = @m.xchan.xbolo.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let bolo_m2_vth = @m.xchan.xbolo.xm2.msky130_fd_pr__pfet_01v8_lvt[vth]
+let bolo_m2_id = @m.xchan.xbolo.xm2.msky130_fd_pr__pfet_01v8_lvt[id]
+let bolo_m2_gm = @m.xchan.xbolo.xm2.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op bolo_m2 $&bolo_m2_vgs $&bolo_m2_vds $&bolo_m2_vdsat $&bolo_m2_vth $&bolo_m2_id $&bolo_m2_gm"
+let bolo_m3_vgs = @m.xchan.xbolo.xm3.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let bolo_m3_vds = @m.xchan.xbolo.xm3.msky130_fd_pr__pfet_01v8_lvt[vds]
+let bolo_m3_vdsat = @m.xchan.xbolo.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let bolo_m3_vth = @m.xchan.xbolo.xm3.msky130_fd_pr__pfet_01v8_lvt[vth]
+let bolo_m3_id = @m.xchan.xbolo.xm3.msky130_fd_pr__pfet_01v8_lvt[id]
+let bolo_m3_gm = @m.xchan.xbolo.xm3.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op bolo_m3 $&bolo_m3_vgs $&bolo_m3_vds $&bolo_m3_vdsat $&bolo_m3_vth $&bolo_m3_id $&bolo_m3_gm"
+let bolo_m4_vgs = @m.xchan.xbolo.xm4.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let bolo_m4_vds = @m.xchan.xbolo.xm4.msky130_fd_pr__pfet_01v8_lvt[vds]
+let bolo_m4_vdsat = @m.xchan.xbolo.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let bolo_m4_vth = @m.xchan.xbolo.xm4.msky130_fd_pr__pfet_01v8_lvt[vth]
+let bolo_m4_id = @m.xchan.xbolo.xm4.msky130_fd_pr__pfet_01v8_lvt[id]
+let bolo_m4_gm = @m.xchan.xbolo.xm4.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op bolo_m4 $&bolo_m4_vgs $&bolo_m4_vds $&bolo_m4_vdsat $&bolo_m4_vth $&bolo_m4_id $&bolo_m4_gm"
+let bolo_m5_vgs = @m.xchan.xbolo.xm5.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let bolo_m5_vds = @m.xchan.xbolo.xm5.msky130_fd_pr__pfet_01v8_lvt[vds]
+let bolo_m5_vdsat = @m.xchan.xbolo.xm5.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let bolo_m5_vth = @m.xchan.xbolo.xm5.msky130_fd_pr__pfet_01v8_lvt[vth]
+let bolo_m5_id = @m.xchan.xbolo.xm5.msky130_fd_pr__pfet_01v8_lvt[id]
+let bolo_m5_gm = @m.xchan.xbolo.xm5.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op bolo_m5 $&bolo_m5_vgs $&bolo_m5_vds $&bolo_m5_vdsat $&bolo_m5_vth $&bolo_m5_id $&bolo_m5_gm"
+let bolo_m6_vgs = @m.xchan.xbolo.xm6.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let bolo_m6_vds = @m.xchan.xbolo.xm6.msky130_fd_pr__pfet_01v8_lvt[vds]
+let bolo_m6_vdsat = @m.xchan.xbolo.xm6.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let bolo_m6_vth = @m.xchan.xbolo.xm6.msky130_fd_pr__pfet_01v8_lvt[vth]
+let bolo_m6_id = @m.xchan.xbolo.xm6.msky130_fd_pr__pfet_01v8_lvt[id]
+let bolo_m6_gm = @m.xchan.xbolo.xm6.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op bolo_m6 $&bolo_m6_vgs $&bolo_m6_vds $&bolo_m6_vdsat $&bolo_m6_vth $&bolo_m6_id $&bolo_m6_gm"
+* rebar_gain as xgain
+let gain_mt_vgs = @m.xchan.xgain.xmt.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let gain_mt_vds = @m.xchan.xgain.xmt.msky130_fd_pr__pfet_01v8_lvt[vds]
+let gain_mt_vdsat = @m.xchan.xgain.xmt.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let gain_mt_vth = @m.xchan.xgain.xmt.msky130_fd_pr__pfet_01v8_lvt[vth]
+let gain_mt_id = @m.xchan.xgain.xmt.msky130_fd_pr__pfet_01v8_lvt[id]
+let gain_mt_gm = @m.xchan.xgain.xmt.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op gain_mt $&gain_mt_vgs $&gain_mt_vds $&gain_mt_vdsat $&gain_mt_vth $&gain_mt_id $&gain_mt_gm"
+let gain_mtc_vgs = @m.xchan.xgain.xmtc.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let gain_mtc_vds = @m.xchan.xgain.xmtc.msky130_fd_pr__pfet_01v8_lvt[vds]
+let gain_mtc_vdsat = @m.xchan.xgain.xmtc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let gain_mtc_vth = @m.xchan.xgain.xmtc.msky130_fd_pr__pfet_01v8_lvt[vth]
+let gain_mtc_id = @m.xchan.xgain.xmtc.msky130_fd_pr__pfet_01v8_lvt[id]
+let gain_mtc_gm = @m.xchan.xgain.xmtc.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op gain_mtc $&gain_mtc_vgs $&gain_mtc_vds $&gain_mtc_vdsat $&gain_mtc_vth $&gain_mtc_id $&gain_mtc_gm"
+let gain_mdn_vgs = @m.xchan.xgain.xmdn.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let gain_mdn_vds = @m.xchan.xgain.xmdn.msky130_fd_pr__pfet_01v8_lvt[vds]
+let gain_mdn_vdsat = @m.xchan.xgain.xmdn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let gain_mdn_vth = @m.xchan.xgain.xmdn.msky130_fd_pr__pfet_01v8_lvt[vth]
+let gain_mdn_id = @m.xchan.xgain.xmdn.msky130_fd_pr__pfet_01v8_lvt[id]
+let gain_mdn_gm = @m.xchan.xgain.xmdn.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op gain_mdn $&gain_mdn_vgs $&gain_mdn_vds $&gain_mdn_vdsat $&gain_mdn_vth $&gain_mdn_id $&gain_mdn_gm"
+let gain_mdp_vgs = @m.xchan.xgain.xmdp.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let gain_mdp_vds = @m.xchan.xgain.xmdp.msky130_fd_pr__pfet_01v8_lvt[vds]
+let gain_mdp_vdsat = @m.xchan.xgain.xmdp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let gain_mdp_vth = @m.xchan.xgain.xmdp.msky130_fd_pr__pfet_01v8_lvt[vth]
+let gain_mdp_id = @m.xchan.xgain.xmdp.msky130_fd_pr__pfet_01v8_lvt[id]
+let gain_mdp_gm = @m.xchan.xgain.xmdp.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op gain_mdp $&gain_mdp_vgs $&gain_mdp_vds $&gain_mdp_vdsat $&gain_mdp_vth $&gain_mdp_id $&gain_mdp_gm"
+let gain_msn_vgs = @m.xchan.xgain.xmsn.msky130_fd_pr__nfet_01v8[vgs]
+let gain_msn_vds = @m.xchan.xgain.xmsn.msky130_fd_pr__nfet_01v8[vds]
+let gain_msn_vdsat = @m.xchan.xgain.xmsn.msky130_fd_pr__nfet_01v8[vdsat]
+let gain_msn_vth = @m.xchan.xgain.xmsn.msky130_fd_pr__nfet_01v8[vth]
+let gain_msn_id = @m.xchan.xgain.xmsn.msky130_fd_pr__nfet_01v8[id]
+let gain_msn_gm = @m.xchan.xgain.xmsn.msky130_fd_pr__nfet_01v8[gm]
+echo "op gain_msn $&gain_msn_vgs $&gain_msn_vds $&gain_msn_vdsat $&gain_msn_vth $&gain_msn_id $&gain_msn_gm"
+let gain_msp_vgs = @m.xchan.xgain.xmsp.msky130_fd_pr__nfet_01v8[vgs]
+let gain_msp_vds = @m.xchan.xgain.xmsp.msky130_fd_pr__nfet_01v8[vds]
+let gain_msp_vdsat = @m.xchan.xgain.xmsp.msky130_fd_pr__nfet_01v8[vdsat]
+let gain_msp_vth = @m.xchan.xgain.xmsp.msky130_fd_pr__nfet_01v8[vth]
+let gain_msp_id = @m.xchan.xgain.xmsp.msky130_fd_pr__nfet_01v8[id]
+let gain_msp_gm = @m.xchan.xgain.xmsp.msky130_fd_pr__nfet_01v8[gm]
+echo "op gain_msp $&gain_msp_vgs $&gain_msp_vds $&gain_msp_vdsat $&gain_msp_vth $&gain_msp_id $&gain_msp_gm"
+let gain_mcn_vgs = @m.xchan.xgain.xmcn.msky130_fd_pr__nfet_01v8[vgs]
+let gain_mcn_vds = @m.xchan.xgain.xmcn.msky130_fd_pr__nfet_01v8[vds]
+let gain_mcn_vdsat = @m.xchan.xgain.xmcn.msky130_fd_pr__nfet_01v8[vdsat]
+let gain_mcn_vth = @m.xchan.xgain.xmcn.msky130_fd_pr__nfet_01v8[vth]
+let gain_mcn_id = @m.xchan.xgain.xmcn.msky130_fd_pr__nfet_01v8[id]
+let gain_mcn_gm = @m.xchan.xgain.xmcn.msky130_fd_pr__nfet_01v8[gm]
+echo "op gain_mcn $&gain_mcn_vgs $&gain_mcn_vds $&gain_mcn_vdsat $&gain_mcn_vth $&gain_mcn_id $&gain_mcn_gm"
+let gain_mcp_vgs = @m.xchan.xgain.xmcp.msky130_fd_pr__nfet_01v8[vgs]
+let gain_mcp_vds = @m.xchan.xgain.xmcp.msky130_fd_pr__nfet_01v8[vds]
+let gain_mcp_vdsat = @m.xchan.xgain.xmcp.msky130_fd_pr__nfet_01v8[vdsat]
+let gain_mcp_vth = @m.xchan.xgain.xmcp.msky130_fd_pr__nfet_01v8[vth]
+let gain_mcp_id = @m.xchan.xgain.xmcp.msky130_fd_pr__nfet_01v8[id]
+let gain_mcp_gm = @m.xchan.xgain.xmcp.msky130_fd_pr__nfet_01v8[gm]
+echo "op gain_mcp $&gain_mcp_vgs $&gain_mcp_vds $&gain_mcp_vdsat $&gain_mcp_vth $&gain_mcp_id $&gain_mcp_gm"
+let gain_m2n_vgs = @m.xchan.xgain.xm2n.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let gain_m2n_vds = @m.xchan.xgain.xm2n.msky130_fd_pr__pfet_01v8_lvt[vds]
+let gain_m2n_vdsat = @m.xchan.xgain.xm2n.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let gain_m2n_vth = @m.xchan.xgain.xm2n.msky130_fd_pr__pfet_01v8_lvt[vth]
+let gain_m2n_id = @m.xchan.xgain.xm2n.msky130_fd_pr__pfet_01v8_lvt[id]
+let gain_m2n_gm = @m.xchan.xgain.xm2n.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op gain_m2n $&gain_m2n_vgs $&gain_m2n_vds $&gain_m2n_vdsat $&gain_m2n_vth $&gain_m2n_id $&gain_m2n_gm"
+let gain_m3n_vgs = @m.xchan.xgain.xm3n.msky130_fd_pr__nfet_01v8[vgs]
+let gain_m3n_vds = @m.xchan.xgain.xm3n.msky130_fd_pr__nfet_01v8[vds]
+let gain_m3n_vdsat = @m.xchan.xgain.xm3n.msky130_fd_pr__nfet_01v8[vdsat]
+let gain_m3n_vth = @m.xchan.xgain.xm3n.msky130_fd_pr__nfet_01v8[vth]
+let gain_m3n_id = @m.xchan.xgain.xm3n.msky130_fd_pr__nfet_01v8[id]
+let gain_m3n_gm = @m.xchan.xgain.xm3n.msky130_fd_pr__nfet_01v8[gm]
+echo "op gain_m3n $&gain_m3n_vgs $&gain_m3n_vds $&gain_m3n_vdsat $&gain_m3n_vth $&gain_m3n_id $&gain_m3n_gm"
+let gain_m4n_vgs = @m.xchan.xgain.xm4n.msky130_fd_pr__nfet_01v8[vgs]
+let gain_m4n_vds = @m.xchan.xgain.xm4n.msky130_fd_pr__nfet_01v8[vds]
+let gain_m4n_vdsat = @m.xchan.xgain.xm4n.msky130_fd_pr__nfet_01v8[vdsat]
+let gain_m4n_vth = @m.xchan.xgain.xm4n.msky130_fd_pr__nfet_01v8[vth]
+let gain_m4n_id = @m.xchan.xgain.xm4n.msky130_fd_pr__nfet_01v8[id]
+let gain_m4n_gm = @m.xchan.xgain.xm4n.msky130_fd_pr__nfet_01v8[gm]
+echo "op gain_m4n $&gain_m4n_vgs $&gain_m4n_vds $&gain_m4n_vdsat $&gain_m4n_vth $&gain_m4n_id $&gain_m4n_gm"
+let gain_m5n_vgs = @m.xchan.xgain.xm5n.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let gain_m5n_vds = @m.xchan.xgain.xm5n.msky130_fd_pr__pfet_01v8_lvt[vds]
+let gain_m5n_vdsat = @m.xchan.xgain.xm5n.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let gain_m5n_vth = @m.xchan.xgain.xm5n.msky130_fd_pr__pfet_01v8_lvt[vth]
+let gain_m5n_id = @m.xchan.xgain.xm5n.msky130_fd_pr__pfet_01v8_lvt[id]
+let gain_m5n_gm = @m.xchan.xgain.xm5n.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op gain_m5n $&gain_m5n_vgs $&gain_m5n_vds $&gain_m5n_vdsat $&gain_m5n_vth $&gain_m5n_id $&gain_m5n_gm"
+let gain_m1n_vgs = @m.xchan.xgain.xm1n.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let gain_m1n_vds = @m.xchan.xgain.xm1n.msky130_fd_pr__pfet_01v8_lvt[vds]
+let gain_m1n_vdsat = @m.xchan.xgain.xm1n.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let gain_m1n_vth = @m.xchan.xgain.xm1n.msky130_fd_pr__pfet_01v8_lvt[vth]
+let gain_m1n_id = @m.xchan.xgain.xm1n.msky130_fd_pr__pfet_01v8_lvt[id]
+let gain_m1n_gm = @m.xchan.xgain.xm1n.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op gain_m1n $&gain_m1n_vgs $&gain_m1n_vds $&gain_m1n_vdsat $&gain_m1n_vth $&gain_m1n_id $&gain_m1n_gm"
+let gain_mln_vgs = @m.xchan.xgain.xmln.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let gain_mln_vds = @m.xchan.xgain.xmln.msky130_fd_pr__pfet_01v8_lvt[vds]
+let gain_mln_vdsat = @m.xchan.xgain.xmln.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let gain_mln_vth = @m.xchan.xgain.xmln.msky130_fd_pr__pfet_01v8_lvt[vth]
+let gain_mln_id = @m.xchan.xgain.xmln.msky130_fd_pr__pfet_01v8_lvt[id]
+let gain_mln_gm = @m.xchan.xgain.xmln.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op gain_mln $&gain_mln_vgs $&gain_mln_vds $&gain_mln_vdsat $&gain_mln_vth $&gain_mln_id $&gain_mln_gm"
+let gain_mkn_vgs = @m.xchan.xgain.xmkn.msky130_fd_pr__nfet_01v8[vgs]
+let gain_mkn_vds = @m.xchan.xgain.xmkn.msky130_fd_pr__nfet_01v8[vds]
+let gain_mkn_vdsat = @m.xchan.xgain.xmkn.msky130_fd_pr__nfet_01v8[vdsat]
+let gain_mkn_vth = @m.xchan.xgain.xmkn.msky130_fd_pr__nfet_01v8[vth]
+let gain_mkn_id = @m.xchan.xgain.xmkn.msky130_fd_pr__nfet_01v8[id]
+let gain_mkn_gm = @m.xchan.xgain.xmkn.msky130_fd_pr__nfet_01v8[gm]
+echo "op gain_mkn $&gain_mkn_vgs $&gain_mkn_vds $&gain_mkn_vdsat $&gain_mkn_vth $&gain_mkn_id $&gain_mkn_gm"
+let gain_m2p_vgs = @m.xchan.xgain.xm2p.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let gain_m2p_vds = @m.xchan.xgain.xm2p.msky130_fd_pr__pfet_01v8_lvt[vds]
+let gain_m2p_vdsat = @m.xchan.xgain.xm2p.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let gain_m2p_vth = @m.xchan.xgain.xm2p.msky130_fd_pr__pfet_01v8_lvt[vth]
+let gain_m2p_id = @m.xchan.xgain.xm2p.msky130_fd_pr__pfet_01v8_lvt[id]
+let gain_m2p_gm = @m.xchan.xgain.xm2p.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op gain_m2p $&gain_m2p_vgs $&gain_m2p_vds $&gain_m2p_vdsat $&gain_m2p_vth $&gain_m2p_id $&gain_m2p_gm"
+let gain_m3p_vgs = @m.xchan.xgain.xm3p.msky130_fd_pr__nfet_01v8[vgs]
+let gain_m3p_vds = @m.xchan.xgain.xm3p.msky130_fd_pr__nfet_01v8[vds]
+let gain_m3p_vdsat = @m.xchan.xgain.xm3p.msky130_fd_pr__nfet_01v8[vdsat]
+let gain_m3p_vth = @m.xchan.xgain.xm3p.msky130_fd_pr__nfet_01v8[vth]
+let gain_m3p_id = @m.xchan.xgain.xm3p.msky130_fd_pr__nfet_01v8[id]
+let gain_m3p_gm = @m.xchan.xgain.xm3p.msky130_fd_pr__nfet_01v8[gm]
+echo "op gain_m3p $&gain_m3p_vgs $&gain_m3p_vds $&gain_m3p_vdsat $&gain_m3p_vth $&gain_m3p_id $&gain_m3p_gm"
+let gain_m4p_vgs = @m.xchan.xgain.xm4p.msky130_fd_pr__nfet_01v8[vgs]
+let gain_m4p_vds = @m.xchan.xgain.xm4p.msky130_fd_pr__nfet_01v8[vds]
+let gain_m4p_vdsat = @m.xchan.xgain.xm4p.msky130_fd_pr__nfet_01v8[vdsat]
+let gain_m4p_vth = @m.xchan.xgain.xm4p.msky130_fd_pr__nfet_01v8[vth]
+let gain_m4p_id = @m.xchan.xgain.xm4p.msky130_fd_pr__nfet_01v8[id]
+let gain_m4p_gm = @m.xchan.xgain.xm4p.msky130_fd_pr__nfet_01v8[gm]
+echo "op gain_m4p $&gain_m4p_vgs $&gain_m4p_vds $&gain_m4p_vdsat $&gain_m4p_vth $&gain_m4p_id $&gain_m4p_gm"
+let gain_m5p_vgs = @m.xchan.xgain.xm5p.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let gain_m5p_vds = @m.xchan.xgain.xm5p.msky130_fd_pr__pfet_01v8_lvt[vds]
+let gain_m5p_vdsat = @m.xchan.xgain.xm5p.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let gain_m5p_vth = @m.xchan.xgain.xm5p.msky130_fd_pr__pfet_01v8_lvt[vth]
+let gain_m5p_id = @m.xchan.xgain.xm5p.msky130_fd_pr__pfet_01v8_lvt[id]
+let gain_m5p_gm = @m.xchan.xgain.xm5p.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op gain_m5p $&gain_m5p_vgs $&gain_m5p_vds $&gain_m5p_vdsat $&gain_m5p_vth $&gain_m5p_id $&gain_m5p_gm"
+let gain_m1p_vgs = @m.xchan.xgain.xm1p.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let gain_m1p_vds = @m.xchan.xgain.xm1p.msky130_fd_pr__pfet_01v8_lvt[vds]
+let gain_m1p_vdsat = @m.xchan.xgain.xm1p.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let gain_m1p_vth = @m.xchan.xgain.xm1p.msky130_fd_pr__pfet_01v8_lvt[vth]
+let gain_m1p_id = @m.xchan.xgain.xm1p.msky130_fd_pr__pfet_01v8_lvt[id]
+let gain_m1p_gm = @m.xchan.xgain.xm1p.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op gain_m1p $&gain_m1p_vgs $&gain_m1p_vds $&gain_m1p_vdsat $&gain_m1p_vth $&gain_m1p_id $&gain_m1p_gm"
+let gain_mlp_vgs = @m.xchan.xgain.xmlp.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let gain_mlp_vds = @m.xchan.xgain.xmlp.msky130_fd_pr__pfet_01v8_lvt[vds]
+let gain_mlp_vdsat = @m.xchan.xgain.xmlp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let gain_mlp_vth = @m.xchan.xgain.xmlp.msky130_fd_pr__pfet_01v8_lvt[vth]
+let gain_mlp_id = @m.xchan.xgain.xmlp.msky130_fd_pr__pfet_01v8_lvt[id]
+let gain_mlp_gm = @m.xchan.xgain.xmlp.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op gain_mlp $&gain_mlp_vgs $&gain_mlp_vds $&gain_mlp_vdsat $&gain_mlp_vth $&gain_mlp_id $&gain_mlp_gm"
+let gain_mkp_vgs = @m.xchan.xgain.xmkp.msky130_fd_pr__nfet_01v8[vgs]
+let gain_mkp_vds = @m.xchan.xgain.xmkp.msky130_fd_pr__nfet_01v8[vds]
+let gain_mkp_vdsat = @m.xchan.xgain.xmkp.msky130_fd_pr__nfet_01v8[vdsat]
+let gain_mkp_vth = @m.xchan.xgain.xmkp.msky130_fd_pr__nfet_01v8[vth]
+let gain_mkp_id = @m.xchan.xgain.xmkp.msky130_fd_pr__nfet_01v8[id]
+let gain_mkp_gm = @m.xchan.xgain.xmkp.msky130_fd_pr__nfet_01v8[gm]
+echo "op gain_mkp $&gain_mkp_vgs $&gain_mkp_vds $&gain_mkp_vdsat $&gain_mkp_vth $&gain_mkp_id $&gain_mkp_gm"
+* rebar_follower as xfolp
+let folp_mb_vgs = @m.xchan.xfolp.xmb.msky130_fd_pr__nfet_01v8[vgs]
+let folp_mb_vds = @m.xchan.xfolp.xmb.msky130_fd_pr__nfet_01v8[vds]
+let folp_mb_vdsat = @m.xchan.xfolp.xmb.msky130_fd_pr__nfet_01v8[vdsat]
+let folp_mb_vth = @m.xchan.xfolp.xmb.msky130_fd_pr__nfet_01v8[vth]
+let folp_mb_id = @m.xchan.xfolp.xmb.msky130_fd_pr__nfet_01v8[id]
+let folp_mb_gm = @m.xchan.xfolp.xmb.msky130_fd_pr__nfet_01v8[gm]
+echo "op folp_mb $&folp_mb_vgs $&folp_mb_vds $&folp_mb_vdsat $&folp_mb_vth $&folp_mb_id $&folp_mb_gm"
+let folp_mt_vgs = @m.xchan.xfolp.xmt.msky130_fd_pr__nfet_01v8[vgs]
+let folp_mt_vds = @m.xchan.xfolp.xmt.msky130_fd_pr__nfet_01v8[vds]
+let folp_mt_vdsat = @m.xchan.xfolp.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+let folp_mt_vth = @m.xchan.xfolp.xmt.msky130_fd_pr__nfet_01v8[vth]
+let folp_mt_id = @m.xchan.xfolp.xmt.msky130_fd_pr__nfet_01v8[id]
+let folp_mt_gm = @m.xchan.xfolp.xmt.msky130_fd_pr__nfet_01v8[gm]
+echo "op folp_mt $&folp_mt_vgs $&folp_mt_vds $&folp_mt_vdsat $&folp_mt_vth $&folp_mt_id $&folp_mt_gm"
+let folp_mn_vgs = @m.xchan.xfolp.xmn.msky130_fd_pr__nfet_01v8[vgs]
+let folp_mn_vds = @m.xchan.xfolp.xmn.msky130_fd_pr__nfet_01v8[vds]
+let folp_mn_vdsat = @m.xchan.xfolp.xmn.msky130_fd_pr__nfet_01v8[vdsat]
+let folp_mn_vth = @m.xchan.xfolp.xmn.msky130_fd_pr__nfet_01v8[vth]
+let folp_mn_id = @m.xchan.xfolp.xmn.msky130_fd_pr__nfet_01v8[id]
+let folp_mn_gm = @m.xchan.xfolp.xmn.msky130_fd_pr__nfet_01v8[gm]
+echo "op folp_mn $&folp_mn_vgs $&folp_mn_vds $&folp_mn_vdsat $&folp_mn_vth $&folp_mn_id $&folp_mn_gm"
+let folp_ms_vgs = @m.xchan.xfolp.xms.msky130_fd_pr__nfet_01v8[vgs]
+let folp_ms_vds = @m.xchan.xfolp.xms.msky130_fd_pr__nfet_01v8[vds]
+let folp_ms_vdsat = @m.xchan.xfolp.xms.msky130_fd_pr__nfet_01v8[vdsat]
+let folp_ms_vth = @m.xchan.xfolp.xms.msky130_fd_pr__nfet_01v8[vth]
+let folp_ms_id = @m.xchan.xfolp.xms.msky130_fd_pr__nfet_01v8[id]
+let folp_ms_gm = @m.xchan.xfolp.xms.msky130_fd_pr__nfet_01v8[gm]
+echo "op folp_ms $&folp_ms_vgs $&folp_ms_vds $&folp_ms_vdsat $&folp_ms_vth $&folp_ms_id $&folp_ms_gm"
+let folp_mpd_vgs = @m.xchan.xfolp.xmpd.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let folp_mpd_vds = @m.xchan.xfolp.xmpd.msky130_fd_pr__pfet_01v8_lvt[vds]
+let folp_mpd_vdsat = @m.xchan.xfolp.xmpd.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let folp_mpd_vth = @m.xchan.xfolp.xmpd.msky130_fd_pr__pfet_01v8_lvt[vth]
+let folp_mpd_id = @m.xchan.xfolp.xmpd.msky130_fd_pr__pfet_01v8_lvt[id]
+let folp_mpd_gm = @m.xchan.xfolp.xmpd.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op folp_mpd $&folp_mpd_vgs $&folp_mpd_vds $&folp_mpd_vdsat $&folp_mpd_vth $&folp_mpd_id $&folp_mpd_gm"
+let folp_mpl_vgs = @m.xchan.xfolp.xmpl.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let folp_mpl_vds = @m.xchan.xfolp.xmpl.msky130_fd_pr__pfet_01v8_lvt[vds]
+let folp_mpl_vdsat = @m.xchan.xfolp.xmpl.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let folp_mpl_vth = @m.xchan.xfolp.xmpl.msky130_fd_pr__pfet_01v8_lvt[vth]
+let folp_mpl_id = @m.xchan.xfolp.xmpl.msky130_fd_pr__pfet_01v8_lvt[id]
+let folp_mpl_gm = @m.xchan.xfolp.xmpl.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op folp_mpl $&folp_mpl_vgs $&folp_mpl_vds $&folp_mpl_vdsat $&folp_mpl_vth $&folp_mpl_id $&folp_mpl_gm"
+let folp_mi_vgs = @m.xchan.xfolp.xmi.msky130_fd_pr__nfet_01v8[vgs]
+let folp_mi_vds = @m.xchan.xfolp.xmi.msky130_fd_pr__nfet_01v8[vds]
+let folp_mi_vdsat = @m.xchan.xfolp.xmi.msky130_fd_pr__nfet_01v8[vdsat]
+let folp_mi_vth = @m.xchan.xfolp.xmi.msky130_fd_pr__nfet_01v8[vth]
+let folp_mi_id = @m.xchan.xfolp.xmi.msky130_fd_pr__nfet_01v8[id]
+let folp_mi_gm = @m.xchan.xfolp.xmi.msky130_fd_pr__nfet_01v8[gm]
+echo "op folp_mi $&folp_mi_vgs $&folp_mi_vds $&folp_mi_vdsat $&folp_mi_vth $&folp_mi_id $&folp_mi_gm"
+let folp_mf_vgs = @m.xchan.xfolp.xmf.msky130_fd_pr__nfet_01v8[vgs]
+let folp_mf_vds = @m.xchan.xfolp.xmf.msky130_fd_pr__nfet_01v8[vds]
+let folp_mf_vdsat = @m.xchan.xfolp.xmf.msky130_fd_pr__nfet_01v8[vdsat]
+let folp_mf_vth = @m.xchan.xfolp.xmf.msky130_fd_pr__nfet_01v8[vth]
+let folp_mf_id = @m.xchan.xfolp.xmf.msky130_fd_pr__nfet_01v8[id]
+let folp_mf_gm = @m.xchan.xfolp.xmf.msky130_fd_pr__nfet_01v8[gm]
+echo "op folp_mf $&folp_mf_vgs $&folp_mf_vds $&folp_mf_vdsat $&folp_mf_vth $&folp_mf_id $&folp_mf_gm"
+let folp_mo_vgs = @m.xchan.xfolp.xmo.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let folp_mo_vds = @m.xchan.xfolp.xmo.msky130_fd_pr__pfet_01v8_lvt[vds]
+let folp_mo_vdsat = @m.xchan.xfolp.xmo.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let folp_mo_vth = @m.xchan.xfolp.xmo.msky130_fd_pr__pfet_01v8_lvt[vth]
+let folp_mo_id = @m.xchan.xfolp.xmo.msky130_fd_pr__pfet_01v8_lvt[id]
+let folp_mo_gm = @m.xchan.xfolp.xmo.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op folp_mo $&folp_mo_vgs $&folp_mo_vds $&folp_mo_vdsat $&folp_mo_vth $&folp_mo_id $&folp_mo_gm"
+* rebar_follower as xfoln
+let foln_mb_vgs = @m.xchan.xfoln.xmb.msky130_fd_pr__nfet_01v8[vgs]
+let foln_mb_vds = @m.xchan.xfoln.xmb.msky130_fd_pr__nfet_01v8[vds]
+let foln_mb_vdsat = @m.xchan.xfoln.xmb.msky130_fd_pr__nfet_01v8[vdsat]
+let foln_mb_vth = @m.xchan.xfoln.xmb.msky130_fd_pr__nfet_01v8[vth]
+let foln_mb_id = @m.xchan.xfoln.xmb.msky130_fd_pr__nfet_01v8[id]
+let foln_mb_gm = @m.xchan.xfoln.xmb.msky130_fd_pr__nfet_01v8[gm]
+echo "op foln_mb $&foln_mb_vgs $&foln_mb_vds $&foln_mb_vdsat $&foln_mb_vth $&foln_mb_id $&foln_mb_gm"
+let foln_mt_vgs = @m.xchan.xfoln.xmt.msky130_fd_pr__nfet_01v8[vgs]
+let foln_mt_vds = @m.xchan.xfoln.xmt.msky130_fd_pr__nfet_01v8[vds]
+let foln_mt_vdsat = @m.xchan.xfoln.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+let foln_mt_vth = @m.xchan.xfoln.xmt.msky130_fd_pr__nfet_01v8[vth]
+let foln_mt_id = @m.xchan.xfoln.xmt.msky130_fd_pr__nfet_01v8[id]
+let foln_mt_gm = @m.xchan.xfoln.xmt.msky130_fd_pr__nfet_01v8[gm]
+echo "op foln_mt $&foln_mt_vgs $&foln_mt_vds $&foln_mt_vdsat $&foln_mt_vth $&foln_mt_id $&foln_mt_gm"
+let foln_mn_vgs = @m.xchan.xfoln.xmn.msky130_fd_pr__nfet_01v8[vgs]
+let foln_mn_vds = @m.xchan.xfoln.xmn.msky130_fd_pr__nfet_01v8[vds]
+let foln_mn_vdsat = @m.xchan.xfoln.xmn.msky130_fd_pr__nfet_01v8[vdsat]
+let foln_mn_vth = @m.xchan.xfoln.xmn.msky130_fd_pr__nfet_01v8[vth]
+let foln_mn_id = @m.xchan.xfoln.xmn.msky130_fd_pr__nfet_01v8[id]
+let foln_mn_gm = @m.xchan.xfoln.xmn.msky130_fd_pr__nfet_01v8[gm]
+echo "op foln_mn $&foln_mn_vgs $&foln_mn_vds $&foln_mn_vdsat $&foln_mn_vth $&foln_mn_id $&foln_mn_gm"
+let foln_ms_vgs = @m.xchan.xfoln.xms.msky130_fd_pr__nfet_01v8[vgs]
+let foln_ms_vds = @m.xchan.xfoln.xms.msky130_fd_pr__nfet_01v8[vds]
+let foln_ms_vdsat = @m.xchan.xfoln.xms.msky130_fd_pr__nfet_01v8[vdsat]
+let foln_ms_vth = @m.xchan.xfoln.xms.msky130_fd_pr__nfet_01v8[vth]
+let foln_ms_id = @m.xchan.xfoln.xms.msky130_fd_pr__nfet_01v8[id]
+let foln_ms_gm = @m.xchan.xfoln.xms.msky130_fd_pr__nfet_01v8[gm]
+echo "op foln_ms $&foln_ms_vgs $&foln_ms_vds $&foln_ms_vdsat $&foln_ms_vth $&foln_ms_id $&foln_ms_gm"
+let foln_mpd_vgs = @m.xchan.xfoln.xmpd.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let foln_mpd_vds = @m.xchan.xfoln.xmpd.msky130_fd_pr__pfet_01v8_lvt[vds]
+let foln_mpd_vdsat = @m.xchan.xfoln.xmpd.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let foln_mpd_vth = @m.xchan.xfoln.xmpd.msky130_fd_pr__pfet_01v8_lvt[vth]
+let foln_mpd_id = @m.xchan.xfoln.xmpd.msky130_fd_pr__pfet_01v8_lvt[id]
+let foln_mpd_gm = @m.xchan.xfoln.xmpd.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op foln_mpd $&foln_mpd_vgs $&foln_mpd_vds $&foln_mpd_vdsat $&foln_mpd_vth $&foln_mpd_id $&foln_mpd_gm"
+let foln_mpl_vgs = @m.xchan.xfoln.xmpl.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let foln_mpl_vds = @m.xchan.xfoln.xmpl.msky130_fd_pr__pfet_01v8_lvt[vds]
+let foln_mpl_vdsat = @m.xchan.xfoln.xmpl.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let foln_mpl_vth = @m.xchan.xfoln.xmpl.msky130_fd_pr__pfet_01v8_lvt[vth]
+let foln_mpl_id = @m.xchan.xfoln.xmpl.msky130_fd_pr__pfet_01v8_lvt[id]
+let foln_mpl_gm = @m.xchan.xfoln.xmpl.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op foln_mpl $&foln_mpl_vgs $&foln_mpl_vds $&foln_mpl_vdsat $&foln_mpl_vth $&foln_mpl_id $&foln_mpl_gm"
+let foln_mi_vgs = @m.xchan.xfoln.xmi.msky130_fd_pr__nfet_01v8[vgs]
+let foln_mi_vds = @m.xchan.xfoln.xmi.msky130_fd_pr__nfet_01v8[vds]
+let foln_mi_vdsat = @m.xchan.xfoln.xmi.msky130_fd_pr__nfet_01v8[vdsat]
+let foln_mi_vth = @m.xchan.xfoln.xmi.msky130_fd_pr__nfet_01v8[vth]
+let foln_mi_id = @m.xchan.xfoln.xmi.msky130_fd_pr__nfet_01v8[id]
+let foln_mi_gm = @m.xchan.xfoln.xmi.msky130_fd_pr__nfet_01v8[gm]
+echo "op foln_mi $&foln_mi_vgs $&foln_mi_vds $&foln_mi_vdsat $&foln_mi_vth $&foln_mi_id $&foln_mi_gm"
+let foln_mf_vgs = @m.xchan.xfoln.xmf.msky130_fd_pr__nfet_01v8[vgs]
+let foln_mf_vds = @m.xchan.xfoln.xmf.msky130_fd_pr__nfet_01v8[vds]
+let foln_mf_vdsat = @m.xchan.xfoln.xmf.msky130_fd_pr__nfet_01v8[vdsat]
+let foln_mf_vth = @m.xchan.xfoln.xmf.msky130_fd_pr__nfet_01v8[vth]
+let foln_mf_id = @m.xchan.xfoln.xmf.msky130_fd_pr__nfet_01v8[id]
+let foln_mf_gm = @m.xchan.xfoln.xmf.msky130_fd_pr__nfet_01v8[gm]
+echo "op foln_mf $&foln_mf_vgs $&foln_mf_vds $&foln_mf_vdsat $&foln_mf_vth $&foln_mf_id $&foln_mf_gm"
+let foln_mo_vgs = @m.xchan.xfoln.xmo.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let foln_mo_vds = @m.xchan.xfoln.xmo.msky130_fd_pr__pfet_01v8_lvt[vds]
+let foln_mo_vdsat = @m.xchan.xfoln.xmo.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let foln_mo_vth = @m.xchan.xfoln.xmo.msky130_fd_pr__pfet_01v8_lvt[vth]
+let foln_mo_id = @m.xchan.xfoln.xmo.msky130_fd_pr__pfet_01v8_lvt[id]
+let foln_mo_gm = @m.xchan.xfoln.xmo.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op foln_mo $&foln_mo_vgs $&foln_mo_vds $&foln_mo_vdsat $&foln_mo_vth $&foln_mo_id $&foln_mo_gm"
+echo "node gp $&v(xchan.gp)"
+echo "node gn $&v(xchan.gn)"
+echo "node xgain.lsn $&v(xchan.xgain.lsn)"
+echo "node xgain.m3n $&v(xchan.xgain.m3n)"
+echo "node xgain.m5n $&v(xchan.xgain.m5n)"
+echo "node xgain.foldn $&v(xchan.xgain.foldn)"
+echo "node xgain.tail $&v(xchan.xgain.tail)"
+echo "node bolo_act $&v(xchan.bolo_act)"
+echo "node xfolp.drive $&v(xchan.xfolp.drive)"
+echo "node outp $&v(outp)"
+let isup_ua = -1e6*i(vsup)
+echo "isup_ua = $&isup_ua"
+.endc
+.end
