@@ -448,9 +448,11 @@ echo "node xgain.m3n $&v(xchan.xgain.m3n)"
 echo "node xgain.m5n $&v(xchan.xgain.m5n)"
 echo "node xgain.foldn $&v(xchan.xgain.foldn)"
 echo "node xgain.tail $&v(xchan.xgain.tail)"
-echo "node bolo_act $&v(xchan.bolo_act)"
 echo "node xfolp.drive $&v(xchan.xfolp.drive)"
+echo "node bolo_act $&v(bolo_act)"
+echo "node bolo_blind $&v(bolo_blind)"
 echo "node outp $&v(outp)"
+echo "node outn $&v(outn)"
 let isup_ua = -1e6*i(vsup)
 echo "isup_ua = $&isup_ua"
 .endc

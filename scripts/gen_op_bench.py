@@ -62,9 +62,10 @@ def main():
                     f'echo "op {label} $&{label}_vgs $&{label}_vds $&{label}_vdsat '
                     f'$&{label}_vth $&{label}_id $&{label}_gm"'
                 )
-    for node in ("gp", "gn", "xgain.lsn", "xgain.m3n", "xgain.m5n", "xgain.foldn", "xgain.tail", "bolo_act", "xfolp.drive"):
+    for node in ("gp", "gn", "xgain.lsn", "xgain.m3n", "xgain.m5n", "xgain.foldn", "xgain.tail", "xfolp.drive"):
         lines.append(f'echo "node {node} $&v(xchan.{node})"')
-    lines.append('echo "node outp $&v(outp)"')
+    for node in ("bolo_act", "bolo_blind", "outp", "outn"):
+        lines.append(f'echo "node {node} $&v({node})"')
     lines.append("let isup_ua = -1e6*i(vsup)")
     lines.append('echo "isup_ua = $&isup_ua"')
     lines.append(".endc\n.end\n")
