@@ -36,8 +36,8 @@ op
 """
 
 
-def devices(cell):
-    text = (ROOT / "circuit" / f"{cell}.spice").read_text()
+def devices(root, cell):
+    text = (root / "circuit" / f"{cell}.spice").read_text()
     found = []
     for line in text.splitlines():
         match = DEVICE.match(line)
@@ -49,11 +49,13 @@ def devices(cell):
 
 
 def main():
+    # another tree's circuit/ and bench/ can be named on the command line
+    root = Path(sys.argv[1]).resolve() if len(sys.argv) > 1 else ROOT
     lines = [HEAD]
     for cell, instances in INSTANCES.items():
         for instance in instances:
             lines.append(f"* {cell} as {instance}")
-            for name, model in devices(cell):
+            for name, model in devices(root, cell):
                 path = f"@m.xchan.{instance}.{name}.m{model}"
                 label = f"{instance[1:]}_{name[1:]}"
                 for quantity in ("vgs", "vds", "vdsat", "vth", "id", "gm"):
@@ -69,7 +71,7 @@ def main():
     lines.append("let isup_ua = -1e6*i(vsup)")
     lines.append('echo "isup_ua = $&isup_ua"')
     lines.append(".endc\n.end\n")
-    out = ROOT / "bench" / "op.sp"
+    out = root / "bench" / "op.sp"
     out.write_text("\n".join(lines))
     print(f"wrote {out}", file=sys.stderr)
 

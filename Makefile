@@ -1,0 +1,37 @@
+# REBAR readout channel
+
+PYTHON ?= python3
+CONFIG := signoff/rebar.toml
+CORNER ?= tt
+DEPS := build/.deps
+
+.PHONY: sim test pytest signoff op noise bench clean
+
+sim: $(DEPS)
+	signoff sim $(CONFIG) step --corner $(CORNER) --schematic
+
+test: pytest signoff
+
+pytest: $(DEPS)
+	$(PYTHON) -m pytest -q
+
+signoff: $(DEPS)
+	signoff run $(CONFIG)
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+# one bench at one corner while designing, e.g. make bench BENCH=noise CORNER=ss_hot
+bench: $(DEPS)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --schematic
+
+op: $(DEPS)
+	$(PYTHON) scripts/gen_op_bench.py
+	signoff sim $(CONFIG) op --corner $(CORNER) --schematic
+
+# Python packages the measurement code and its tests import
+$(DEPS): pyproject.toml
+	$(PYTHON) -m pip install -q numpy spicelib pytest
+	mkdir -p build && touch $@
+
+clean:
+	rm -rf build
