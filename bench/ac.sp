@@ -33,6 +33,7 @@ let corner_db = src_db - 3
 meas ac f3 when gsrc_db=corner_db fall=1
 let gain_db = gain_mag * gain_re / abs(gain_re)
 let f3db_mhz = f3/1e6
+wrdata ac_curve.txt gsrc_db
 echo "gain_db = $&gain_db"
 echo "f3db_mhz = $&f3db_mhz"
 .endc

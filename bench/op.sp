@@ -87,6 +87,27 @@ let bias_mfc2_vth = @m.xchan.xbias.xmfc2.msky130_fd_pr__pfet_01v8_lvt[vth]
 let bias_mfc2_id = @m.xchan.xbias.xmfc2.msky130_fd_pr__pfet_01v8_lvt[id]
 let bias_mfc2_gm = @m.xchan.xbias.xmfc2.msky130_fd_pr__pfet_01v8_lvt[gm]
 echo "op bias_mfc2 $&bias_mfc2_vgs $&bias_mfc2_vds $&bias_mfc2_vdsat $&bias_mfc2_vth $&bias_mfc2_id $&bias_mfc2_gm"
+let bias_mno_vgs = @m.xchan.xbias.xmno.msky130_fd_pr__nfet_01v8[vgs]
+let bias_mno_vds = @m.xchan.xbias.xmno.msky130_fd_pr__nfet_01v8[vds]
+let bias_mno_vdsat = @m.xchan.xbias.xmno.msky130_fd_pr__nfet_01v8[vdsat]
+let bias_mno_vth = @m.xchan.xbias.xmno.msky130_fd_pr__nfet_01v8[vth]
+let bias_mno_id = @m.xchan.xbias.xmno.msky130_fd_pr__nfet_01v8[id]
+let bias_mno_gm = @m.xchan.xbias.xmno.msky130_fd_pr__nfet_01v8[gm]
+echo "op bias_mno $&bias_mno_vgs $&bias_mno_vds $&bias_mno_vdsat $&bias_mno_vth $&bias_mno_id $&bias_mno_gm"
+let bias_mnco_vgs = @m.xchan.xbias.xmnco.msky130_fd_pr__nfet_01v8[vgs]
+let bias_mnco_vds = @m.xchan.xbias.xmnco.msky130_fd_pr__nfet_01v8[vds]
+let bias_mnco_vdsat = @m.xchan.xbias.xmnco.msky130_fd_pr__nfet_01v8[vdsat]
+let bias_mnco_vth = @m.xchan.xbias.xmnco.msky130_fd_pr__nfet_01v8[vth]
+let bias_mnco_id = @m.xchan.xbias.xmnco.msky130_fd_pr__nfet_01v8[id]
+let bias_mnco_gm = @m.xchan.xbias.xmnco.msky130_fd_pr__nfet_01v8[gm]
+echo "op bias_mnco $&bias_mnco_vgs $&bias_mnco_vds $&bias_mnco_vdsat $&bias_mnco_vth $&bias_mnco_id $&bias_mnco_gm"
+let bias_mpd_vgs = @m.xchan.xbias.xmpd.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let bias_mpd_vds = @m.xchan.xbias.xmpd.msky130_fd_pr__pfet_01v8_lvt[vds]
+let bias_mpd_vdsat = @m.xchan.xbias.xmpd.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let bias_mpd_vth = @m.xchan.xbias.xmpd.msky130_fd_pr__pfet_01v8_lvt[vth]
+let bias_mpd_id = @m.xchan.xbias.xmpd.msky130_fd_pr__pfet_01v8_lvt[id]
+let bias_mpd_gm = @m.xchan.xbias.xmpd.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op bias_mpd $&bias_mpd_vgs $&bias_mpd_vds $&bias_mpd_vdsat $&bias_mpd_vth $&bias_mpd_id $&bias_mpd_gm"
 let bias_mo_vgs = @m.xchan.xbias.xmo.msky130_fd_pr__pfet_01v8_lvt[vgs]
 let bias_mo_vds = @m.xchan.xbias.xmo.msky130_fd_pr__pfet_01v8_lvt[vds]
 let bias_mo_vdsat = @m.xchan.xbias.xmo.msky130_fd_pr__pfet_01v8_lvt[vdsat]
@@ -94,6 +115,13 @@ let bias_mo_vth = @m.xchan.xbias.xmo.msky130_fd_pr__pfet_01v8_lvt[vth]
 let bias_mo_id = @m.xchan.xbias.xmo.msky130_fd_pr__pfet_01v8_lvt[id]
 let bias_mo_gm = @m.xchan.xbias.xmo.msky130_fd_pr__pfet_01v8_lvt[gm]
 echo "op bias_mo $&bias_mo_vgs $&bias_mo_vds $&bias_mo_vdsat $&bias_mo_vth $&bias_mo_id $&bias_mo_gm"
+let bias_mpdc_vgs = @m.xchan.xbias.xmpdc.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let bias_mpdc_vds = @m.xchan.xbias.xmpdc.msky130_fd_pr__pfet_01v8_lvt[vds]
+let bias_mpdc_vdsat = @m.xchan.xbias.xmpdc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let bias_mpdc_vth = @m.xchan.xbias.xmpdc.msky130_fd_pr__pfet_01v8_lvt[vth]
+let bias_mpdc_id = @m.xchan.xbias.xmpdc.msky130_fd_pr__pfet_01v8_lvt[id]
+let bias_mpdc_gm = @m.xchan.xbias.xmpdc.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op bias_mpdc $&bias_mpdc_vgs $&bias_mpdc_vds $&bias_mpdc_vdsat $&bias_mpdc_vth $&bias_mpdc_id $&bias_mpdc_gm"
 let bias_moc_vgs = @m.xchan.xbias.xmoc.msky130_fd_pr__pfet_01v8_lvt[vgs]
 let bias_moc_vds = @m.xchan.xbias.xmoc.msky130_fd_pr__pfet_01v8_lvt[vds]
 let bias_moc_vdsat = @m.xchan.xbias.xmoc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
@@ -101,6 +129,20 @@ let bias_moc_vth = @m.xchan.xbias.xmoc.msky130_fd_pr__pfet_01v8_lvt[vth]
 let bias_moc_id = @m.xchan.xbias.xmoc.msky130_fd_pr__pfet_01v8_lvt[id]
 let bias_moc_gm = @m.xchan.xbias.xmoc.msky130_fd_pr__pfet_01v8_lvt[gm]
 echo "op bias_moc $&bias_moc_vgs $&bias_moc_vds $&bias_moc_vdsat $&bias_moc_vth $&bias_moc_id $&bias_moc_gm"
+let bias_mbdc_vgs = @m.xchan.xbias.xmbdc.msky130_fd_pr__nfet_01v8[vgs]
+let bias_mbdc_vds = @m.xchan.xbias.xmbdc.msky130_fd_pr__nfet_01v8[vds]
+let bias_mbdc_vdsat = @m.xchan.xbias.xmbdc.msky130_fd_pr__nfet_01v8[vdsat]
+let bias_mbdc_vth = @m.xchan.xbias.xmbdc.msky130_fd_pr__nfet_01v8[vth]
+let bias_mbdc_id = @m.xchan.xbias.xmbdc.msky130_fd_pr__nfet_01v8[id]
+let bias_mbdc_gm = @m.xchan.xbias.xmbdc.msky130_fd_pr__nfet_01v8[gm]
+echo "op bias_mbdc $&bias_mbdc_vgs $&bias_mbdc_vds $&bias_mbdc_vdsat $&bias_mbdc_vth $&bias_mbdc_id $&bias_mbdc_gm"
+let bias_mbc_vgs = @m.xchan.xbias.xmbc.msky130_fd_pr__nfet_01v8[vgs]
+let bias_mbc_vds = @m.xchan.xbias.xmbc.msky130_fd_pr__nfet_01v8[vds]
+let bias_mbc_vdsat = @m.xchan.xbias.xmbc.msky130_fd_pr__nfet_01v8[vdsat]
+let bias_mbc_vth = @m.xchan.xbias.xmbc.msky130_fd_pr__nfet_01v8[vth]
+let bias_mbc_id = @m.xchan.xbias.xmbc.msky130_fd_pr__nfet_01v8[id]
+let bias_mbc_gm = @m.xchan.xbias.xmbc.msky130_fd_pr__nfet_01v8[gm]
+echo "op bias_mbc $&bias_mbc_vgs $&bias_mbc_vds $&bias_mbc_vdsat $&bias_mbc_vth $&bias_mbc_id $&bias_mbc_gm"
 let bias_mbd_vgs = @m.xchan.xbias.xmbd.msky130_fd_pr__nfet_01v8[vgs]
 let bias_mbd_vds = @m.xchan.xbias.xmbd.msky130_fd_pr__nfet_01v8[vds]
 let bias_mbd_vdsat = @m.xchan.xbias.xmbd.msky130_fd_pr__nfet_01v8[vdsat]

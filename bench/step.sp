@@ -24,6 +24,7 @@ meas tran vin_before avg vin from=14u to=19u
 meas tran vin_after avg vin from=50u to=59u
 meas tran vout_before avg vout from=14u to=19u
 meas tran vout_after avg vout from=50u to=59u
+wrdata step_wave.txt vin vout
 let din = vin_after - vin_before
 let dout = vout_after - vout_before
 let step_err_pct = 100*abs(dout/(10^(26/20)*din) - 1)

@@ -34,17 +34,39 @@ XMF2 cf2 vbp sf2 vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.5
 XMFC2 ifoln vbpc cf2 vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * bolometer replica sink, 10 uA
-* The ibolo pin sits at 0.29 V at ss_cold, so the sink has its own low-degeneration mirror
-* instead of a share of vbn, whose 0.3 V degeneration would leave it in triode.
-XRO vdd so vss sky130_fd_pr__res_high_po W=1 L=60
-XMO co vbp so vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMOC vbo vbpc co vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* PMOS unit, 10 uA like the reference
-XMBD vbo vbo sbd vss sky130_fd_pr__nfet_01v8 W=64 L=4 nf=4 ad=18.56 as=18.56 pd=133.28 ps=133.28
-XRBD sbd vss vss sky130_fd_pr__res_high_po W=1 L=30
-* weak inversion and 0.1 V of degeneration, so the sink needs only 0.2 V at its drain
-XMB ibolo vbo sb vss sky130_fd_pr__nfet_01v8 W=64 L=4 nf=4 ad=18.56 as=18.56 pd=133.28 ps=133.28
-XRBO sb vss vss sky130_fd_pr__res_high_po W=1 L=30
-* L = 4 keeps the error from the drain voltage below 1 %
+* The sink copies the NMOS reference at half current and turns it around twice. It takes
+* nothing from vbp and vbpc, so errors of the PMOS reference stay out of the bolometer
+* currents. Every mirror has a cascode on both sides with matched Vds, because the pin moves
+* from 0.27 V (ss_cold) to 0.96 V (ff_hot).
+
+* NMOS copy, 5 uA
+XMNO cno vbn sno vss sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* half of XMN
+XMNCO pdo vbnc cno vss sky130_fd_pr__nfet_01v8 W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* W=6 instead of half of XMNC lifts XMNO to 54 mV above Vdsat at ff_hot, for 0.2 % of error
+XRNO1 sno rno vss sky130_fd_pr__res_high_po W=1 L=90
+XRNO2 rno vss vss sky130_fd_pr__res_high_po W=1 L=90
+* two units of XRN in series, 0.3 V at 5 uA
+
+* PMOS diode and its copy, 5 uA
+XRPD vdd spd vss sky130_fd_pr__res_high_po W=1 L=30
+XRO vdd so vss sky130_fd_pr__res_high_po W=1 L=30
+* 10 kohm, only 0.05 V, so pdo stays high enough for XMNCO at ss_cold
+XMPD dpd pdo spd spd sky130_fd_pr__pfet_01v8_lvt W=5 L=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMO co pdo so so sky130_fd_pr__pfet_01v8_lvt W=5 L=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* strong inversion, so Vsg is still 0.75 V at ff_hot and the cascode fits under the same gate
+XMPDC pdo pdo dpd dpd sky130_fd_pr__pfet_01v8_lvt W=64 L=1 nf=2 ad=18.56 as=18.56 pd=129.16 ps=129.16
+XMOC vbc pdo co co sky130_fd_pr__pfet_01v8_lvt W=64 L=1 nf=2 ad=18.56 as=18.56 pd=129.16 ps=129.16
+* low Vsg sets 0.4 V across XMPD and XMO; L=1 keeps their currents within 0.15 %
+
+* NMOS diode at 5 uA and the sink at 10 uA
+XRZ vbc vbo vss sky130_fd_pr__res_high_po W=1 L=90
+* 30 kohm lifts the cascode gates 0.15 V above vbo, for 0.16 V across XMBD and XMB
+XMBDC vbo vbc dbd vss sky130_fd_pr__nfet_01v8 W=64 L=0.5 nf=2 ad=18.56 as=18.56 pd=129.16 ps=129.16
+XMBC ibolo vbc nb vss sky130_fd_pr__nfet_01v8 W=128 L=0.5 nf=4 ad=37.12 as=37.12 pd=258.32 ps=258.32
+* wide for low Vdsat, so the cascoded sink keeps 50 mV of margin down to 0.25 V at the pin
+XMBD dbd vbo vss vss sky130_fd_pr__nfet_01v8 W=64 L=8 nf=2 ad=18.56 as=18.56 pd=129.16 ps=129.16
+XMB nb vbo vss vss sky130_fd_pr__nfet_01v8 W=128 L=8 nf=4 ad=37.12 as=37.12 pd=258.32 ps=258.32
+* long, so its Vgs stays above that of the short cascode by the reverse short-channel effect
 
 .ends rebar_bias
