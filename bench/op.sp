@@ -370,13 +370,6 @@ let folp_mt_vth = @m.xchan.xfolp.xmt.msky130_fd_pr__nfet_01v8[vth]
 let folp_mt_id = @m.xchan.xfolp.xmt.msky130_fd_pr__nfet_01v8[id]
 let folp_mt_gm = @m.xchan.xfolp.xmt.msky130_fd_pr__nfet_01v8[gm]
 echo "op folp_mt $&folp_mt_vgs $&folp_mt_vds $&folp_mt_vdsat $&folp_mt_vth $&folp_mt_id $&folp_mt_gm"
-let folp_mn_vgs = @m.xchan.xfolp.xmn.msky130_fd_pr__nfet_01v8[vgs]
-let folp_mn_vds = @m.xchan.xfolp.xmn.msky130_fd_pr__nfet_01v8[vds]
-let folp_mn_vdsat = @m.xchan.xfolp.xmn.msky130_fd_pr__nfet_01v8[vdsat]
-let folp_mn_vth = @m.xchan.xfolp.xmn.msky130_fd_pr__nfet_01v8[vth]
-let folp_mn_id = @m.xchan.xfolp.xmn.msky130_fd_pr__nfet_01v8[id]
-let folp_mn_gm = @m.xchan.xfolp.xmn.msky130_fd_pr__nfet_01v8[gm]
-echo "op folp_mn $&folp_mn_vgs $&folp_mn_vds $&folp_mn_vdsat $&folp_mn_vth $&folp_mn_id $&folp_mn_gm"
 let folp_ms_vgs = @m.xchan.xfolp.xms.msky130_fd_pr__nfet_01v8[vgs]
 let folp_ms_vds = @m.xchan.xfolp.xms.msky130_fd_pr__nfet_01v8[vds]
 let folp_ms_vdsat = @m.xchan.xfolp.xms.msky130_fd_pr__nfet_01v8[vdsat]
@@ -384,20 +377,6 @@ let folp_ms_vth = @m.xchan.xfolp.xms.msky130_fd_pr__nfet_01v8[vth]
 let folp_ms_id = @m.xchan.xfolp.xms.msky130_fd_pr__nfet_01v8[id]
 let folp_ms_gm = @m.xchan.xfolp.xms.msky130_fd_pr__nfet_01v8[gm]
 echo "op folp_ms $&folp_ms_vgs $&folp_ms_vds $&folp_ms_vdsat $&folp_ms_vth $&folp_ms_id $&folp_ms_gm"
-let folp_mpd_vgs = @m.xchan.xfolp.xmpd.msky130_fd_pr__pfet_01v8_lvt[vgs]
-let folp_mpd_vds = @m.xchan.xfolp.xmpd.msky130_fd_pr__pfet_01v8_lvt[vds]
-let folp_mpd_vdsat = @m.xchan.xfolp.xmpd.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let folp_mpd_vth = @m.xchan.xfolp.xmpd.msky130_fd_pr__pfet_01v8_lvt[vth]
-let folp_mpd_id = @m.xchan.xfolp.xmpd.msky130_fd_pr__pfet_01v8_lvt[id]
-let folp_mpd_gm = @m.xchan.xfolp.xmpd.msky130_fd_pr__pfet_01v8_lvt[gm]
-echo "op folp_mpd $&folp_mpd_vgs $&folp_mpd_vds $&folp_mpd_vdsat $&folp_mpd_vth $&folp_mpd_id $&folp_mpd_gm"
-let folp_mpl_vgs = @m.xchan.xfolp.xmpl.msky130_fd_pr__pfet_01v8_lvt[vgs]
-let folp_mpl_vds = @m.xchan.xfolp.xmpl.msky130_fd_pr__pfet_01v8_lvt[vds]
-let folp_mpl_vdsat = @m.xchan.xfolp.xmpl.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let folp_mpl_vth = @m.xchan.xfolp.xmpl.msky130_fd_pr__pfet_01v8_lvt[vth]
-let folp_mpl_id = @m.xchan.xfolp.xmpl.msky130_fd_pr__pfet_01v8_lvt[id]
-let folp_mpl_gm = @m.xchan.xfolp.xmpl.msky130_fd_pr__pfet_01v8_lvt[gm]
-echo "op folp_mpl $&folp_mpl_vgs $&folp_mpl_vds $&folp_mpl_vdsat $&folp_mpl_vth $&folp_mpl_id $&folp_mpl_gm"
 let folp_mi_vgs = @m.xchan.xfolp.xmi.msky130_fd_pr__nfet_01v8[vgs]
 let folp_mi_vds = @m.xchan.xfolp.xmi.msky130_fd_pr__nfet_01v8[vds]
 let folp_mi_vdsat = @m.xchan.xfolp.xmi.msky130_fd_pr__nfet_01v8[vdsat]
@@ -412,6 +391,13 @@ let folp_mf_vth = @m.xchan.xfolp.xmf.msky130_fd_pr__nfet_01v8[vth]
 let folp_mf_id = @m.xchan.xfolp.xmf.msky130_fd_pr__nfet_01v8[id]
 let folp_mf_gm = @m.xchan.xfolp.xmf.msky130_fd_pr__nfet_01v8[gm]
 echo "op folp_mf $&folp_mf_vgs $&folp_mf_vds $&folp_mf_vdsat $&folp_mf_vth $&folp_mf_id $&folp_mf_gm"
+let folp_mpl_vgs = @m.xchan.xfolp.xmpl.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let folp_mpl_vds = @m.xchan.xfolp.xmpl.msky130_fd_pr__pfet_01v8_lvt[vds]
+let folp_mpl_vdsat = @m.xchan.xfolp.xmpl.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let folp_mpl_vth = @m.xchan.xfolp.xmpl.msky130_fd_pr__pfet_01v8_lvt[vth]
+let folp_mpl_id = @m.xchan.xfolp.xmpl.msky130_fd_pr__pfet_01v8_lvt[id]
+let folp_mpl_gm = @m.xchan.xfolp.xmpl.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op folp_mpl $&folp_mpl_vgs $&folp_mpl_vds $&folp_mpl_vdsat $&folp_mpl_vth $&folp_mpl_id $&folp_mpl_gm"
 let folp_mo_vgs = @m.xchan.xfolp.xmo.msky130_fd_pr__pfet_01v8_lvt[vgs]
 let folp_mo_vds = @m.xchan.xfolp.xmo.msky130_fd_pr__pfet_01v8_lvt[vds]
 let folp_mo_vdsat = @m.xchan.xfolp.xmo.msky130_fd_pr__pfet_01v8_lvt[vdsat]
@@ -434,13 +420,6 @@ let foln_mt_vth = @m.xchan.xfoln.xmt.msky130_fd_pr__nfet_01v8[vth]
 let foln_mt_id = @m.xchan.xfoln.xmt.msky130_fd_pr__nfet_01v8[id]
 let foln_mt_gm = @m.xchan.xfoln.xmt.msky130_fd_pr__nfet_01v8[gm]
 echo "op foln_mt $&foln_mt_vgs $&foln_mt_vds $&foln_mt_vdsat $&foln_mt_vth $&foln_mt_id $&foln_mt_gm"
-let foln_mn_vgs = @m.xchan.xfoln.xmn.msky130_fd_pr__nfet_01v8[vgs]
-let foln_mn_vds = @m.xchan.xfoln.xmn.msky130_fd_pr__nfet_01v8[vds]
-let foln_mn_vdsat = @m.xchan.xfoln.xmn.msky130_fd_pr__nfet_01v8[vdsat]
-let foln_mn_vth = @m.xchan.xfoln.xmn.msky130_fd_pr__nfet_01v8[vth]
-let foln_mn_id = @m.xchan.xfoln.xmn.msky130_fd_pr__nfet_01v8[id]
-let foln_mn_gm = @m.xchan.xfoln.xmn.msky130_fd_pr__nfet_01v8[gm]
-echo "op foln_mn $&foln_mn_vgs $&foln_mn_vds $&foln_mn_vdsat $&foln_mn_vth $&foln_mn_id $&foln_mn_gm"
 let foln_ms_vgs = @m.xchan.xfoln.xms.msky130_fd_pr__nfet_01v8[vgs]
 let foln_ms_vds = @m.xchan.xfoln.xms.msky130_fd_pr__nfet_01v8[vds]
 let foln_ms_vdsat = @m.xchan.xfoln.xms.msky130_fd_pr__nfet_01v8[vdsat]
@@ -448,20 +427,6 @@ let foln_ms_vth = @m.xchan.xfoln.xms.msky130_fd_pr__nfet_01v8[vth]
 let foln_ms_id = @m.xchan.xfoln.xms.msky130_fd_pr__nfet_01v8[id]
 let foln_ms_gm = @m.xchan.xfoln.xms.msky130_fd_pr__nfet_01v8[gm]
 echo "op foln_ms $&foln_ms_vgs $&foln_ms_vds $&foln_ms_vdsat $&foln_ms_vth $&foln_ms_id $&foln_ms_gm"
-let foln_mpd_vgs = @m.xchan.xfoln.xmpd.msky130_fd_pr__pfet_01v8_lvt[vgs]
-let foln_mpd_vds = @m.xchan.xfoln.xmpd.msky130_fd_pr__pfet_01v8_lvt[vds]
-let foln_mpd_vdsat = @m.xchan.xfoln.xmpd.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let foln_mpd_vth = @m.xchan.xfoln.xmpd.msky130_fd_pr__pfet_01v8_lvt[vth]
-let foln_mpd_id = @m.xchan.xfoln.xmpd.msky130_fd_pr__pfet_01v8_lvt[id]
-let foln_mpd_gm = @m.xchan.xfoln.xmpd.msky130_fd_pr__pfet_01v8_lvt[gm]
-echo "op foln_mpd $&foln_mpd_vgs $&foln_mpd_vds $&foln_mpd_vdsat $&foln_mpd_vth $&foln_mpd_id $&foln_mpd_gm"
-let foln_mpl_vgs = @m.xchan.xfoln.xmpl.msky130_fd_pr__pfet_01v8_lvt[vgs]
-let foln_mpl_vds = @m.xchan.xfoln.xmpl.msky130_fd_pr__pfet_01v8_lvt[vds]
-let foln_mpl_vdsat = @m.xchan.xfoln.xmpl.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let foln_mpl_vth = @m.xchan.xfoln.xmpl.msky130_fd_pr__pfet_01v8_lvt[vth]
-let foln_mpl_id = @m.xchan.xfoln.xmpl.msky130_fd_pr__pfet_01v8_lvt[id]
-let foln_mpl_gm = @m.xchan.xfoln.xmpl.msky130_fd_pr__pfet_01v8_lvt[gm]
-echo "op foln_mpl $&foln_mpl_vgs $&foln_mpl_vds $&foln_mpl_vdsat $&foln_mpl_vth $&foln_mpl_id $&foln_mpl_gm"
 let foln_mi_vgs = @m.xchan.xfoln.xmi.msky130_fd_pr__nfet_01v8[vgs]
 let foln_mi_vds = @m.xchan.xfoln.xmi.msky130_fd_pr__nfet_01v8[vds]
 let foln_mi_vdsat = @m.xchan.xfoln.xmi.msky130_fd_pr__nfet_01v8[vdsat]
@@ -476,6 +441,13 @@ let foln_mf_vth = @m.xchan.xfoln.xmf.msky130_fd_pr__nfet_01v8[vth]
 let foln_mf_id = @m.xchan.xfoln.xmf.msky130_fd_pr__nfet_01v8[id]
 let foln_mf_gm = @m.xchan.xfoln.xmf.msky130_fd_pr__nfet_01v8[gm]
 echo "op foln_mf $&foln_mf_vgs $&foln_mf_vds $&foln_mf_vdsat $&foln_mf_vth $&foln_mf_id $&foln_mf_gm"
+let foln_mpl_vgs = @m.xchan.xfoln.xmpl.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let foln_mpl_vds = @m.xchan.xfoln.xmpl.msky130_fd_pr__pfet_01v8_lvt[vds]
+let foln_mpl_vdsat = @m.xchan.xfoln.xmpl.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let foln_mpl_vth = @m.xchan.xfoln.xmpl.msky130_fd_pr__pfet_01v8_lvt[vth]
+let foln_mpl_id = @m.xchan.xfoln.xmpl.msky130_fd_pr__pfet_01v8_lvt[id]
+let foln_mpl_gm = @m.xchan.xfoln.xmpl.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op foln_mpl $&foln_mpl_vgs $&foln_mpl_vds $&foln_mpl_vdsat $&foln_mpl_vth $&foln_mpl_id $&foln_mpl_gm"
 let foln_mo_vgs = @m.xchan.xfoln.xmo.msky130_fd_pr__pfet_01v8_lvt[vgs]
 let foln_mo_vds = @m.xchan.xfoln.xmo.msky130_fd_pr__pfet_01v8_lvt[vds]
 let foln_mo_vdsat = @m.xchan.xfoln.xmo.msky130_fd_pr__pfet_01v8_lvt[vdsat]

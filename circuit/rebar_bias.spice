@@ -25,13 +25,14 @@ XMPC vbp vbpc cp vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.
 XRBP vbp vbpc vss sky130_fd_pr__res_high_po W=1 L=60
 * 20 kohm, keeps the tail source out of triode under its cascode
 
-* follower bias, 5 uA each
-XRF1 vdd sf1 vss sky130_fd_pr__res_high_po W=1 L=120
-XMF1 cf1 vbp sf1 vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFC1 ifolp vbpc cf1 vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRF2 vdd sf2 vss sky130_fd_pr__res_high_po W=1 L=120
-XMF2 cf2 vbp sf2 vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFC2 ifoln vbpc cf2 vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* follower bias, 2.5 uA each
+* A quarter of the PMOS unit with four times its resistor. The followers cancel this current's noise.
+XRF1 vdd sf1 vss sky130_fd_pr__res_high_po W=1 L=240
+XMF1 cf1 vbp sf1 vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFC1 ifolp vbpc cf1 vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRF2 vdd sf2 vss sky130_fd_pr__res_high_po W=1 L=240
+XMF2 cf2 vbp sf2 vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFC2 ifoln vbpc cf2 vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * bolometer replica sink, 10 uA
 * The sink copies the NMOS reference at half current and turns it around twice. It takes

@@ -1,0 +1,54 @@
+# Design notes
+
+Each entry is a failure met while designing the first cut of the channel, with what caused it
+and how it was mended. Figures are from the schematic with estimated wire loads, from the
+bench and corner named.
+
+## Gain stage
+
+**Level-shift diode drawn backwards.** The first netlist had the level-shift device ML with
+drain and source swapped. Its gate was then tied to its source on lsn, so it was off, and the
+small sink MK pulled M2's gate far below the output. ML is now diode-connected from lsn to the
+output (gate and drain on lsn, source and well on gn), so it lowers M2's gate by its own Vsg at
+a constant 4 uA.
+
+**Distortion at ss_cold.** The first thd runs gave -41.0 dB at tt and -16.4 dB at ss_cold. The
+load_sweep bench, which pushes a current into gn and fits a cubic to v(gn), reproduced it
+(-39.4 dB at tt, -14.4 dB at ss_cold), and at ss_cold the negative half flattened near 1.11 V.
+So the composite load itself, not the follower, was leaving its linear range on the swing.
+
+## Bias and bolometer sources
+
+**Replica sink in triode at ss_cold.** The ibolo pin sits at only 0.27 to 0.29 V at ss_cold.
+A sink taken from vbn, with the 0.3 V degeneration of the folding sinks, had no Vds left, so
+the first cut gave it its own low-degeneration mirror.
+
+**Bolometer currents off by 2 %.** The new bolometer-current rows read 19.63 uA at ss_cold and
+20.26 uA at ff_hot. Three causes added up. The replica device XM1 ran without a cascode, so it
+saw its own Vsg as Vds while the output devices saw about 0.17 V. The sink was a single NMOS
+whose current moved by 1.5 % as the pin went from 0.27 V (ss_cold) to 0.96 V (ff_hot). And the
+sink was fed from vbp and vbpc, whose PMOS reference reads 0.8 % low at ss_cold and has a
+device in triode at ff_hot. The replica now carries a half-size cascode, and the sink is a
+cascoded half-current copy of the NMOS reference turned round twice, with matched Vds in every
+mirror. The currents now stay within -0.38 % and +0.53 % over the corners.
+
+**Weak-inversion source devices.** Pushing the bolometer source devices into weak inversion
+(L = 1, W/L = 400) gave the most room for the degeneration resistor, but at ff_hot the replica
+cascode was left at about 0.09 V of Vsg, 8 mV above Vdsat. A cascoded replica needs about
+0.26 V of Vsg on the source device at ff_hot, which caps W/L near 200.
+
+**A cascoded sink with both gates on one line.** The short NMOS cascode has a higher threshold
+than the long mirror device, so with both gates on vbo the mirror device sat in triode by 30 to
+80 mV. A 30 kohm resistor (XRZ) now lifts the cascode gates 0.15 V above vbo.
+
+## Benches
+
+**Idle current counted twice.** The idle bench splits the supply current with a second copy
+of the channel that has one supply source per block. In its first version the second copy hung
+from the same supply as the channel, so idd_ua read 1017 uA. It now has its own supply, and the
+bench prints the sum of the blocks beside idd_ua, so that a difference between the two copies
+shows.
+
+**No max() of two values in ngspice.** The control language's max() takes one vector, so
+max(a, b) in the startup bench was an error. The bench picks the later of the two settling
+times with an if.
