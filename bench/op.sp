@@ -257,6 +257,27 @@ let gain_mcp_vth = @m.xchan.xgain.xmcp.msky130_fd_pr__nfet_01v8[vth]
 let gain_mcp_id = @m.xchan.xgain.xmcp.msky130_fd_pr__nfet_01v8[id]
 let gain_mcp_gm = @m.xchan.xgain.xmcp.msky130_fd_pr__nfet_01v8[gm]
 echo "op gain_mcp $&gain_mcp_vgs $&gain_mcp_vds $&gain_mcp_vdsat $&gain_mcp_vth $&gain_mcp_id $&gain_mcp_gm"
+let gain_mkb_vgs = @m.xchan.xgain.xmkb.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let gain_mkb_vds = @m.xchan.xgain.xmkb.msky130_fd_pr__pfet_01v8_lvt[vds]
+let gain_mkb_vdsat = @m.xchan.xgain.xmkb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let gain_mkb_vth = @m.xchan.xgain.xmkb.msky130_fd_pr__pfet_01v8_lvt[vth]
+let gain_mkb_id = @m.xchan.xgain.xmkb.msky130_fd_pr__pfet_01v8_lvt[id]
+let gain_mkb_gm = @m.xchan.xgain.xmkb.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op gain_mkb $&gain_mkb_vgs $&gain_mkb_vds $&gain_mkb_vdsat $&gain_mkb_vth $&gain_mkb_id $&gain_mkb_gm"
+let gain_mkbc_vgs = @m.xchan.xgain.xmkbc.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let gain_mkbc_vds = @m.xchan.xgain.xmkbc.msky130_fd_pr__pfet_01v8_lvt[vds]
+let gain_mkbc_vdsat = @m.xchan.xgain.xmkbc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let gain_mkbc_vth = @m.xchan.xgain.xmkbc.msky130_fd_pr__pfet_01v8_lvt[vth]
+let gain_mkbc_id = @m.xchan.xgain.xmkbc.msky130_fd_pr__pfet_01v8_lvt[id]
+let gain_mkbc_gm = @m.xchan.xgain.xmkbc.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op gain_mkbc $&gain_mkbc_vgs $&gain_mkbc_vds $&gain_mkbc_vdsat $&gain_mkbc_vth $&gain_mkbc_id $&gain_mkbc_gm"
+let gain_mkd_vgs = @m.xchan.xgain.xmkd.msky130_fd_pr__nfet_01v8[vgs]
+let gain_mkd_vds = @m.xchan.xgain.xmkd.msky130_fd_pr__nfet_01v8[vds]
+let gain_mkd_vdsat = @m.xchan.xgain.xmkd.msky130_fd_pr__nfet_01v8[vdsat]
+let gain_mkd_vth = @m.xchan.xgain.xmkd.msky130_fd_pr__nfet_01v8[vth]
+let gain_mkd_id = @m.xchan.xgain.xmkd.msky130_fd_pr__nfet_01v8[id]
+let gain_mkd_gm = @m.xchan.xgain.xmkd.msky130_fd_pr__nfet_01v8[gm]
+echo "op gain_mkd $&gain_mkd_vgs $&gain_mkd_vds $&gain_mkd_vdsat $&gain_mkd_vth $&gain_mkd_id $&gain_mkd_gm"
 let gain_m2n_vgs = @m.xchan.xgain.xm2n.msky130_fd_pr__pfet_01v8_lvt[vgs]
 let gain_m2n_vds = @m.xchan.xgain.xm2n.msky130_fd_pr__pfet_01v8_lvt[vds]
 let gain_m2n_vdsat = @m.xchan.xgain.xm2n.msky130_fd_pr__pfet_01v8_lvt[vdsat]
@@ -264,19 +285,19 @@ let gain_m2n_vth = @m.xchan.xgain.xm2n.msky130_fd_pr__pfet_01v8_lvt[vth]
 let gain_m2n_id = @m.xchan.xgain.xm2n.msky130_fd_pr__pfet_01v8_lvt[id]
 let gain_m2n_gm = @m.xchan.xgain.xm2n.msky130_fd_pr__pfet_01v8_lvt[gm]
 echo "op gain_m2n $&gain_m2n_vgs $&gain_m2n_vds $&gain_m2n_vdsat $&gain_m2n_vth $&gain_m2n_id $&gain_m2n_gm"
-let gain_m3n_vgs = @m.xchan.xgain.xm3n.msky130_fd_pr__nfet_01v8[vgs]
-let gain_m3n_vds = @m.xchan.xgain.xm3n.msky130_fd_pr__nfet_01v8[vds]
-let gain_m3n_vdsat = @m.xchan.xgain.xm3n.msky130_fd_pr__nfet_01v8[vdsat]
-let gain_m3n_vth = @m.xchan.xgain.xm3n.msky130_fd_pr__nfet_01v8[vth]
-let gain_m3n_id = @m.xchan.xgain.xm3n.msky130_fd_pr__nfet_01v8[id]
-let gain_m3n_gm = @m.xchan.xgain.xm3n.msky130_fd_pr__nfet_01v8[gm]
+let gain_m3n_vgs = @m.xchan.xgain.xm3n.msky130_fd_pr__nfet_01v8_lvt[vgs]
+let gain_m3n_vds = @m.xchan.xgain.xm3n.msky130_fd_pr__nfet_01v8_lvt[vds]
+let gain_m3n_vdsat = @m.xchan.xgain.xm3n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let gain_m3n_vth = @m.xchan.xgain.xm3n.msky130_fd_pr__nfet_01v8_lvt[vth]
+let gain_m3n_id = @m.xchan.xgain.xm3n.msky130_fd_pr__nfet_01v8_lvt[id]
+let gain_m3n_gm = @m.xchan.xgain.xm3n.msky130_fd_pr__nfet_01v8_lvt[gm]
 echo "op gain_m3n $&gain_m3n_vgs $&gain_m3n_vds $&gain_m3n_vdsat $&gain_m3n_vth $&gain_m3n_id $&gain_m3n_gm"
-let gain_m4n_vgs = @m.xchan.xgain.xm4n.msky130_fd_pr__nfet_01v8[vgs]
-let gain_m4n_vds = @m.xchan.xgain.xm4n.msky130_fd_pr__nfet_01v8[vds]
-let gain_m4n_vdsat = @m.xchan.xgain.xm4n.msky130_fd_pr__nfet_01v8[vdsat]
-let gain_m4n_vth = @m.xchan.xgain.xm4n.msky130_fd_pr__nfet_01v8[vth]
-let gain_m4n_id = @m.xchan.xgain.xm4n.msky130_fd_pr__nfet_01v8[id]
-let gain_m4n_gm = @m.xchan.xgain.xm4n.msky130_fd_pr__nfet_01v8[gm]
+let gain_m4n_vgs = @m.xchan.xgain.xm4n.msky130_fd_pr__nfet_01v8_lvt[vgs]
+let gain_m4n_vds = @m.xchan.xgain.xm4n.msky130_fd_pr__nfet_01v8_lvt[vds]
+let gain_m4n_vdsat = @m.xchan.xgain.xm4n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let gain_m4n_vth = @m.xchan.xgain.xm4n.msky130_fd_pr__nfet_01v8_lvt[vth]
+let gain_m4n_id = @m.xchan.xgain.xm4n.msky130_fd_pr__nfet_01v8_lvt[id]
+let gain_m4n_gm = @m.xchan.xgain.xm4n.msky130_fd_pr__nfet_01v8_lvt[gm]
 echo "op gain_m4n $&gain_m4n_vgs $&gain_m4n_vds $&gain_m4n_vdsat $&gain_m4n_vth $&gain_m4n_id $&gain_m4n_gm"
 let gain_m5n_vgs = @m.xchan.xgain.xm5n.msky130_fd_pr__pfet_01v8_lvt[vgs]
 let gain_m5n_vds = @m.xchan.xgain.xm5n.msky130_fd_pr__pfet_01v8_lvt[vds]
@@ -313,19 +334,19 @@ let gain_m2p_vth = @m.xchan.xgain.xm2p.msky130_fd_pr__pfet_01v8_lvt[vth]
 let gain_m2p_id = @m.xchan.xgain.xm2p.msky130_fd_pr__pfet_01v8_lvt[id]
 let gain_m2p_gm = @m.xchan.xgain.xm2p.msky130_fd_pr__pfet_01v8_lvt[gm]
 echo "op gain_m2p $&gain_m2p_vgs $&gain_m2p_vds $&gain_m2p_vdsat $&gain_m2p_vth $&gain_m2p_id $&gain_m2p_gm"
-let gain_m3p_vgs = @m.xchan.xgain.xm3p.msky130_fd_pr__nfet_01v8[vgs]
-let gain_m3p_vds = @m.xchan.xgain.xm3p.msky130_fd_pr__nfet_01v8[vds]
-let gain_m3p_vdsat = @m.xchan.xgain.xm3p.msky130_fd_pr__nfet_01v8[vdsat]
-let gain_m3p_vth = @m.xchan.xgain.xm3p.msky130_fd_pr__nfet_01v8[vth]
-let gain_m3p_id = @m.xchan.xgain.xm3p.msky130_fd_pr__nfet_01v8[id]
-let gain_m3p_gm = @m.xchan.xgain.xm3p.msky130_fd_pr__nfet_01v8[gm]
+let gain_m3p_vgs = @m.xchan.xgain.xm3p.msky130_fd_pr__nfet_01v8_lvt[vgs]
+let gain_m3p_vds = @m.xchan.xgain.xm3p.msky130_fd_pr__nfet_01v8_lvt[vds]
+let gain_m3p_vdsat = @m.xchan.xgain.xm3p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let gain_m3p_vth = @m.xchan.xgain.xm3p.msky130_fd_pr__nfet_01v8_lvt[vth]
+let gain_m3p_id = @m.xchan.xgain.xm3p.msky130_fd_pr__nfet_01v8_lvt[id]
+let gain_m3p_gm = @m.xchan.xgain.xm3p.msky130_fd_pr__nfet_01v8_lvt[gm]
 echo "op gain_m3p $&gain_m3p_vgs $&gain_m3p_vds $&gain_m3p_vdsat $&gain_m3p_vth $&gain_m3p_id $&gain_m3p_gm"
-let gain_m4p_vgs = @m.xchan.xgain.xm4p.msky130_fd_pr__nfet_01v8[vgs]
-let gain_m4p_vds = @m.xchan.xgain.xm4p.msky130_fd_pr__nfet_01v8[vds]
-let gain_m4p_vdsat = @m.xchan.xgain.xm4p.msky130_fd_pr__nfet_01v8[vdsat]
-let gain_m4p_vth = @m.xchan.xgain.xm4p.msky130_fd_pr__nfet_01v8[vth]
-let gain_m4p_id = @m.xchan.xgain.xm4p.msky130_fd_pr__nfet_01v8[id]
-let gain_m4p_gm = @m.xchan.xgain.xm4p.msky130_fd_pr__nfet_01v8[gm]
+let gain_m4p_vgs = @m.xchan.xgain.xm4p.msky130_fd_pr__nfet_01v8_lvt[vgs]
+let gain_m4p_vds = @m.xchan.xgain.xm4p.msky130_fd_pr__nfet_01v8_lvt[vds]
+let gain_m4p_vdsat = @m.xchan.xgain.xm4p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let gain_m4p_vth = @m.xchan.xgain.xm4p.msky130_fd_pr__nfet_01v8_lvt[vth]
+let gain_m4p_id = @m.xchan.xgain.xm4p.msky130_fd_pr__nfet_01v8_lvt[id]
+let gain_m4p_gm = @m.xchan.xgain.xm4p.msky130_fd_pr__nfet_01v8_lvt[gm]
 echo "op gain_m4p $&gain_m4p_vgs $&gain_m4p_vds $&gain_m4p_vdsat $&gain_m4p_vth $&gain_m4p_id $&gain_m4p_gm"
 let gain_m5p_vgs = @m.xchan.xgain.xm5p.msky130_fd_pr__pfet_01v8_lvt[vgs]
 let gain_m5p_vds = @m.xchan.xgain.xm5p.msky130_fd_pr__pfet_01v8_lvt[vds]

@@ -1,0 +1,38 @@
+REBAR ring: overshoot of the composite loads for a small current step at the gain-stage outputs
+.include ../circuit/rebar_channel.spice
+
+Vsup vsupply 0 {vdd}
+Rsup vsupply vdd 1
+Iref 0 iref 10u
+Rref iref 0 100meg
+Ract bolo_act 0 10k
+Rblind bolo_blind 0 10k
+
+Xchan vdd 0 iref bolo_act bolo_blind outp outn rebar_channel
+Cloadp outp 0 2p
+Cloadn outn 0 2p
+
+* 0.5 uA differential step with 10 ns edges, about 7 mV at each output
+* The step goes straight into gn and out of gp, so the input pole does not filter it.
+Istepn 0 xchan.gn pulse(0 0.5u 2u 10n 10n 10u 20u)
+Istepp xchan.gp 0 pulse(0 0.5u 2u 10n 10n 10u 20u)
+
+.control
+set num_threads=1
+save v(xchan.gn) v(xchan.gp)
+tran 1n 6u 0 1n
+let vd = v(xchan.gn) - v(xchan.gp)
+meas tran v_before avg vd from=1.5u to=1.99u
+meas tran v_after avg vd from=5.5u to=6u
+meas tran v_high max vd from=2u to=6u
+meas tran v_low min vd from=2u to=6u
+let ring_step_mv = 1e3*(v_after - v_before)
+if ring_step_mv > 0
+  let ring_overshoot_pct = 100*(v_high - v_after)/(v_after - v_before)
+else
+  let ring_overshoot_pct = 100*(v_low - v_after)/(v_after - v_before)
+end
+echo "ring_step_mv = $&ring_step_mv"
+echo "ring_overshoot_pct = $&ring_overshoot_pct"
+.endc
+.end

@@ -14,8 +14,27 @@ a constant 4 uA.
 
 **Distortion at ss_cold.** The first thd runs gave -41.0 dB at tt and -16.4 dB at ss_cold. The
 load_sweep bench, which pushes a current into gn and fits a cubic to v(gn), reproduced it
-(-39.4 dB at tt, -14.4 dB at ss_cold), and at ss_cold the negative half flattened near 1.11 V.
-So the composite load itself, not the follower, was leaving its linear range on the swing.
+(-39.4 dB at tt, -14.4 dB at ss_cold). A transient with the inner nodes saved showed M2's drain
+rising to 1.42 V on the negative half at ss_cold, so M2 went into triode, the composite stopped
+taking current and the swing grew to 330 mVpp a side. Under M2 sat the NMOS diode M3 (0.78 V)
+and 0.33 V of degeneration, which left M2 only 0.16 V over Vdsat at rest. We made a1 = 1, cut the
+M3 and M4 degeneration to 0.16 V, and moved M3 and M4 to nfet_01v8_lvt, which gives M2 another
+0.2 V. The thd figure at ss_cold went from -16.4 dB to -47 dB.
+
+**Level-shift sink in triode.** With more overdrive on M2, M2's gate (lsn) sits only 0.34 V above
+vss at ss_cold. The level-shift sink MK took vbn with 0.3 V of degeneration, so it ran in triode on
+the swing and its current followed the signal. The level shift then added its own HD3 (-45 dB
+between lsp and lsn). MK now mirrors a local diode with 0.1 V of degeneration, fed from a small
+PMOS copy of the tail unit.
+
+**HD3 against gain tracking.** The remaining HD3 is the square law of M2, about
+(0.1 V x gm/ID)^2 / 32 with a few dB more in simulation. It is worst at the cold corners, where
+M2's gm/ID is highest. A lower gm/ID helps HD3 but moves M2 away from MD's inversion level, and
+then the gain no longer tracks over process. M2 at W/L = 6/4 gave -46.2 dB at ff_cold with the
+gain spread over 0.64 dB; M2 at 1.625/1 or 0.9/0.5 gave better HD3 but a gain spread of 1.2 dB;
+6.5/4 kept the spread at 0.5 dB but gave -45.4 dB at ff_cold. We kept 6/4. One run with ML at
+5/4 gave -52 dB everywhere, but only because M1 was in triode and shared the load with a resistor,
+so we widened ML to 12/4 to give M1 0.1 V of margin at ss_cold.
 
 ## Bias and bolometer sources
 
