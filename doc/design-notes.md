@@ -36,6 +36,28 @@ gain spread over 0.64 dB; M2 at 1.625/1 or 0.9/0.5 gave better HD3 but a gain sp
 5/4 gave -52 dB everywhere, but only because M1 was in triode and shared the load with a resistor,
 so we widened ML to 12/4 to give M1 0.1 V of margin at ss_cold.
 
+**Gain with mismatch.** The gain_mismatch row (30 samples at every corner) fails. At ff_hot the
+gain's sigma is 0.21 dB, and a regression over the samples puts 99 % of it on the tail current
+against the folding sinks. The tail's sigma is 0.63 %, the sinks' 0.23 %, and the load current,
+their difference, moves by about 33 dB per unit of tail error, or 0.33 dB per percent. We tried
+three fixes.
+
+1. Bias units of larger area, on the first gain stage. The tail's sigma fell from 0.7 % to 0.4 %, but the gain's sigma
+   stayed at 0.21 dB, because the wider units moved the operating point of the mirrors.
+2. The reference devices of rebar_bias at 16 times the area, with the resistors four times as
+   wide. At 10 uA the wider references sit in weak inversion, their Vgs drops, and the tail fell
+   from 255 uA to 102 uA. Matching the current density needs 16 times the reference current,
+   which the supply row has no room for.
+3. A loop on the load current. Two sense devices copied M3's current at 1/8 into a node fed by
+   a PMOS copy of the reference, and that node drove a small trim sink beside each folding sink.
+   The gain's sigma at ff_hot fell to 0.049 dB. But the loop held I2 constant over the corners,
+   where the open-loop stage lets I2 rise at the slow and cold corners and so follows the
+   changing gm/ID ratio of MD and M2. The corner spread grew from 0.64 dB to 0.94 dB, the gain
+   row failed at ss_cold (26.59 dB) and THD at ff_cold (-45.0 dB).
+
+The design keeps the open-loop stage. A fix needs a load-current reference that follows the
+gm/ID ratio of MD and M2 over process and temperature, and the row stays open until then.
+
 ## Bias and bolometer sources
 
 **Replica sink in triode at ss_cold.** The ibolo pin sits at only 0.27 to 0.29 V at ss_cold.
@@ -59,6 +81,30 @@ cascode was left at about 0.09 V of Vsg, 8 mV above Vdsat. A cascoded replica ne
 **A cascoded sink with both gates on one line.** The short NMOS cascode has a higher threshold
 than the long mirror device, so with both gates on vbo the mirror device sat in triode by 30 to
 80 mV. A 30 kohm resistor (XRZ) now lifts the cascode gates 0.15 V above vbo.
+
+## Follower
+
+**No loop gain with a 1:1 mirror.** With the mirror load of the input pair at 1:1, the loop gain
+seen at sense stayed near one and the loop bench found no unity crossing. The mirror now returns
+1.5 times the input device's current to the output (MPL and MO at 2:3), and the output sink takes
+a quarter of the tail so that both pair devices still carry half the tail.
+
+**Mirror length.** The mirror devices set a pole inside the loop and the output conductance. At
+L = 4 a 10 mV step rang by 13 %, and at L = 1 the follower gain fell from 0.983 to 0.978.
+L = 1.5 sits between them.
+
+**Input device length.** MI at L = 3 added too much capacitance at the gain-stage outputs. It
+is L = 2, W = 600, which still gives 1200 um2 against flicker.
+
+**Flicker from the bias mirror.** With an undegenerated bias mirror, the output sink MS added
+about 20 nV/rtHz at 1 kHz. Every source of the bias mirror, the tail and the sink now carries
+0.2 V of poly degeneration.
+
+**No Miller capacitor.** The plan gave the follower Miller compensation. With the loop gain at
+sense near 1.5 there is no high-gain node to split, so a 5 pF capacitor at the output (XCO) damps
+the step instead. The phase margin then reads above 100 deg at every corner. Because the loop
+gain is so low, that figure says less than usual, and the ring and step benches are the better
+check of the settling.
 
 ## Benches
 
