@@ -56,7 +56,6 @@ def read_print(path):
     return values
 
 
-
 def contributions(values):
     """Each device's total output noise in V/rtHz, keyed by its instance path."""
     devices = {}
