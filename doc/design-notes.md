@@ -29,9 +29,9 @@ PMOS copy of the tail unit.
 
 **Noise traded for headroom.** To give M2 more room we first cut the M3 and M4 degeneration to
 0.11 V (5 kohm) and the M5 and M1 degeneration to 0.12 V. THD at ss_cold improved to -45.9 dB, but
-noise_100k at ss_hot rose to 12.06 nV/rtHz, because the composite's mirrors then added 11 % of the
-output noise power instead of 5 %. We put 0.21 V back on M5 and M1, whose drains have room, set M3
-and M4 to 0.16 V and doubled their width to win back 20 mV of Vgs. The low-threshold NMOS under
+noise_100k at ss_hot rose to 12.06 nV/rtHz, because the composite's mirrors then added about 11 % of the
+output noise power instead of about 6 %. We put 0.21 V back on M5 and M1, whose drains have room, set M3
+and M4 to 0.16 V and doubled their width for a lower Vgs. The low-threshold NMOS under
 M2 then gave the headroom that the resistors could not. noise_100k is 11.91 nV/rtHz at ss_hot.
 
 **HD3 against gain tracking.** The remaining HD3 is the square law of M2, about
