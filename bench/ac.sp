@@ -1,4 +1,5 @@
 REBAR ac: differential gain and bandwidth from the bolometer sources
+.include ../circuit/rebar_gain.spice
 .include ../circuit/rebar_channel.spice
 
 * supply and reference

@@ -1,4 +1,5 @@
 REBAR idle: supply current without the bolometer bias, each block's share, bolometer currents
+.include ../circuit/rebar_gain.spice
 .include ../circuit/rebar_channel.spice
 
 Vsup vsupply 0 {vdd}

@@ -1,4 +1,5 @@
 REBAR load_sweep: DC transfer of the composite load on gn, with a cubic fit
+.include ../circuit/rebar_gain.spice
 .include ../circuit/rebar_channel.spice
 
 Vsup vsupply 0 {vdd}

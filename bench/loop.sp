@@ -1,4 +1,5 @@
 REBAR loop: follower phase margin by Tian's probe between out and sense
+.include ../circuit/rebar_gain.spice
 .include ../circuit/rebar_channel.spice
 
 Vsup vsupply 0 {vdd}

@@ -1,4 +1,5 @@
 REBAR noise: input-referred noise at 1 kHz and 100 kHz, bolometer resistors noiseless
+.include ../circuit/rebar_gain.spice
 .include ../circuit/rebar_channel.spice
 
 Vsup vsupply 0 {vdd}

@@ -1,4 +1,5 @@
 REBAR offset: input-referred offset of one mismatch sample, from a transient
+.include ../circuit/rebar_gain.spice
 .include ../circuit/rebar_channel.spice
 
 Vsup vsupply 0 {vdd}

@@ -1,4 +1,5 @@
 REBAR op: operating point of every MOS in the channel (typed out by scripts/gen_op_bench.py)
+.include ../circuit/rebar_gain.spice
 .include ../circuit/rebar_channel.spice
 
 Vsup vsupply 0 {vdd}

@@ -1,4 +1,5 @@
 REBAR ring: overshoot of the composite loads for a small current step at the gain-stage outputs
+.include ../circuit/rebar_gain.spice
 .include ../circuit/rebar_channel.spice
 
 Vsup vsupply 0 {vdd}

@@ -1,4 +1,5 @@
 REBAR startup: settling after a 10 us supply ramp, reference present, late and missing
+.include ../circuit/rebar_gain.spice
 .include ../circuit/rebar_channel.spice
 
 .param tref=0 iref_on=10u

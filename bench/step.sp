@@ -1,4 +1,5 @@
 REBAR step: -2 % step of the active bolometer (1 K) at 20 us
+.include ../circuit/rebar_gain.spice
 .include ../circuit/rebar_channel.spice
 
 Vsup vsupply 0 {vdd}

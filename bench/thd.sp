@@ -1,4 +1,5 @@
 REBAR thd: 10 kHz sine sized for 400 mVpp differential output
+.include ../circuit/rebar_gain.spice
 .include ../circuit/rebar_channel.spice
 
 Vsup vsupply 0 {vdd}

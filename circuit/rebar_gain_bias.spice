@@ -1,0 +1,47 @@
+* rebar_gain_bias: tail, folding sinks, cascodes, level shifters and output capacitors of the gain stage
+
+.subckt rebar_gain_bias vdd vss tail foldn foldp gn gp lsn lsp vbp vbpc vbn vbnc
+
+* tail, 26 bias units
+XRT vdd st vss sky130_fd_pr__res_high_po W=5.73 L=12.8
+* 0.77 kohm, 0.2 V at 260 uA, the most the tail cascode can spare at ss_cold
+XMT tc vbp st vdd sky130_fd_pr__pfet_01v8_lvt W=416 L=1 nf=16 ad=120.64 as=120.64 pd=841.28 ps=841.28
+* 26 x the 16/1 bias unit, gm/ID near 11 for Vdsat near 0.15 V
+XMTC tail vbpc tc vdd sky130_fd_pr__pfet_01v8_lvt W=416 L=1 nf=16 ad=120.64 as=120.64 pd=841.28 ps=841.28
+* cascode keeps ID flat against the input common mode
+
+* folding sinks, 14.7 bias units each, L = 2 for flicker area
+XMSN foldn vbn ssn vss sky130_fd_pr__nfet_01v8 W=235.5 L=2 nf=16 ad=68.30 as=68.30 pd=480.28 ps=480.28
+XRSN ssn vss vss sky130_fd_pr__res_high_po W=5.73 L=34.72
+* 2 kohm, 0.3 V, cuts the sinks' flicker and thermal noise, limited by MD's drain at ff_hot
+XMSP foldp vbn ssp vss sky130_fd_pr__nfet_01v8 W=235.5 L=2 nf=16 ad=68.30 as=68.30 pd=480.28 ps=480.28
+XRSP ssp vss vss sky130_fd_pr__res_high_po W=5.73 L=34.72
+
+* NMOS cascodes, weak inversion for the most gm, L = 1 for flicker
+XMCN gn vbnc foldn vss sky130_fd_pr__nfet_01v8 W=25.6 L=1 nf=2 ad=7.42 as=7.42 pd=52.36 ps=52.36
+XMCP gp vbnc foldp vss sky130_fd_pr__nfet_01v8 W=25.6 L=1 nf=2 ad=7.42 as=7.42 pd=52.36 ps=52.36
+
+* level-shift sink bias, 4 uA
+* lsn sits only 0.34 V above vss at ss_cold, so the level-shift sinks cannot take the 0.3 V
+* degeneration of vbn. They get their own 0.1 V mirror, fed from a 0.4-unit PMOS copy.
+XMKB kc vbp kbs vdd sky130_fd_pr__pfet_01v8_lvt W=6.4 L=1 ad=1.86 as=1.86 pd=13.38 ps=13.38
+XRKB vdd kbs vss sky130_fd_pr__res_high_po W=1 L=150
+XMKBC kg vbpc kc vdd sky130_fd_pr__pfet_01v8_lvt W=6.4 L=1 ad=1.86 as=1.86 pd=13.38 ps=13.38
+XMKD kg kg skd vss sky130_fd_pr__nfet_01v8 W=25.6 L=2 nf=2 ad=7.42 as=7.42 pd=52.36 ps=52.36
+XRKD skd vss vss sky130_fd_pr__res_high_po W=1 L=75
+
+* level shifters, each in its own well
+XMLn lsn lsn gn gn sky130_fd_pr__pfet_01v8_lvt W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* puts the output at 1.1 to 1.3 V, inside the follower's input range
+XMKn lsn kg skn vss sky130_fd_pr__nfet_01v8 W=25.6 L=2 nf=2 ad=7.42 as=7.42 pd=52.36 ps=52.36
+XRKn skn vss vss sky130_fd_pr__res_high_po W=1 L=75
+XMLp lsp lsp gp gp sky130_fd_pr__pfet_01v8_lvt W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMKp lsp kg skp vss sky130_fd_pr__nfet_01v8 W=25.6 L=2 nf=2 ad=7.42 as=7.42 pd=52.36 ps=52.36
+XRKp skp vss vss sky130_fd_pr__res_high_po W=1 L=75
+
+* output capacitors
+XCN gn vdd sky130_fd_pr__cap_mim_m3_1 W=40 L=40
+* output pole near 4 MHz keeps the composite loop clear of its inner poles
+XCP gp vdd sky130_fd_pr__cap_mim_m3_1 W=40 L=40
+
+.ends rebar_gain_bias
