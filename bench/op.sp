@@ -60,6 +60,20 @@ let bias_mpc_vth = @m.xchan.xbias.xmpc.msky130_fd_pr__pfet_01v8_lvt[vth]
 let bias_mpc_id = @m.xchan.xbias.xmpc.msky130_fd_pr__pfet_01v8_lvt[id]
 let bias_mpc_gm = @m.xchan.xbias.xmpc.msky130_fd_pr__pfet_01v8_lvt[gm]
 echo "op bias_mpc $&bias_mpc_vgs $&bias_mpc_vds $&bias_mpc_vdsat $&bias_mpc_vth $&bias_mpc_id $&bias_mpc_gm"
+let bias_mpb_vgs = @m.xchan.xbias.xmpb.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let bias_mpb_vds = @m.xchan.xbias.xmpb.msky130_fd_pr__pfet_01v8_lvt[vds]
+let bias_mpb_vdsat = @m.xchan.xbias.xmpb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let bias_mpb_vth = @m.xchan.xbias.xmpb.msky130_fd_pr__pfet_01v8_lvt[vth]
+let bias_mpb_id = @m.xchan.xbias.xmpb.msky130_fd_pr__pfet_01v8_lvt[id]
+let bias_mpb_gm = @m.xchan.xbias.xmpb.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op bias_mpb $&bias_mpb_vgs $&bias_mpb_vds $&bias_mpb_vdsat $&bias_mpb_vth $&bias_mpb_id $&bias_mpb_gm"
+let bias_mn3_vgs = @m.xchan.xbias.xmn3.msky130_fd_pr__nfet_01v8[vgs]
+let bias_mn3_vds = @m.xchan.xbias.xmn3.msky130_fd_pr__nfet_01v8[vds]
+let bias_mn3_vdsat = @m.xchan.xbias.xmn3.msky130_fd_pr__nfet_01v8[vdsat]
+let bias_mn3_vth = @m.xchan.xbias.xmn3.msky130_fd_pr__nfet_01v8[vth]
+let bias_mn3_id = @m.xchan.xbias.xmn3.msky130_fd_pr__nfet_01v8[id]
+let bias_mn3_gm = @m.xchan.xbias.xmn3.msky130_fd_pr__nfet_01v8[gm]
+echo "op bias_mn3 $&bias_mn3_vgs $&bias_mn3_vds $&bias_mn3_vdsat $&bias_mn3_vth $&bias_mn3_id $&bias_mn3_gm"
 let bias_mf1_vgs = @m.xchan.xbias.xmf1.msky130_fd_pr__pfet_01v8_lvt[vgs]
 let bias_mf1_vds = @m.xchan.xbias.xmf1.msky130_fd_pr__pfet_01v8_lvt[vds]
 let bias_mf1_vdsat = @m.xchan.xbias.xmf1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
@@ -201,182 +215,183 @@ let bolo_m6_vth = @m.xchan.xbolo.xm6.msky130_fd_pr__pfet_01v8_lvt[vth]
 let bolo_m6_id = @m.xchan.xbolo.xm6.msky130_fd_pr__pfet_01v8_lvt[id]
 let bolo_m6_gm = @m.xchan.xbolo.xm6.msky130_fd_pr__pfet_01v8_lvt[gm]
 echo "op bolo_m6 $&bolo_m6_vgs $&bolo_m6_vds $&bolo_m6_vdsat $&bolo_m6_vth $&bolo_m6_id $&bolo_m6_gm"
-* rebar_gain as xgain
-let gain_mt_vgs = @m.xchan.xgain.xmt.msky130_fd_pr__pfet_01v8_lvt[vgs]
-let gain_mt_vds = @m.xchan.xgain.xmt.msky130_fd_pr__pfet_01v8_lvt[vds]
-let gain_mt_vdsat = @m.xchan.xgain.xmt.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let gain_mt_vth = @m.xchan.xgain.xmt.msky130_fd_pr__pfet_01v8_lvt[vth]
-let gain_mt_id = @m.xchan.xgain.xmt.msky130_fd_pr__pfet_01v8_lvt[id]
-let gain_mt_gm = @m.xchan.xgain.xmt.msky130_fd_pr__pfet_01v8_lvt[gm]
-echo "op gain_mt $&gain_mt_vgs $&gain_mt_vds $&gain_mt_vdsat $&gain_mt_vth $&gain_mt_id $&gain_mt_gm"
-let gain_mtc_vgs = @m.xchan.xgain.xmtc.msky130_fd_pr__pfet_01v8_lvt[vgs]
-let gain_mtc_vds = @m.xchan.xgain.xmtc.msky130_fd_pr__pfet_01v8_lvt[vds]
-let gain_mtc_vdsat = @m.xchan.xgain.xmtc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let gain_mtc_vth = @m.xchan.xgain.xmtc.msky130_fd_pr__pfet_01v8_lvt[vth]
-let gain_mtc_id = @m.xchan.xgain.xmtc.msky130_fd_pr__pfet_01v8_lvt[id]
-let gain_mtc_gm = @m.xchan.xgain.xmtc.msky130_fd_pr__pfet_01v8_lvt[gm]
-echo "op gain_mtc $&gain_mtc_vgs $&gain_mtc_vds $&gain_mtc_vdsat $&gain_mtc_vth $&gain_mtc_id $&gain_mtc_gm"
-let gain_mdn_vgs = @m.xchan.xgain.xmdn.msky130_fd_pr__pfet_01v8_lvt[vgs]
-let gain_mdn_vds = @m.xchan.xgain.xmdn.msky130_fd_pr__pfet_01v8_lvt[vds]
-let gain_mdn_vdsat = @m.xchan.xgain.xmdn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let gain_mdn_vth = @m.xchan.xgain.xmdn.msky130_fd_pr__pfet_01v8_lvt[vth]
-let gain_mdn_id = @m.xchan.xgain.xmdn.msky130_fd_pr__pfet_01v8_lvt[id]
-let gain_mdn_gm = @m.xchan.xgain.xmdn.msky130_fd_pr__pfet_01v8_lvt[gm]
-echo "op gain_mdn $&gain_mdn_vgs $&gain_mdn_vds $&gain_mdn_vdsat $&gain_mdn_vth $&gain_mdn_id $&gain_mdn_gm"
-let gain_mdp_vgs = @m.xchan.xgain.xmdp.msky130_fd_pr__pfet_01v8_lvt[vgs]
-let gain_mdp_vds = @m.xchan.xgain.xmdp.msky130_fd_pr__pfet_01v8_lvt[vds]
-let gain_mdp_vdsat = @m.xchan.xgain.xmdp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let gain_mdp_vth = @m.xchan.xgain.xmdp.msky130_fd_pr__pfet_01v8_lvt[vth]
-let gain_mdp_id = @m.xchan.xgain.xmdp.msky130_fd_pr__pfet_01v8_lvt[id]
-let gain_mdp_gm = @m.xchan.xgain.xmdp.msky130_fd_pr__pfet_01v8_lvt[gm]
-echo "op gain_mdp $&gain_mdp_vgs $&gain_mdp_vds $&gain_mdp_vdsat $&gain_mdp_vth $&gain_mdp_id $&gain_mdp_gm"
-let gain_msn_vgs = @m.xchan.xgain.xmsn.msky130_fd_pr__nfet_01v8[vgs]
-let gain_msn_vds = @m.xchan.xgain.xmsn.msky130_fd_pr__nfet_01v8[vds]
-let gain_msn_vdsat = @m.xchan.xgain.xmsn.msky130_fd_pr__nfet_01v8[vdsat]
-let gain_msn_vth = @m.xchan.xgain.xmsn.msky130_fd_pr__nfet_01v8[vth]
-let gain_msn_id = @m.xchan.xgain.xmsn.msky130_fd_pr__nfet_01v8[id]
-let gain_msn_gm = @m.xchan.xgain.xmsn.msky130_fd_pr__nfet_01v8[gm]
-echo "op gain_msn $&gain_msn_vgs $&gain_msn_vds $&gain_msn_vdsat $&gain_msn_vth $&gain_msn_id $&gain_msn_gm"
-let gain_msp_vgs = @m.xchan.xgain.xmsp.msky130_fd_pr__nfet_01v8[vgs]
-let gain_msp_vds = @m.xchan.xgain.xmsp.msky130_fd_pr__nfet_01v8[vds]
-let gain_msp_vdsat = @m.xchan.xgain.xmsp.msky130_fd_pr__nfet_01v8[vdsat]
-let gain_msp_vth = @m.xchan.xgain.xmsp.msky130_fd_pr__nfet_01v8[vth]
-let gain_msp_id = @m.xchan.xgain.xmsp.msky130_fd_pr__nfet_01v8[id]
-let gain_msp_gm = @m.xchan.xgain.xmsp.msky130_fd_pr__nfet_01v8[gm]
-echo "op gain_msp $&gain_msp_vgs $&gain_msp_vds $&gain_msp_vdsat $&gain_msp_vth $&gain_msp_id $&gain_msp_gm"
-let gain_mcn_vgs = @m.xchan.xgain.xmcn.msky130_fd_pr__nfet_01v8[vgs]
-let gain_mcn_vds = @m.xchan.xgain.xmcn.msky130_fd_pr__nfet_01v8[vds]
-let gain_mcn_vdsat = @m.xchan.xgain.xmcn.msky130_fd_pr__nfet_01v8[vdsat]
-let gain_mcn_vth = @m.xchan.xgain.xmcn.msky130_fd_pr__nfet_01v8[vth]
-let gain_mcn_id = @m.xchan.xgain.xmcn.msky130_fd_pr__nfet_01v8[id]
-let gain_mcn_gm = @m.xchan.xgain.xmcn.msky130_fd_pr__nfet_01v8[gm]
-echo "op gain_mcn $&gain_mcn_vgs $&gain_mcn_vds $&gain_mcn_vdsat $&gain_mcn_vth $&gain_mcn_id $&gain_mcn_gm"
-let gain_mcp_vgs = @m.xchan.xgain.xmcp.msky130_fd_pr__nfet_01v8[vgs]
-let gain_mcp_vds = @m.xchan.xgain.xmcp.msky130_fd_pr__nfet_01v8[vds]
-let gain_mcp_vdsat = @m.xchan.xgain.xmcp.msky130_fd_pr__nfet_01v8[vdsat]
-let gain_mcp_vth = @m.xchan.xgain.xmcp.msky130_fd_pr__nfet_01v8[vth]
-let gain_mcp_id = @m.xchan.xgain.xmcp.msky130_fd_pr__nfet_01v8[id]
-let gain_mcp_gm = @m.xchan.xgain.xmcp.msky130_fd_pr__nfet_01v8[gm]
-echo "op gain_mcp $&gain_mcp_vgs $&gain_mcp_vds $&gain_mcp_vdsat $&gain_mcp_vth $&gain_mcp_id $&gain_mcp_gm"
-let gain_mkb_vgs = @m.xchan.xgain.xmkb.msky130_fd_pr__pfet_01v8_lvt[vgs]
-let gain_mkb_vds = @m.xchan.xgain.xmkb.msky130_fd_pr__pfet_01v8_lvt[vds]
-let gain_mkb_vdsat = @m.xchan.xgain.xmkb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let gain_mkb_vth = @m.xchan.xgain.xmkb.msky130_fd_pr__pfet_01v8_lvt[vth]
-let gain_mkb_id = @m.xchan.xgain.xmkb.msky130_fd_pr__pfet_01v8_lvt[id]
-let gain_mkb_gm = @m.xchan.xgain.xmkb.msky130_fd_pr__pfet_01v8_lvt[gm]
-echo "op gain_mkb $&gain_mkb_vgs $&gain_mkb_vds $&gain_mkb_vdsat $&gain_mkb_vth $&gain_mkb_id $&gain_mkb_gm"
-let gain_mkbc_vgs = @m.xchan.xgain.xmkbc.msky130_fd_pr__pfet_01v8_lvt[vgs]
-let gain_mkbc_vds = @m.xchan.xgain.xmkbc.msky130_fd_pr__pfet_01v8_lvt[vds]
-let gain_mkbc_vdsat = @m.xchan.xgain.xmkbc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let gain_mkbc_vth = @m.xchan.xgain.xmkbc.msky130_fd_pr__pfet_01v8_lvt[vth]
-let gain_mkbc_id = @m.xchan.xgain.xmkbc.msky130_fd_pr__pfet_01v8_lvt[id]
-let gain_mkbc_gm = @m.xchan.xgain.xmkbc.msky130_fd_pr__pfet_01v8_lvt[gm]
-echo "op gain_mkbc $&gain_mkbc_vgs $&gain_mkbc_vds $&gain_mkbc_vdsat $&gain_mkbc_vth $&gain_mkbc_id $&gain_mkbc_gm"
-let gain_mkd_vgs = @m.xchan.xgain.xmkd.msky130_fd_pr__nfet_01v8[vgs]
-let gain_mkd_vds = @m.xchan.xgain.xmkd.msky130_fd_pr__nfet_01v8[vds]
-let gain_mkd_vdsat = @m.xchan.xgain.xmkd.msky130_fd_pr__nfet_01v8[vdsat]
-let gain_mkd_vth = @m.xchan.xgain.xmkd.msky130_fd_pr__nfet_01v8[vth]
-let gain_mkd_id = @m.xchan.xgain.xmkd.msky130_fd_pr__nfet_01v8[id]
-let gain_mkd_gm = @m.xchan.xgain.xmkd.msky130_fd_pr__nfet_01v8[gm]
-echo "op gain_mkd $&gain_mkd_vgs $&gain_mkd_vds $&gain_mkd_vdsat $&gain_mkd_vth $&gain_mkd_id $&gain_mkd_gm"
-let gain_m2n_vgs = @m.xchan.xgain.xm2n.msky130_fd_pr__pfet_01v8_lvt[vgs]
-let gain_m2n_vds = @m.xchan.xgain.xm2n.msky130_fd_pr__pfet_01v8_lvt[vds]
-let gain_m2n_vdsat = @m.xchan.xgain.xm2n.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let gain_m2n_vth = @m.xchan.xgain.xm2n.msky130_fd_pr__pfet_01v8_lvt[vth]
-let gain_m2n_id = @m.xchan.xgain.xm2n.msky130_fd_pr__pfet_01v8_lvt[id]
-let gain_m2n_gm = @m.xchan.xgain.xm2n.msky130_fd_pr__pfet_01v8_lvt[gm]
-echo "op gain_m2n $&gain_m2n_vgs $&gain_m2n_vds $&gain_m2n_vdsat $&gain_m2n_vth $&gain_m2n_id $&gain_m2n_gm"
-let gain_m3n_vgs = @m.xchan.xgain.xm3n.msky130_fd_pr__nfet_01v8_lvt[vgs]
-let gain_m3n_vds = @m.xchan.xgain.xm3n.msky130_fd_pr__nfet_01v8_lvt[vds]
-let gain_m3n_vdsat = @m.xchan.xgain.xm3n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let gain_m3n_vth = @m.xchan.xgain.xm3n.msky130_fd_pr__nfet_01v8_lvt[vth]
-let gain_m3n_id = @m.xchan.xgain.xm3n.msky130_fd_pr__nfet_01v8_lvt[id]
-let gain_m3n_gm = @m.xchan.xgain.xm3n.msky130_fd_pr__nfet_01v8_lvt[gm]
-echo "op gain_m3n $&gain_m3n_vgs $&gain_m3n_vds $&gain_m3n_vdsat $&gain_m3n_vth $&gain_m3n_id $&gain_m3n_gm"
-let gain_m4n_vgs = @m.xchan.xgain.xm4n.msky130_fd_pr__nfet_01v8_lvt[vgs]
-let gain_m4n_vds = @m.xchan.xgain.xm4n.msky130_fd_pr__nfet_01v8_lvt[vds]
-let gain_m4n_vdsat = @m.xchan.xgain.xm4n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let gain_m4n_vth = @m.xchan.xgain.xm4n.msky130_fd_pr__nfet_01v8_lvt[vth]
-let gain_m4n_id = @m.xchan.xgain.xm4n.msky130_fd_pr__nfet_01v8_lvt[id]
-let gain_m4n_gm = @m.xchan.xgain.xm4n.msky130_fd_pr__nfet_01v8_lvt[gm]
-echo "op gain_m4n $&gain_m4n_vgs $&gain_m4n_vds $&gain_m4n_vdsat $&gain_m4n_vth $&gain_m4n_id $&gain_m4n_gm"
-let gain_m5n_vgs = @m.xchan.xgain.xm5n.msky130_fd_pr__pfet_01v8_lvt[vgs]
-let gain_m5n_vds = @m.xchan.xgain.xm5n.msky130_fd_pr__pfet_01v8_lvt[vds]
-let gain_m5n_vdsat = @m.xchan.xgain.xm5n.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let gain_m5n_vth = @m.xchan.xgain.xm5n.msky130_fd_pr__pfet_01v8_lvt[vth]
-let gain_m5n_id = @m.xchan.xgain.xm5n.msky130_fd_pr__pfet_01v8_lvt[id]
-let gain_m5n_gm = @m.xchan.xgain.xm5n.msky130_fd_pr__pfet_01v8_lvt[gm]
-echo "op gain_m5n $&gain_m5n_vgs $&gain_m5n_vds $&gain_m5n_vdsat $&gain_m5n_vth $&gain_m5n_id $&gain_m5n_gm"
-let gain_m1n_vgs = @m.xchan.xgain.xm1n.msky130_fd_pr__pfet_01v8_lvt[vgs]
-let gain_m1n_vds = @m.xchan.xgain.xm1n.msky130_fd_pr__pfet_01v8_lvt[vds]
-let gain_m1n_vdsat = @m.xchan.xgain.xm1n.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let gain_m1n_vth = @m.xchan.xgain.xm1n.msky130_fd_pr__pfet_01v8_lvt[vth]
-let gain_m1n_id = @m.xchan.xgain.xm1n.msky130_fd_pr__pfet_01v8_lvt[id]
-let gain_m1n_gm = @m.xchan.xgain.xm1n.msky130_fd_pr__pfet_01v8_lvt[gm]
-echo "op gain_m1n $&gain_m1n_vgs $&gain_m1n_vds $&gain_m1n_vdsat $&gain_m1n_vth $&gain_m1n_id $&gain_m1n_gm"
-let gain_mln_vgs = @m.xchan.xgain.xmln.msky130_fd_pr__pfet_01v8_lvt[vgs]
-let gain_mln_vds = @m.xchan.xgain.xmln.msky130_fd_pr__pfet_01v8_lvt[vds]
-let gain_mln_vdsat = @m.xchan.xgain.xmln.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let gain_mln_vth = @m.xchan.xgain.xmln.msky130_fd_pr__pfet_01v8_lvt[vth]
-let gain_mln_id = @m.xchan.xgain.xmln.msky130_fd_pr__pfet_01v8_lvt[id]
-let gain_mln_gm = @m.xchan.xgain.xmln.msky130_fd_pr__pfet_01v8_lvt[gm]
-echo "op gain_mln $&gain_mln_vgs $&gain_mln_vds $&gain_mln_vdsat $&gain_mln_vth $&gain_mln_id $&gain_mln_gm"
-let gain_mkn_vgs = @m.xchan.xgain.xmkn.msky130_fd_pr__nfet_01v8[vgs]
-let gain_mkn_vds = @m.xchan.xgain.xmkn.msky130_fd_pr__nfet_01v8[vds]
-let gain_mkn_vdsat = @m.xchan.xgain.xmkn.msky130_fd_pr__nfet_01v8[vdsat]
-let gain_mkn_vth = @m.xchan.xgain.xmkn.msky130_fd_pr__nfet_01v8[vth]
-let gain_mkn_id = @m.xchan.xgain.xmkn.msky130_fd_pr__nfet_01v8[id]
-let gain_mkn_gm = @m.xchan.xgain.xmkn.msky130_fd_pr__nfet_01v8[gm]
-echo "op gain_mkn $&gain_mkn_vgs $&gain_mkn_vds $&gain_mkn_vdsat $&gain_mkn_vth $&gain_mkn_id $&gain_mkn_gm"
-let gain_m2p_vgs = @m.xchan.xgain.xm2p.msky130_fd_pr__pfet_01v8_lvt[vgs]
-let gain_m2p_vds = @m.xchan.xgain.xm2p.msky130_fd_pr__pfet_01v8_lvt[vds]
-let gain_m2p_vdsat = @m.xchan.xgain.xm2p.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let gain_m2p_vth = @m.xchan.xgain.xm2p.msky130_fd_pr__pfet_01v8_lvt[vth]
-let gain_m2p_id = @m.xchan.xgain.xm2p.msky130_fd_pr__pfet_01v8_lvt[id]
-let gain_m2p_gm = @m.xchan.xgain.xm2p.msky130_fd_pr__pfet_01v8_lvt[gm]
-echo "op gain_m2p $&gain_m2p_vgs $&gain_m2p_vds $&gain_m2p_vdsat $&gain_m2p_vth $&gain_m2p_id $&gain_m2p_gm"
-let gain_m3p_vgs = @m.xchan.xgain.xm3p.msky130_fd_pr__nfet_01v8_lvt[vgs]
-let gain_m3p_vds = @m.xchan.xgain.xm3p.msky130_fd_pr__nfet_01v8_lvt[vds]
-let gain_m3p_vdsat = @m.xchan.xgain.xm3p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let gain_m3p_vth = @m.xchan.xgain.xm3p.msky130_fd_pr__nfet_01v8_lvt[vth]
-let gain_m3p_id = @m.xchan.xgain.xm3p.msky130_fd_pr__nfet_01v8_lvt[id]
-let gain_m3p_gm = @m.xchan.xgain.xm3p.msky130_fd_pr__nfet_01v8_lvt[gm]
-echo "op gain_m3p $&gain_m3p_vgs $&gain_m3p_vds $&gain_m3p_vdsat $&gain_m3p_vth $&gain_m3p_id $&gain_m3p_gm"
-let gain_m4p_vgs = @m.xchan.xgain.xm4p.msky130_fd_pr__nfet_01v8_lvt[vgs]
-let gain_m4p_vds = @m.xchan.xgain.xm4p.msky130_fd_pr__nfet_01v8_lvt[vds]
-let gain_m4p_vdsat = @m.xchan.xgain.xm4p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let gain_m4p_vth = @m.xchan.xgain.xm4p.msky130_fd_pr__nfet_01v8_lvt[vth]
-let gain_m4p_id = @m.xchan.xgain.xm4p.msky130_fd_pr__nfet_01v8_lvt[id]
-let gain_m4p_gm = @m.xchan.xgain.xm4p.msky130_fd_pr__nfet_01v8_lvt[gm]
-echo "op gain_m4p $&gain_m4p_vgs $&gain_m4p_vds $&gain_m4p_vdsat $&gain_m4p_vth $&gain_m4p_id $&gain_m4p_gm"
-let gain_m5p_vgs = @m.xchan.xgain.xm5p.msky130_fd_pr__pfet_01v8_lvt[vgs]
-let gain_m5p_vds = @m.xchan.xgain.xm5p.msky130_fd_pr__pfet_01v8_lvt[vds]
-let gain_m5p_vdsat = @m.xchan.xgain.xm5p.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let gain_m5p_vth = @m.xchan.xgain.xm5p.msky130_fd_pr__pfet_01v8_lvt[vth]
-let gain_m5p_id = @m.xchan.xgain.xm5p.msky130_fd_pr__pfet_01v8_lvt[id]
-let gain_m5p_gm = @m.xchan.xgain.xm5p.msky130_fd_pr__pfet_01v8_lvt[gm]
-echo "op gain_m5p $&gain_m5p_vgs $&gain_m5p_vds $&gain_m5p_vdsat $&gain_m5p_vth $&gain_m5p_id $&gain_m5p_gm"
-let gain_m1p_vgs = @m.xchan.xgain.xm1p.msky130_fd_pr__pfet_01v8_lvt[vgs]
-let gain_m1p_vds = @m.xchan.xgain.xm1p.msky130_fd_pr__pfet_01v8_lvt[vds]
-let gain_m1p_vdsat = @m.xchan.xgain.xm1p.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let gain_m1p_vth = @m.xchan.xgain.xm1p.msky130_fd_pr__pfet_01v8_lvt[vth]
-let gain_m1p_id = @m.xchan.xgain.xm1p.msky130_fd_pr__pfet_01v8_lvt[id]
-let gain_m1p_gm = @m.xchan.xgain.xm1p.msky130_fd_pr__pfet_01v8_lvt[gm]
-echo "op gain_m1p $&gain_m1p_vgs $&gain_m1p_vds $&gain_m1p_vdsat $&gain_m1p_vth $&gain_m1p_id $&gain_m1p_gm"
-let gain_mlp_vgs = @m.xchan.xgain.xmlp.msky130_fd_pr__pfet_01v8_lvt[vgs]
-let gain_mlp_vds = @m.xchan.xgain.xmlp.msky130_fd_pr__pfet_01v8_lvt[vds]
-let gain_mlp_vdsat = @m.xchan.xgain.xmlp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let gain_mlp_vth = @m.xchan.xgain.xmlp.msky130_fd_pr__pfet_01v8_lvt[vth]
-let gain_mlp_id = @m.xchan.xgain.xmlp.msky130_fd_pr__pfet_01v8_lvt[id]
-let gain_mlp_gm = @m.xchan.xgain.xmlp.msky130_fd_pr__pfet_01v8_lvt[gm]
-echo "op gain_mlp $&gain_mlp_vgs $&gain_mlp_vds $&gain_mlp_vdsat $&gain_mlp_vth $&gain_mlp_id $&gain_mlp_gm"
-let gain_mkp_vgs = @m.xchan.xgain.xmkp.msky130_fd_pr__nfet_01v8[vgs]
-let gain_mkp_vds = @m.xchan.xgain.xmkp.msky130_fd_pr__nfet_01v8[vds]
-let gain_mkp_vdsat = @m.xchan.xgain.xmkp.msky130_fd_pr__nfet_01v8[vdsat]
-let gain_mkp_vth = @m.xchan.xgain.xmkp.msky130_fd_pr__nfet_01v8[vth]
-let gain_mkp_id = @m.xchan.xgain.xmkp.msky130_fd_pr__nfet_01v8[id]
-let gain_mkp_gm = @m.xchan.xgain.xmkp.msky130_fd_pr__nfet_01v8[gm]
-echo "op gain_mkp $&gain_mkp_vgs $&gain_mkp_vds $&gain_mkp_vdsat $&gain_mkp_vth $&gain_mkp_id $&gain_mkp_gm"
+* rebar_gain_core as xgain.xcore
+let core_mdn_vgs = @m.xchan.xgain.xcore.xmdn.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let core_mdn_vds = @m.xchan.xgain.xcore.xmdn.msky130_fd_pr__pfet_01v8_lvt[vds]
+let core_mdn_vdsat = @m.xchan.xgain.xcore.xmdn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let core_mdn_vth = @m.xchan.xgain.xcore.xmdn.msky130_fd_pr__pfet_01v8_lvt[vth]
+let core_mdn_id = @m.xchan.xgain.xcore.xmdn.msky130_fd_pr__pfet_01v8_lvt[id]
+let core_mdn_gm = @m.xchan.xgain.xcore.xmdn.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op core_mdn $&core_mdn_vgs $&core_mdn_vds $&core_mdn_vdsat $&core_mdn_vth $&core_mdn_id $&core_mdn_gm"
+let core_mdp_vgs = @m.xchan.xgain.xcore.xmdp.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let core_mdp_vds = @m.xchan.xgain.xcore.xmdp.msky130_fd_pr__pfet_01v8_lvt[vds]
+let core_mdp_vdsat = @m.xchan.xgain.xcore.xmdp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let core_mdp_vth = @m.xchan.xgain.xcore.xmdp.msky130_fd_pr__pfet_01v8_lvt[vth]
+let core_mdp_id = @m.xchan.xgain.xcore.xmdp.msky130_fd_pr__pfet_01v8_lvt[id]
+let core_mdp_gm = @m.xchan.xgain.xcore.xmdp.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op core_mdp $&core_mdp_vgs $&core_mdp_vds $&core_mdp_vdsat $&core_mdp_vth $&core_mdp_id $&core_mdp_gm"
+let core_m2n_vgs = @m.xchan.xgain.xcore.xm2n.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let core_m2n_vds = @m.xchan.xgain.xcore.xm2n.msky130_fd_pr__pfet_01v8_lvt[vds]
+let core_m2n_vdsat = @m.xchan.xgain.xcore.xm2n.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let core_m2n_vth = @m.xchan.xgain.xcore.xm2n.msky130_fd_pr__pfet_01v8_lvt[vth]
+let core_m2n_id = @m.xchan.xgain.xcore.xm2n.msky130_fd_pr__pfet_01v8_lvt[id]
+let core_m2n_gm = @m.xchan.xgain.xcore.xm2n.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op core_m2n $&core_m2n_vgs $&core_m2n_vds $&core_m2n_vdsat $&core_m2n_vth $&core_m2n_id $&core_m2n_gm"
+let core_m3n_vgs = @m.xchan.xgain.xcore.xm3n.msky130_fd_pr__nfet_01v8_lvt[vgs]
+let core_m3n_vds = @m.xchan.xgain.xcore.xm3n.msky130_fd_pr__nfet_01v8_lvt[vds]
+let core_m3n_vdsat = @m.xchan.xgain.xcore.xm3n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let core_m3n_vth = @m.xchan.xgain.xcore.xm3n.msky130_fd_pr__nfet_01v8_lvt[vth]
+let core_m3n_id = @m.xchan.xgain.xcore.xm3n.msky130_fd_pr__nfet_01v8_lvt[id]
+let core_m3n_gm = @m.xchan.xgain.xcore.xm3n.msky130_fd_pr__nfet_01v8_lvt[gm]
+echo "op core_m3n $&core_m3n_vgs $&core_m3n_vds $&core_m3n_vdsat $&core_m3n_vth $&core_m3n_id $&core_m3n_gm"
+let core_m4n_vgs = @m.xchan.xgain.xcore.xm4n.msky130_fd_pr__nfet_01v8_lvt[vgs]
+let core_m4n_vds = @m.xchan.xgain.xcore.xm4n.msky130_fd_pr__nfet_01v8_lvt[vds]
+let core_m4n_vdsat = @m.xchan.xgain.xcore.xm4n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let core_m4n_vth = @m.xchan.xgain.xcore.xm4n.msky130_fd_pr__nfet_01v8_lvt[vth]
+let core_m4n_id = @m.xchan.xgain.xcore.xm4n.msky130_fd_pr__nfet_01v8_lvt[id]
+let core_m4n_gm = @m.xchan.xgain.xcore.xm4n.msky130_fd_pr__nfet_01v8_lvt[gm]
+echo "op core_m4n $&core_m4n_vgs $&core_m4n_vds $&core_m4n_vdsat $&core_m4n_vth $&core_m4n_id $&core_m4n_gm"
+let core_m5n_vgs = @m.xchan.xgain.xcore.xm5n.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let core_m5n_vds = @m.xchan.xgain.xcore.xm5n.msky130_fd_pr__pfet_01v8_lvt[vds]
+let core_m5n_vdsat = @m.xchan.xgain.xcore.xm5n.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let core_m5n_vth = @m.xchan.xgain.xcore.xm5n.msky130_fd_pr__pfet_01v8_lvt[vth]
+let core_m5n_id = @m.xchan.xgain.xcore.xm5n.msky130_fd_pr__pfet_01v8_lvt[id]
+let core_m5n_gm = @m.xchan.xgain.xcore.xm5n.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op core_m5n $&core_m5n_vgs $&core_m5n_vds $&core_m5n_vdsat $&core_m5n_vth $&core_m5n_id $&core_m5n_gm"
+let core_m1n_vgs = @m.xchan.xgain.xcore.xm1n.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let core_m1n_vds = @m.xchan.xgain.xcore.xm1n.msky130_fd_pr__pfet_01v8_lvt[vds]
+let core_m1n_vdsat = @m.xchan.xgain.xcore.xm1n.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let core_m1n_vth = @m.xchan.xgain.xcore.xm1n.msky130_fd_pr__pfet_01v8_lvt[vth]
+let core_m1n_id = @m.xchan.xgain.xcore.xm1n.msky130_fd_pr__pfet_01v8_lvt[id]
+let core_m1n_gm = @m.xchan.xgain.xcore.xm1n.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op core_m1n $&core_m1n_vgs $&core_m1n_vds $&core_m1n_vdsat $&core_m1n_vth $&core_m1n_id $&core_m1n_gm"
+let core_m2p_vgs = @m.xchan.xgain.xcore.xm2p.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let core_m2p_vds = @m.xchan.xgain.xcore.xm2p.msky130_fd_pr__pfet_01v8_lvt[vds]
+let core_m2p_vdsat = @m.xchan.xgain.xcore.xm2p.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let core_m2p_vth = @m.xchan.xgain.xcore.xm2p.msky130_fd_pr__pfet_01v8_lvt[vth]
+let core_m2p_id = @m.xchan.xgain.xcore.xm2p.msky130_fd_pr__pfet_01v8_lvt[id]
+let core_m2p_gm = @m.xchan.xgain.xcore.xm2p.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op core_m2p $&core_m2p_vgs $&core_m2p_vds $&core_m2p_vdsat $&core_m2p_vth $&core_m2p_id $&core_m2p_gm"
+let core_m3p_vgs = @m.xchan.xgain.xcore.xm3p.msky130_fd_pr__nfet_01v8_lvt[vgs]
+let core_m3p_vds = @m.xchan.xgain.xcore.xm3p.msky130_fd_pr__nfet_01v8_lvt[vds]
+let core_m3p_vdsat = @m.xchan.xgain.xcore.xm3p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let core_m3p_vth = @m.xchan.xgain.xcore.xm3p.msky130_fd_pr__nfet_01v8_lvt[vth]
+let core_m3p_id = @m.xchan.xgain.xcore.xm3p.msky130_fd_pr__nfet_01v8_lvt[id]
+let core_m3p_gm = @m.xchan.xgain.xcore.xm3p.msky130_fd_pr__nfet_01v8_lvt[gm]
+echo "op core_m3p $&core_m3p_vgs $&core_m3p_vds $&core_m3p_vdsat $&core_m3p_vth $&core_m3p_id $&core_m3p_gm"
+let core_m4p_vgs = @m.xchan.xgain.xcore.xm4p.msky130_fd_pr__nfet_01v8_lvt[vgs]
+let core_m4p_vds = @m.xchan.xgain.xcore.xm4p.msky130_fd_pr__nfet_01v8_lvt[vds]
+let core_m4p_vdsat = @m.xchan.xgain.xcore.xm4p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let core_m4p_vth = @m.xchan.xgain.xcore.xm4p.msky130_fd_pr__nfet_01v8_lvt[vth]
+let core_m4p_id = @m.xchan.xgain.xcore.xm4p.msky130_fd_pr__nfet_01v8_lvt[id]
+let core_m4p_gm = @m.xchan.xgain.xcore.xm4p.msky130_fd_pr__nfet_01v8_lvt[gm]
+echo "op core_m4p $&core_m4p_vgs $&core_m4p_vds $&core_m4p_vdsat $&core_m4p_vth $&core_m4p_id $&core_m4p_gm"
+let core_m5p_vgs = @m.xchan.xgain.xcore.xm5p.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let core_m5p_vds = @m.xchan.xgain.xcore.xm5p.msky130_fd_pr__pfet_01v8_lvt[vds]
+let core_m5p_vdsat = @m.xchan.xgain.xcore.xm5p.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let core_m5p_vth = @m.xchan.xgain.xcore.xm5p.msky130_fd_pr__pfet_01v8_lvt[vth]
+let core_m5p_id = @m.xchan.xgain.xcore.xm5p.msky130_fd_pr__pfet_01v8_lvt[id]
+let core_m5p_gm = @m.xchan.xgain.xcore.xm5p.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op core_m5p $&core_m5p_vgs $&core_m5p_vds $&core_m5p_vdsat $&core_m5p_vth $&core_m5p_id $&core_m5p_gm"
+let core_m1p_vgs = @m.xchan.xgain.xcore.xm1p.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let core_m1p_vds = @m.xchan.xgain.xcore.xm1p.msky130_fd_pr__pfet_01v8_lvt[vds]
+let core_m1p_vdsat = @m.xchan.xgain.xcore.xm1p.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let core_m1p_vth = @m.xchan.xgain.xcore.xm1p.msky130_fd_pr__pfet_01v8_lvt[vth]
+let core_m1p_id = @m.xchan.xgain.xcore.xm1p.msky130_fd_pr__pfet_01v8_lvt[id]
+let core_m1p_gm = @m.xchan.xgain.xcore.xm1p.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op core_m1p $&core_m1p_vgs $&core_m1p_vds $&core_m1p_vdsat $&core_m1p_vth $&core_m1p_id $&core_m1p_gm"
+* rebar_gain_bias as xgain.xgbias
+let gbias_mt_vgs = @m.xchan.xgain.xgbias.xmt.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let gbias_mt_vds = @m.xchan.xgain.xgbias.xmt.msky130_fd_pr__pfet_01v8_lvt[vds]
+let gbias_mt_vdsat = @m.xchan.xgain.xgbias.xmt.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let gbias_mt_vth = @m.xchan.xgain.xgbias.xmt.msky130_fd_pr__pfet_01v8_lvt[vth]
+let gbias_mt_id = @m.xchan.xgain.xgbias.xmt.msky130_fd_pr__pfet_01v8_lvt[id]
+let gbias_mt_gm = @m.xchan.xgain.xgbias.xmt.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op gbias_mt $&gbias_mt_vgs $&gbias_mt_vds $&gbias_mt_vdsat $&gbias_mt_vth $&gbias_mt_id $&gbias_mt_gm"
+let gbias_mtc_vgs = @m.xchan.xgain.xgbias.xmtc.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let gbias_mtc_vds = @m.xchan.xgain.xgbias.xmtc.msky130_fd_pr__pfet_01v8_lvt[vds]
+let gbias_mtc_vdsat = @m.xchan.xgain.xgbias.xmtc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let gbias_mtc_vth = @m.xchan.xgain.xgbias.xmtc.msky130_fd_pr__pfet_01v8_lvt[vth]
+let gbias_mtc_id = @m.xchan.xgain.xgbias.xmtc.msky130_fd_pr__pfet_01v8_lvt[id]
+let gbias_mtc_gm = @m.xchan.xgain.xgbias.xmtc.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op gbias_mtc $&gbias_mtc_vgs $&gbias_mtc_vds $&gbias_mtc_vdsat $&gbias_mtc_vth $&gbias_mtc_id $&gbias_mtc_gm"
+let gbias_msn_vgs = @m.xchan.xgain.xgbias.xmsn.msky130_fd_pr__nfet_01v8[vgs]
+let gbias_msn_vds = @m.xchan.xgain.xgbias.xmsn.msky130_fd_pr__nfet_01v8[vds]
+let gbias_msn_vdsat = @m.xchan.xgain.xgbias.xmsn.msky130_fd_pr__nfet_01v8[vdsat]
+let gbias_msn_vth = @m.xchan.xgain.xgbias.xmsn.msky130_fd_pr__nfet_01v8[vth]
+let gbias_msn_id = @m.xchan.xgain.xgbias.xmsn.msky130_fd_pr__nfet_01v8[id]
+let gbias_msn_gm = @m.xchan.xgain.xgbias.xmsn.msky130_fd_pr__nfet_01v8[gm]
+echo "op gbias_msn $&gbias_msn_vgs $&gbias_msn_vds $&gbias_msn_vdsat $&gbias_msn_vth $&gbias_msn_id $&gbias_msn_gm"
+let gbias_msp_vgs = @m.xchan.xgain.xgbias.xmsp.msky130_fd_pr__nfet_01v8[vgs]
+let gbias_msp_vds = @m.xchan.xgain.xgbias.xmsp.msky130_fd_pr__nfet_01v8[vds]
+let gbias_msp_vdsat = @m.xchan.xgain.xgbias.xmsp.msky130_fd_pr__nfet_01v8[vdsat]
+let gbias_msp_vth = @m.xchan.xgain.xgbias.xmsp.msky130_fd_pr__nfet_01v8[vth]
+let gbias_msp_id = @m.xchan.xgain.xgbias.xmsp.msky130_fd_pr__nfet_01v8[id]
+let gbias_msp_gm = @m.xchan.xgain.xgbias.xmsp.msky130_fd_pr__nfet_01v8[gm]
+echo "op gbias_msp $&gbias_msp_vgs $&gbias_msp_vds $&gbias_msp_vdsat $&gbias_msp_vth $&gbias_msp_id $&gbias_msp_gm"
+let gbias_mcn_vgs = @m.xchan.xgain.xgbias.xmcn.msky130_fd_pr__nfet_01v8[vgs]
+let gbias_mcn_vds = @m.xchan.xgain.xgbias.xmcn.msky130_fd_pr__nfet_01v8[vds]
+let gbias_mcn_vdsat = @m.xchan.xgain.xgbias.xmcn.msky130_fd_pr__nfet_01v8[vdsat]
+let gbias_mcn_vth = @m.xchan.xgain.xgbias.xmcn.msky130_fd_pr__nfet_01v8[vth]
+let gbias_mcn_id = @m.xchan.xgain.xgbias.xmcn.msky130_fd_pr__nfet_01v8[id]
+let gbias_mcn_gm = @m.xchan.xgain.xgbias.xmcn.msky130_fd_pr__nfet_01v8[gm]
+echo "op gbias_mcn $&gbias_mcn_vgs $&gbias_mcn_vds $&gbias_mcn_vdsat $&gbias_mcn_vth $&gbias_mcn_id $&gbias_mcn_gm"
+let gbias_mcp_vgs = @m.xchan.xgain.xgbias.xmcp.msky130_fd_pr__nfet_01v8[vgs]
+let gbias_mcp_vds = @m.xchan.xgain.xgbias.xmcp.msky130_fd_pr__nfet_01v8[vds]
+let gbias_mcp_vdsat = @m.xchan.xgain.xgbias.xmcp.msky130_fd_pr__nfet_01v8[vdsat]
+let gbias_mcp_vth = @m.xchan.xgain.xgbias.xmcp.msky130_fd_pr__nfet_01v8[vth]
+let gbias_mcp_id = @m.xchan.xgain.xgbias.xmcp.msky130_fd_pr__nfet_01v8[id]
+let gbias_mcp_gm = @m.xchan.xgain.xgbias.xmcp.msky130_fd_pr__nfet_01v8[gm]
+echo "op gbias_mcp $&gbias_mcp_vgs $&gbias_mcp_vds $&gbias_mcp_vdsat $&gbias_mcp_vth $&gbias_mcp_id $&gbias_mcp_gm"
+let gbias_mkb_vgs = @m.xchan.xgain.xgbias.xmkb.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let gbias_mkb_vds = @m.xchan.xgain.xgbias.xmkb.msky130_fd_pr__pfet_01v8_lvt[vds]
+let gbias_mkb_vdsat = @m.xchan.xgain.xgbias.xmkb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let gbias_mkb_vth = @m.xchan.xgain.xgbias.xmkb.msky130_fd_pr__pfet_01v8_lvt[vth]
+let gbias_mkb_id = @m.xchan.xgain.xgbias.xmkb.msky130_fd_pr__pfet_01v8_lvt[id]
+let gbias_mkb_gm = @m.xchan.xgain.xgbias.xmkb.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op gbias_mkb $&gbias_mkb_vgs $&gbias_mkb_vds $&gbias_mkb_vdsat $&gbias_mkb_vth $&gbias_mkb_id $&gbias_mkb_gm"
+let gbias_mkbc_vgs = @m.xchan.xgain.xgbias.xmkbc.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let gbias_mkbc_vds = @m.xchan.xgain.xgbias.xmkbc.msky130_fd_pr__pfet_01v8_lvt[vds]
+let gbias_mkbc_vdsat = @m.xchan.xgain.xgbias.xmkbc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let gbias_mkbc_vth = @m.xchan.xgain.xgbias.xmkbc.msky130_fd_pr__pfet_01v8_lvt[vth]
+let gbias_mkbc_id = @m.xchan.xgain.xgbias.xmkbc.msky130_fd_pr__pfet_01v8_lvt[id]
+let gbias_mkbc_gm = @m.xchan.xgain.xgbias.xmkbc.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op gbias_mkbc $&gbias_mkbc_vgs $&gbias_mkbc_vds $&gbias_mkbc_vdsat $&gbias_mkbc_vth $&gbias_mkbc_id $&gbias_mkbc_gm"
+let gbias_mkd_vgs = @m.xchan.xgain.xgbias.xmkd.msky130_fd_pr__nfet_01v8[vgs]
+let gbias_mkd_vds = @m.xchan.xgain.xgbias.xmkd.msky130_fd_pr__nfet_01v8[vds]
+let gbias_mkd_vdsat = @m.xchan.xgain.xgbias.xmkd.msky130_fd_pr__nfet_01v8[vdsat]
+let gbias_mkd_vth = @m.xchan.xgain.xgbias.xmkd.msky130_fd_pr__nfet_01v8[vth]
+let gbias_mkd_id = @m.xchan.xgain.xgbias.xmkd.msky130_fd_pr__nfet_01v8[id]
+let gbias_mkd_gm = @m.xchan.xgain.xgbias.xmkd.msky130_fd_pr__nfet_01v8[gm]
+echo "op gbias_mkd $&gbias_mkd_vgs $&gbias_mkd_vds $&gbias_mkd_vdsat $&gbias_mkd_vth $&gbias_mkd_id $&gbias_mkd_gm"
+let gbias_mln_vgs = @m.xchan.xgain.xgbias.xmln.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let gbias_mln_vds = @m.xchan.xgain.xgbias.xmln.msky130_fd_pr__pfet_01v8_lvt[vds]
+let gbias_mln_vdsat = @m.xchan.xgain.xgbias.xmln.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let gbias_mln_vth = @m.xchan.xgain.xgbias.xmln.msky130_fd_pr__pfet_01v8_lvt[vth]
+let gbias_mln_id = @m.xchan.xgain.xgbias.xmln.msky130_fd_pr__pfet_01v8_lvt[id]
+let gbias_mln_gm = @m.xchan.xgain.xgbias.xmln.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op gbias_mln $&gbias_mln_vgs $&gbias_mln_vds $&gbias_mln_vdsat $&gbias_mln_vth $&gbias_mln_id $&gbias_mln_gm"
+let gbias_mkn_vgs = @m.xchan.xgain.xgbias.xmkn.msky130_fd_pr__nfet_01v8[vgs]
+let gbias_mkn_vds = @m.xchan.xgain.xgbias.xmkn.msky130_fd_pr__nfet_01v8[vds]
+let gbias_mkn_vdsat = @m.xchan.xgain.xgbias.xmkn.msky130_fd_pr__nfet_01v8[vdsat]
+let gbias_mkn_vth = @m.xchan.xgain.xgbias.xmkn.msky130_fd_pr__nfet_01v8[vth]
+let gbias_mkn_id = @m.xchan.xgain.xgbias.xmkn.msky130_fd_pr__nfet_01v8[id]
+let gbias_mkn_gm = @m.xchan.xgain.xgbias.xmkn.msky130_fd_pr__nfet_01v8[gm]
+echo "op gbias_mkn $&gbias_mkn_vgs $&gbias_mkn_vds $&gbias_mkn_vdsat $&gbias_mkn_vth $&gbias_mkn_id $&gbias_mkn_gm"
+let gbias_mlp_vgs = @m.xchan.xgain.xgbias.xmlp.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let gbias_mlp_vds = @m.xchan.xgain.xgbias.xmlp.msky130_fd_pr__pfet_01v8_lvt[vds]
+let gbias_mlp_vdsat = @m.xchan.xgain.xgbias.xmlp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let gbias_mlp_vth = @m.xchan.xgain.xgbias.xmlp.msky130_fd_pr__pfet_01v8_lvt[vth]
+let gbias_mlp_id = @m.xchan.xgain.xgbias.xmlp.msky130_fd_pr__pfet_01v8_lvt[id]
+let gbias_mlp_gm = @m.xchan.xgain.xgbias.xmlp.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op gbias_mlp $&gbias_mlp_vgs $&gbias_mlp_vds $&gbias_mlp_vdsat $&gbias_mlp_vth $&gbias_mlp_id $&gbias_mlp_gm"
+let gbias_mkp_vgs = @m.xchan.xgain.xgbias.xmkp.msky130_fd_pr__nfet_01v8[vgs]
+let gbias_mkp_vds = @m.xchan.xgain.xgbias.xmkp.msky130_fd_pr__nfet_01v8[vds]
+let gbias_mkp_vdsat = @m.xchan.xgain.xgbias.xmkp.msky130_fd_pr__nfet_01v8[vdsat]
+let gbias_mkp_vth = @m.xchan.xgain.xgbias.xmkp.msky130_fd_pr__nfet_01v8[vth]
+let gbias_mkp_id = @m.xchan.xgain.xgbias.xmkp.msky130_fd_pr__nfet_01v8[id]
+let gbias_mkp_gm = @m.xchan.xgain.xgbias.xmkp.msky130_fd_pr__nfet_01v8[gm]
+echo "op gbias_mkp $&gbias_mkp_vgs $&gbias_mkp_vds $&gbias_mkp_vdsat $&gbias_mkp_vth $&gbias_mkp_id $&gbias_mkp_gm"
 * rebar_follower as xfolp
 let folp_mb_vgs = @m.xchan.xfolp.xmb.msky130_fd_pr__nfet_01v8[vgs]
 let folp_mb_vds = @m.xchan.xfolp.xmb.msky130_fd_pr__nfet_01v8[vds]
@@ -480,11 +495,12 @@ echo "op foln_mo $&foln_mo_vgs $&foln_mo_vds $&foln_mo_vdsat $&foln_mo_vth $&fol
 echo "node gp $&v(xchan.gp)"
 echo "node gn $&v(xchan.gn)"
 echo "node xgain.lsn $&v(xchan.xgain.lsn)"
-echo "node xgain.m3n $&v(xchan.xgain.m3n)"
-echo "node xgain.m5n $&v(xchan.xgain.m5n)"
+echo "node xgain.xcore.m3n $&v(xchan.xgain.xcore.m3n)"
+echo "node xgain.xcore.m5n $&v(xchan.xgain.xcore.m5n)"
 echo "node xgain.foldn $&v(xchan.xgain.foldn)"
 echo "node xgain.tail $&v(xchan.xgain.tail)"
 echo "node xfolp.drive $&v(xchan.xfolp.drive)"
+echo "node iref $&v(iref)"
 echo "node bolo_act $&v(bolo_act)"
 echo "node bolo_blind $&v(bolo_blind)"
 echo "node outp $&v(outp)"

@@ -6,7 +6,8 @@ XRC iref vbnc vss sky130_fd_pr__res_high_po W=1 L=3
 * cascode gates draw no current, so this only filters
 XRB iref vbn vss sky130_fd_pr__res_high_po W=1 L=66
 * 22 kohm, puts the sink drains about 0.15 V above their degeneration plus Vdsat
-XMNC vbn iref cn vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMNC vbn iref cn vss sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+* wide, so its low Vgs leaves XMN 66 mV over Vdsat at ff_hot
 XMN cn vbn sn vss sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * bias unit, 10 uA, gm/ID near 16
 XRN sn vss vss sky130_fd_pr__res_high_po W=1 L=90
@@ -15,24 +16,34 @@ XRN sn vss vss sky130_fd_pr__res_high_po W=1 L=90
 * NMOS unit feeding the PMOS reference
 XMN2 cn2 vbn sn2 vss sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XRN2 sn2 vss vss sky130_fd_pr__res_high_po W=1 L=90
-XMNC2 vbpc iref cn2 vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMNC2 vbp iref cn2 vss sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+* drains into vbp, not vbpc, so the cascode keeps 0.13 V over Vdsat at ss_cold
 
-* PMOS reference, wide-swing cascode
+* PMOS reference, cascode diode
 XRP vdd sp vss sky130_fd_pr__res_high_po W=1 L=60
 * 20 kohm, 0.2 V like the tail
 XMP cp vbp sp vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMPC vbp vbpc cp vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XRBP vbp vbpc vss sky130_fd_pr__res_high_po W=1 L=60
-* 20 kohm, keeps the tail source out of triode under its cascode
+XMPC vbp vbpc cp vdd sky130_fd_pr__pfet_01v8_lvt W=48 L=1 nf=3 ad=13.92 as=13.92 pd=97.74 ps=97.74
+* three units wide for a low Vdsat. Vsd of XMP and XMPC add up to Vsg of XMP, which leaves
+* only about 0.2 V for both at ff_hot.
+
+* PMOS cascode gate from its own diode, 5 uA
+XRPB vdd spb vss sky130_fd_pr__res_high_po W=1 L=90
+XMPB vbpc vbpc spb vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=1.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* A narrow diode alone sat vbpc too low at ff_hot and a degenerated wide one too high at
+* ss_cold. Half of each keeps XMP and XMPC at least 57 mV over Vdsat at every corner.
+XMN3 vbpc vbn sn3 vss sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRN3 sn3 vss vss sky130_fd_pr__res_high_po W=1 L=180
 
 * follower bias, 2.5 uA each
 * A quarter of the PMOS unit with four times its resistor. The followers cancel this current's noise.
 XRF1 vdd sf1 vss sky130_fd_pr__res_high_po W=1 L=240
 XMF1 cf1 vbp sf1 vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMFC1 ifolp vbpc cf1 vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFC1 ifolp vbpc cf1 vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* cascodes scaled with XMPC, so every copy sees the Vsd of XMP
 XRF2 vdd sf2 vss sky130_fd_pr__res_high_po W=1 L=240
 XMF2 cf2 vbp sf2 vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMFC2 ifoln vbpc cf2 vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFC2 ifoln vbpc cf2 vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * bolometer replica sink, 10 uA
 * The sink copies the NMOS reference at half current and turns it around twice. It takes

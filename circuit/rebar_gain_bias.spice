@@ -7,8 +7,8 @@ XRT vdd st vss sky130_fd_pr__res_high_po W=5.73 L=12.8
 * 0.77 kohm, 0.2 V at 260 uA, the most the tail cascode can spare at ss_cold
 XMT tc vbp st vdd sky130_fd_pr__pfet_01v8_lvt W=416 L=1 nf=16 ad=120.64 as=120.64 pd=841.28 ps=841.28
 * 26 x the 16/1 bias unit, gm/ID near 11 for Vdsat near 0.15 V
-XMTC tail vbpc tc vdd sky130_fd_pr__pfet_01v8_lvt W=416 L=1 nf=16 ad=120.64 as=120.64 pd=841.28 ps=841.28
-* cascode keeps ID flat against the input common mode
+XMTC tail vbpc tc vdd sky130_fd_pr__pfet_01v8_lvt W=1248 L=1 nf=48 ad=361.92 as=361.92 pd=2523.84 ps=2523.84
+* cascode keeps ID flat against the input common mode, three units wide like XMPC
 
 * folding sinks, 14.7 bias units each, L = 2 for flicker area
 XMSN foldn vbn ssn vss sky130_fd_pr__nfet_01v8 W=235.5 L=2 nf=16 ad=68.30 as=68.30 pd=480.28 ps=480.28
@@ -18,15 +18,16 @@ XMSP foldp vbn ssp vss sky130_fd_pr__nfet_01v8 W=235.5 L=2 nf=16 ad=68.30 as=68.
 XRSP ssp vss vss sky130_fd_pr__res_high_po W=5.73 L=34.72
 
 * NMOS cascodes, weak inversion for the most gm, L = 1 for flicker
-XMCN gn vbnc foldn vss sky130_fd_pr__nfet_01v8 W=25.6 L=1 nf=2 ad=7.42 as=7.42 pd=52.36 ps=52.36
-XMCP gp vbnc foldp vss sky130_fd_pr__nfet_01v8 W=25.6 L=1 nf=2 ad=7.42 as=7.42 pd=52.36 ps=52.36
+* Wide, so that the folding node loses less of MD's current to the sink and MD's own gds.
+XMCN gn vbnc foldn vss sky130_fd_pr__nfet_01v8 W=51.2 L=1 nf=4 ad=14.85 as=14.85 pd=104.72 ps=104.72
+XMCP gp vbnc foldp vss sky130_fd_pr__nfet_01v8 W=51.2 L=1 nf=4 ad=14.85 as=14.85 pd=104.72 ps=104.72
 
 * level-shift sink bias, 4 uA
 * lsn sits only 0.34 V above vss at ss_cold, so the level-shift sinks cannot take the 0.3 V
 * degeneration of vbn. They get their own 0.1 V mirror, fed from a 0.4-unit PMOS copy.
 XMKB kc vbp kbs vdd sky130_fd_pr__pfet_01v8_lvt W=6.4 L=1 ad=1.86 as=1.86 pd=13.38 ps=13.38
 XRKB vdd kbs vss sky130_fd_pr__res_high_po W=1 L=150
-XMKBC kg vbpc kc vdd sky130_fd_pr__pfet_01v8_lvt W=6.4 L=1 ad=1.86 as=1.86 pd=13.38 ps=13.38
+XMKBC kg vbpc kc vdd sky130_fd_pr__pfet_01v8_lvt W=19.2 L=1 ad=5.57 as=5.57 pd=39.18 ps=39.18
 XMKD kg kg skd vss sky130_fd_pr__nfet_01v8 W=25.6 L=2 nf=2 ad=7.42 as=7.42 pd=52.36 ps=52.36
 XRKD skd vss vss sky130_fd_pr__res_high_po W=1 L=75
 

@@ -10,13 +10,15 @@ ROOT = Path(__file__).resolve().parent.parent
 INSTANCES = {
     "rebar_bias": ["xbias"],
     "rebar_bolo_bias": ["xbolo"],
-    "rebar_gain": ["xgain"],
+    "rebar_gain_core": ["xgain.xcore"],
+    "rebar_gain_bias": ["xgain.xgbias"],
     "rebar_follower": ["xfolp", "xfoln"],
 }
 
 DEVICE = re.compile(r"^(X\S+)\s.*\b(sky130_fd_pr__[np]fet_01v8(?:_lvt)?)\b", re.IGNORECASE)
 
 HEAD = """REBAR op: operating point of every MOS in the channel (typed out by scripts/gen_op_bench.py)
+.include ../circuit/rebar_gain.spice
 .include ../circuit/rebar_channel.spice
 
 Vsup vsupply 0 {vdd}
@@ -57,16 +59,16 @@ def main():
             lines.append(f"* {cell} as {instance}")
             for name, model in devices(root, cell):
                 path = f"@m.xchan.{instance}.{name}.m{model}"
-                label = f"{instance[1:]}_{name[1:]}"
+                label = f"{instance.split('.')[-1][1:]}_{name[1:]}"
                 for quantity in ("vgs", "vds", "vdsat", "vth", "id", "gm"):
                     lines.append(f"let {label}_{quantity} = {path}[{quantity}]")
                 lines.append(
                     f'echo "op {label} $&{label}_vgs $&{label}_vds $&{label}_vdsat '
                     f'$&{label}_vth $&{label}_id $&{label}_gm"'
                 )
-    for node in ("gp", "gn", "xgain.lsn", "xgain.m3n", "xgain.m5n", "xgain.foldn", "xgain.tail", "xfolp.drive"):
+    for node in ("gp", "gn", "xgain.lsn", "xgain.xcore.m3n", "xgain.xcore.m5n", "xgain.foldn", "xgain.tail", "xfolp.drive"):
         lines.append(f'echo "node {node} $&v(xchan.{node})"')
-    for node in ("bolo_act", "bolo_blind", "outp", "outn"):
+    for node in ("iref", "bolo_act", "bolo_blind", "outp", "outn"):
         lines.append(f'echo "node {node} $&v({node})"')
     lines.append("let isup_ua = -1e6*i(vsup)")
     lines.append('echo "isup_ua = $&isup_ua"')

@@ -9,7 +9,8 @@ ROOT = Path(__file__).resolve().parent.parent
 BLOCK_NAMES = {
     "bias": "rebar_bias",
     "bolo": "rebar_bolo_bias",
-    "gain": "rebar_gain",
+    "core": "rebar_gain_core",
+    "gbias": "rebar_gain_bias",
     "folp": "rebar_follower (outp)",
     "foln": "rebar_follower (outn)",
 }
@@ -68,7 +69,7 @@ def table(runs, corners):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="a signoff run folder, e.g. build/signoff/rebar")
-    parser.add_argument("--corners", default="tt,ss_cold")
+    parser.add_argument("--corners", default="tt,ss_cold,ss_hot,ff_cold,ff_hot")
     parser.add_argument("--out", default=str(ROOT / "doc" / "headroom.rst"))
     options = parser.parse_args()
 
