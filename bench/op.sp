@@ -272,6 +272,13 @@ let core_m2p_vth = @m.xchan.xgain.xcore.xm2p.msky130_fd_pr__pfet_01v8_lvt[vth]
 let core_m2p_id = @m.xchan.xgain.xcore.xm2p.msky130_fd_pr__pfet_01v8_lvt[id]
 let core_m2p_gm = @m.xchan.xgain.xcore.xm2p.msky130_fd_pr__pfet_01v8_lvt[gm]
 echo "op core_m2p $&core_m2p_vgs $&core_m2p_vds $&core_m2p_vdsat $&core_m2p_vth $&core_m2p_id $&core_m2p_gm"
+let core_m2r_vgs = @m.xchan.xgain.xcore.xm2r.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let core_m2r_vds = @m.xchan.xgain.xcore.xm2r.msky130_fd_pr__pfet_01v8_lvt[vds]
+let core_m2r_vdsat = @m.xchan.xgain.xcore.xm2r.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let core_m2r_vth = @m.xchan.xgain.xcore.xm2r.msky130_fd_pr__pfet_01v8_lvt[vth]
+let core_m2r_id = @m.xchan.xgain.xcore.xm2r.msky130_fd_pr__pfet_01v8_lvt[id]
+let core_m2r_gm = @m.xchan.xgain.xcore.xm2r.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op core_m2r $&core_m2r_vgs $&core_m2r_vds $&core_m2r_vdsat $&core_m2r_vth $&core_m2r_id $&core_m2r_gm"
 let core_m3p_vgs = @m.xchan.xgain.xcore.xm3p.msky130_fd_pr__nfet_01v8_lvt[vgs]
 let core_m3p_vds = @m.xchan.xgain.xcore.xm3p.msky130_fd_pr__nfet_01v8_lvt[vds]
 let core_m3p_vdsat = @m.xchan.xgain.xcore.xm3p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
@@ -392,6 +399,62 @@ let gbias_mkp_vth = @m.xchan.xgain.xgbias.xmkp.msky130_fd_pr__nfet_01v8[vth]
 let gbias_mkp_id = @m.xchan.xgain.xgbias.xmkp.msky130_fd_pr__nfet_01v8[id]
 let gbias_mkp_gm = @m.xchan.xgain.xgbias.xmkp.msky130_fd_pr__nfet_01v8[gm]
 echo "op gbias_mkp $&gbias_mkp_vgs $&gbias_mkp_vds $&gbias_mkp_vdsat $&gbias_mkp_vth $&gbias_mkp_id $&gbias_mkp_gm"
+let gbias_mrs_vgs = @m.xchan.xgain.xgbias.xmrs.msky130_fd_pr__nfet_01v8[vgs]
+let gbias_mrs_vds = @m.xchan.xgain.xgbias.xmrs.msky130_fd_pr__nfet_01v8[vds]
+let gbias_mrs_vdsat = @m.xchan.xgain.xgbias.xmrs.msky130_fd_pr__nfet_01v8[vdsat]
+let gbias_mrs_vth = @m.xchan.xgain.xgbias.xmrs.msky130_fd_pr__nfet_01v8[vth]
+let gbias_mrs_id = @m.xchan.xgain.xgbias.xmrs.msky130_fd_pr__nfet_01v8[id]
+let gbias_mrs_gm = @m.xchan.xgain.xgbias.xmrs.msky130_fd_pr__nfet_01v8[gm]
+echo "op gbias_mrs $&gbias_mrs_vgs $&gbias_mrs_vds $&gbias_mrs_vdsat $&gbias_mrs_vth $&gbias_mrs_id $&gbias_mrs_gm"
+let gbias_mat_vgs = @m.xchan.xgain.xgbias.xmat.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let gbias_mat_vds = @m.xchan.xgain.xgbias.xmat.msky130_fd_pr__pfet_01v8_lvt[vds]
+let gbias_mat_vdsat = @m.xchan.xgain.xgbias.xmat.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let gbias_mat_vth = @m.xchan.xgain.xgbias.xmat.msky130_fd_pr__pfet_01v8_lvt[vth]
+let gbias_mat_id = @m.xchan.xgain.xgbias.xmat.msky130_fd_pr__pfet_01v8_lvt[id]
+let gbias_mat_gm = @m.xchan.xgain.xgbias.xmat.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op gbias_mat $&gbias_mat_vgs $&gbias_mat_vds $&gbias_mat_vdsat $&gbias_mat_vth $&gbias_mat_id $&gbias_mat_gm"
+let gbias_maa_vgs = @m.xchan.xgain.xgbias.xmaa.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let gbias_maa_vds = @m.xchan.xgain.xgbias.xmaa.msky130_fd_pr__pfet_01v8_lvt[vds]
+let gbias_maa_vdsat = @m.xchan.xgain.xgbias.xmaa.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let gbias_maa_vth = @m.xchan.xgain.xgbias.xmaa.msky130_fd_pr__pfet_01v8_lvt[vth]
+let gbias_maa_id = @m.xchan.xgain.xgbias.xmaa.msky130_fd_pr__pfet_01v8_lvt[id]
+let gbias_maa_gm = @m.xchan.xgain.xgbias.xmaa.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op gbias_maa $&gbias_maa_vgs $&gbias_maa_vds $&gbias_maa_vdsat $&gbias_maa_vth $&gbias_maa_id $&gbias_maa_gm"
+let gbias_mab_vgs = @m.xchan.xgain.xgbias.xmab.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let gbias_mab_vds = @m.xchan.xgain.xgbias.xmab.msky130_fd_pr__pfet_01v8_lvt[vds]
+let gbias_mab_vdsat = @m.xchan.xgain.xgbias.xmab.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let gbias_mab_vth = @m.xchan.xgain.xgbias.xmab.msky130_fd_pr__pfet_01v8_lvt[vth]
+let gbias_mab_id = @m.xchan.xgain.xgbias.xmab.msky130_fd_pr__pfet_01v8_lvt[id]
+let gbias_mab_gm = @m.xchan.xgain.xgbias.xmab.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op gbias_mab $&gbias_mab_vgs $&gbias_mab_vds $&gbias_mab_vdsat $&gbias_mab_vth $&gbias_mab_id $&gbias_mab_gm"
+let gbias_mam_vgs = @m.xchan.xgain.xgbias.xmam.msky130_fd_pr__nfet_01v8[vgs]
+let gbias_mam_vds = @m.xchan.xgain.xgbias.xmam.msky130_fd_pr__nfet_01v8[vds]
+let gbias_mam_vdsat = @m.xchan.xgain.xgbias.xmam.msky130_fd_pr__nfet_01v8[vdsat]
+let gbias_mam_vth = @m.xchan.xgain.xgbias.xmam.msky130_fd_pr__nfet_01v8[vth]
+let gbias_mam_id = @m.xchan.xgain.xgbias.xmam.msky130_fd_pr__nfet_01v8[id]
+let gbias_mam_gm = @m.xchan.xgain.xgbias.xmam.msky130_fd_pr__nfet_01v8[gm]
+echo "op gbias_mam $&gbias_mam_vgs $&gbias_mam_vds $&gbias_mam_vdsat $&gbias_mam_vth $&gbias_mam_id $&gbias_mam_gm"
+let gbias_mao_vgs = @m.xchan.xgain.xgbias.xmao.msky130_fd_pr__nfet_01v8[vgs]
+let gbias_mao_vds = @m.xchan.xgain.xgbias.xmao.msky130_fd_pr__nfet_01v8[vds]
+let gbias_mao_vdsat = @m.xchan.xgain.xgbias.xmao.msky130_fd_pr__nfet_01v8[vdsat]
+let gbias_mao_vth = @m.xchan.xgain.xgbias.xmao.msky130_fd_pr__nfet_01v8[vth]
+let gbias_mao_id = @m.xchan.xgain.xgbias.xmao.msky130_fd_pr__nfet_01v8[id]
+let gbias_mao_gm = @m.xchan.xgain.xgbias.xmao.msky130_fd_pr__nfet_01v8[gm]
+echo "op gbias_mao $&gbias_mao_vgs $&gbias_mao_vds $&gbias_mao_vdsat $&gbias_mao_vth $&gbias_mao_id $&gbias_mao_gm"
+let gbias_mjn_vgs = @m.xchan.xgain.xgbias.xmjn.msky130_fd_pr__nfet_01v8[vgs]
+let gbias_mjn_vds = @m.xchan.xgain.xgbias.xmjn.msky130_fd_pr__nfet_01v8[vds]
+let gbias_mjn_vdsat = @m.xchan.xgain.xgbias.xmjn.msky130_fd_pr__nfet_01v8[vdsat]
+let gbias_mjn_vth = @m.xchan.xgain.xgbias.xmjn.msky130_fd_pr__nfet_01v8[vth]
+let gbias_mjn_id = @m.xchan.xgain.xgbias.xmjn.msky130_fd_pr__nfet_01v8[id]
+let gbias_mjn_gm = @m.xchan.xgain.xgbias.xmjn.msky130_fd_pr__nfet_01v8[gm]
+echo "op gbias_mjn $&gbias_mjn_vgs $&gbias_mjn_vds $&gbias_mjn_vdsat $&gbias_mjn_vth $&gbias_mjn_id $&gbias_mjn_gm"
+let gbias_mjp_vgs = @m.xchan.xgain.xgbias.xmjp.msky130_fd_pr__nfet_01v8[vgs]
+let gbias_mjp_vds = @m.xchan.xgain.xgbias.xmjp.msky130_fd_pr__nfet_01v8[vds]
+let gbias_mjp_vdsat = @m.xchan.xgain.xgbias.xmjp.msky130_fd_pr__nfet_01v8[vdsat]
+let gbias_mjp_vth = @m.xchan.xgain.xgbias.xmjp.msky130_fd_pr__nfet_01v8[vth]
+let gbias_mjp_id = @m.xchan.xgain.xgbias.xmjp.msky130_fd_pr__nfet_01v8[id]
+let gbias_mjp_gm = @m.xchan.xgain.xgbias.xmjp.msky130_fd_pr__nfet_01v8[gm]
+echo "op gbias_mjp $&gbias_mjp_vgs $&gbias_mjp_vds $&gbias_mjp_vdsat $&gbias_mjp_vth $&gbias_mjp_id $&gbias_mjp_gm"
 * rebar_follower as xfolp
 let folp_mb_vgs = @m.xchan.xfolp.xmb.msky130_fd_pr__nfet_01v8[vgs]
 let folp_mb_vds = @m.xchan.xfolp.xmb.msky130_fd_pr__nfet_01v8[vds]

@@ -1,6 +1,7 @@
 * rebar_gain_bias: tail, folding sinks, cascodes, level shifters and output capacitors of the gain stage
 
-.subckt rebar_gain_bias vdd vss tail foldn foldp gn gp lsn lsp vbp vbpc vbn vbnc
+.subckt rebar_gain_bias vdd vss tail foldn foldp gn gp lsn lsp lsr vbp vbpc vbn vbnc
+.param nsink=13.8 nrep=2.0 wcc=38 rj=123 iinj=4.5
 
 * tail, 26 bias units
 XRT vdd st vss sky130_fd_pr__res_high_po W=5.73 L=12.8
@@ -10,12 +11,12 @@ XMT tc vbp st vdd sky130_fd_pr__pfet_01v8_lvt W=416 L=1 nf=16 ad=120.64 as=120.6
 XMTC tail vbpc tc vdd sky130_fd_pr__pfet_01v8_lvt W=1248 L=1 nf=48 ad=361.92 as=361.92 pd=2523.84 ps=2523.84
 * cascode keeps ID flat against the input common mode, three units wide like XMPC
 
-* folding sinks, 14.7 bias units each, L = 2 for flicker area
-XMSN foldn vbn ssn vss sky130_fd_pr__nfet_01v8 W=235.5 L=2 nf=16 ad=68.30 as=68.30 pd=480.28 ps=480.28
-XRSN ssn vss vss sky130_fd_pr__res_high_po W=5.73 L=34.72
-* 2 kohm, 0.3 V, cuts the sinks' flicker and thermal noise, limited by MD's drain at ff_hot
-XMSP foldp vbn ssp vss sky130_fd_pr__nfet_01v8 W=235.5 L=2 nf=16 ad=68.30 as=68.30 pd=480.28 ps=480.28
-XRSP ssp vss vss sky130_fd_pr__res_high_po W=5.73 L=34.72
+* folding sinks, {nsink} bias units each, L = 2 for flicker area
+XMSN foldn vbn ssn vss sky130_fd_pr__nfet_01v8 W={16*nsink} L=2 nf=16 ad={4.64*nsink} as={4.64*nsink} pd={32*nsink+9.28} ps={32*nsink+9.28}
+XRSN ssn vss vss sky130_fd_pr__res_high_po W=5.73 L={510.4/nsink}
+* 0.3 V, cuts the sinks' flicker and thermal noise, limited by MD's drain at ff_hot
+XMSP foldp vbn ssp vss sky130_fd_pr__nfet_01v8 W={16*nsink} L=2 nf=16 ad={4.64*nsink} as={4.64*nsink} pd={32*nsink+9.28} ps={32*nsink+9.28}
+XRSP ssp vss vss sky130_fd_pr__res_high_po W=5.73 L={510.4/nsink}
 
 * NMOS cascodes, weak inversion for the most gm, L = 1 for flicker
 * Wide, so that the folding node loses less of MD's current to the sink and MD's own gds.
@@ -32,11 +33,11 @@ XMKD kg kg skd vss sky130_fd_pr__nfet_01v8 W=25.6 L=2 nf=2 ad=7.42 as=7.42 pd=52
 XRKD skd vss vss sky130_fd_pr__res_high_po W=1 L=75
 
 * level shifters, each in its own well
-XMLn lsn lsn gn gn sky130_fd_pr__pfet_01v8_lvt W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMLn lsn lsn gn gn sky130_fd_pr__pfet_01v8_lvt W=64 L=4 nf=2 ad=18.56 as=18.56 pd=129.16 ps=129.16
 * puts the output at 1.1 to 1.3 V, inside the follower's input range
 XMKn lsn kg skn vss sky130_fd_pr__nfet_01v8 W=25.6 L=2 nf=2 ad=7.42 as=7.42 pd=52.36 ps=52.36
 XRKn skn vss vss sky130_fd_pr__res_high_po W=1 L=75
-XMLp lsp lsp gp gp sky130_fd_pr__pfet_01v8_lvt W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMLp lsp lsp gp gp sky130_fd_pr__pfet_01v8_lvt W=64 L=4 nf=2 ad=18.56 as=18.56 pd=129.16 ps=129.16
 XMKp lsp kg skp vss sky130_fd_pr__nfet_01v8 W=25.6 L=2 nf=2 ad=7.42 as=7.42 pd=52.36 ps=52.36
 XRKp skp vss vss sky130_fd_pr__res_high_po W=1 L=75
 
@@ -44,5 +45,33 @@ XRKp skp vss vss sky130_fd_pr__res_high_po W=1 L=75
 XCN gn vdd sky130_fd_pr__cap_mim_m3_1 W=40 L=40
 * output pole near 4 MHz keeps the composite loop clear of its inner poles
 XCP gp vdd sky130_fd_pr__cap_mim_m3_1 W=40 L=40
+
+* common-mode load servo
+* The loop holds the mean of lsn and lsp at lsr, the gate of a replica of M2 that carries a
+* fixed share of the tail current. M2's square law then gives a differential current that is
+* linear in the output, and IL no longer sets the gain.
+
+* replica current, {nrep} NMOS bias units like the folding sinks
+XMRS lsr vbn srs vss sky130_fd_pr__nfet_01v8 W={16*nrep} L=2 nf=2 ad={4.64*nrep} as={4.64*nrep} pd={32*nrep+1.16} ps={32*nrep+1.16}
+XRRS srs vss vss sky130_fd_pr__res_high_po W=1 L={90/nrep}
+
+* common-mode sense, 1 Mohm from each gate of M2
+XRCn lsn cm vss sky130_fd_pr__res_high_po W=0.35 L=1077
+XRCp lsp cm vss sky130_fd_pr__res_high_po W=0.35 L=1077
+
+* sense pair, PMOS for the 0.75 V of lsr at ss_cold
+XRAT vdd sat vss sky130_fd_pr__res_high_po W=1 L=75
+XMAT sa vbp sat vdd sky130_fd_pr__pfet_01v8_lvt W=6.4 L=1 ad=1.86 as=1.86 pd=13.38 ps=13.38
+XMAa xa cm sa sa sky130_fd_pr__pfet_01v8_lvt W=80 L=4 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32
+XMAb vy lsr sa sa sky130_fd_pr__pfet_01v8_lvt W=80 L=4 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32
+XMAm xa xa vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMAo vy xa vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCC vy vss sky130_fd_pr__cap_mim_m3_1 W={wcc} L={wcc}
+
+* injectors, class A near {iinj} uA each
+XMJn foldn vy sjn vss sky130_fd_pr__nfet_01v8 W=32 L=4 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16
+XRJn sjn vss vss sky130_fd_pr__res_high_po W=1 L={rj}
+XMJp foldp vy sjp vss sky130_fd_pr__nfet_01v8 W=32 L=4 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16
+XRJp sjp vss vss sky130_fd_pr__res_high_po W=1 L={rj}
 
 .ends rebar_gain_bias
