@@ -1,37 +1,51 @@
 # REBAR readout channel
 
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+PACKAGES := numpy "spicelib>=1.6.4" pytest klayout
 CONFIG := signoff/rebar.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
-DEPS := build/.deps
+JOBS ?=
+SIGNOFF_JOBS := $(if $(JOBS),-j $(JOBS))
 
-.PHONY: sim test pytest signoff op noise bench clean
+.PHONY: venv sim test pytest signoff op bench clean
 
-sim: $(DEPS)
-	signoff sim $(CONFIG) step --corner $(CORNER) --schematic
+sim: venv
+	signoff sim $(CONFIG) step --corner $(CORNER) --schematic $(SIGNOFF_JOBS)
 
 test: pytest signoff
 
-pytest: $(DEPS)
+pytest: venv
 	$(PYTHON) -m pytest -q
 
-signoff: $(DEPS)
-	signoff run $(CONFIG)
-	@echo "open items (signoff/pending):"
-	@cat signoff/pending
+# Every configuration runs to its verdict before a failure is reported.
+signoff: venv layout
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
+	@failed=""; \
+	for config in $(CONFIGS); do \
+	    signoff run $(SIGNOFF_JOBS) $$config || failed="$$failed $$config"; \
+	done; \
+	echo "open items (signoff/pending):"; \
+	cat signoff/pending; \
+	if [ -n "$$failed" ]; then echo "signoff failed:$$failed" >&2; exit 1; fi
 
 # one bench at one corner while designing, e.g. make bench BENCH=noise CORNER=ss_hot
-bench: $(DEPS)
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --schematic
+bench: venv
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --schematic $(SIGNOFF_JOBS)
 
-op: $(DEPS)
+op: venv
 	$(PYTHON) scripts/gen_op_bench.py
-	signoff sim $(CONFIG) op --corner $(CORNER) --schematic
+	signoff sim $(CONFIG) op --corner $(CORNER) --schematic $(SIGNOFF_JOBS)
 
-# Python packages the measurement code and its tests import
-$(DEPS): pyproject.toml
-	$(PYTHON) -m pip install -q numpy spicelib pytest
-	mkdir -p build && touch $@
+# Python packages go into a venv because the system python3 refuses a
+# system-wide pip install.
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: Makefile
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q $(PACKAGES)
+	touch $@
 
 clean:
 	rm -rf build
