@@ -16,9 +16,13 @@ Xchan vdd 0 iref bolo_act bolo_blind outp outn rebar_channel
 Cloadp outp 0 2p
 Cloadn outn 0 2p
 
+* step_err_pct is printed by rebar_measure.step_post from step.raw
 .control
 set num_threads=1
+save v(bolo_act) v(bolo_blind) v(outp) v(outn)
 tran 0.05u 60u
+write step.raw v(bolo_act) v(bolo_blind) v(outp) v(outn)
+
 let vin = v(bolo_act)-v(bolo_blind)
 let vout = v(outp)-v(outn)
 meas tran vin_before avg vin from=14u to=19u
@@ -28,11 +32,9 @@ meas tran vout_after avg vout from=50u to=59u
 wrdata step_wave.txt vin vout
 let din = vin_after - vin_before
 let dout = vout_after - vout_before
-let step_err_pct = 100*abs(dout/(10^(26/20)*din) - 1)
 let input_step_mv = 1000*din
 let output_step_mv = 1000*dout
 echo "input_step_mv = $&input_step_mv"
 echo "output_step_mv = $&output_step_mv"
-echo "step_err_pct = $&step_err_pct"
 .endc
 .end

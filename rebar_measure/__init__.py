@@ -10,9 +10,8 @@ from .errors import (
     TraceMissingError,
 )
 from .gain import bandwidth_3db, signed_gain_db
-from .raw import read_trace, read_traces
+from .raw import read_traces
 from .step import NOMINAL_GAIN_DB, settled_step, step_error_pct, window_mean
-from .worst import worst
 
 __all__ = [
     "Distortion",
@@ -25,11 +24,9 @@ __all__ = [
     "TraceMissingError",
     "bandwidth_3db",
     "harmonic_distortion",
-    "read_trace",
     "read_traces",
     "settled_step",
     "signed_gain_db",
     "step_error_pct",
     "window_mean",
-    "worst",
 ]

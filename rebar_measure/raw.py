@@ -149,9 +149,3 @@ def read_traces(path, names):
     listed = ", ".join(raw.get_trace_names())
     wanted = ", ".join(names)
     raise TraceMissingError(f"{path}: no plot holds {wanted} (traces: {listed})")
-
-
-def read_trace(path, name):
-    """Return (axis, values) for one trace of a raw file."""
-    axis, traces = read_traces(path, [name])
-    return axis, traces[name]

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from rebar_measure import MeasureError, harmonic_distortion
+from rebar_measure import MeasureError, harmonic_distortion, read_traces
 
 FUNDAMENTAL = 10e3
 AMPLITUDE = 0.2
@@ -70,11 +70,9 @@ def test_step_too_coarse():
 
 
 def test_linear_rc_reads_clean(run_deck):
-    from rebar_measure import read_trace
-
     folder = run_deck("rc_sine.cir")
-    time, vout = read_trace(folder / "rc_tran.raw", "v(out)")
-    result = harmonic_distortion(time, vout, FUNDAMENTAL)
+    time, traces = read_traces(folder / "rc_tran.raw", ["v(out)"])
+    result = harmonic_distortion(time, traces["v(out)"], FUNDAMENTAL)
 
     # 0.4 Vpp through a pole at 15.9 kHz
     assert result.fundamental_vpp == pytest.approx(0.4 / math.hypot(1, 10 / 15.9155), rel=2e-3)

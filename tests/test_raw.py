@@ -8,7 +8,6 @@ from rebar_measure import (
     RawMissingError,
     RawTruncatedError,
     TraceMissingError,
-    read_trace,
     read_traces,
 )
 
@@ -23,7 +22,8 @@ def rc_folder(run_deck):
 
 @pytest.mark.parametrize("name", TRANSIENT_FILES)
 def test_transient_trace(rc_folder, name):
-    time, vin = read_trace(rc_folder / name, "v(in)")
+    time, traces = read_traces(rc_folder / name, ["v(in)"])
+    vin = traces["v(in)"]
 
     assert time[0] == 0.0
     assert time[-1] == pytest.approx(500e-6)
@@ -44,21 +44,21 @@ def test_ac_trace(rc_folder, name):
 
 
 def test_binary_and_ascii_agree(rc_folder):
-    time, binary = read_trace(rc_folder / "rc_tran.raw", "v(out)")
-    same_time, ascii = read_trace(rc_folder / "rc_tran_ascii.raw", "v(out)")
+    time, binary = read_traces(rc_folder / "rc_tran.raw", ["v(out)"])
+    same_time, ascii = read_traces(rc_folder / "rc_tran_ascii.raw", ["v(out)"])
 
     assert same_time == pytest.approx(time, rel=1e-14)
-    assert ascii == pytest.approx(binary, rel=1e-14, abs=1e-18)
+    assert ascii["v(out)"] == pytest.approx(binary["v(out)"], rel=1e-14, abs=1e-18)
 
 
 def test_missing_file(tmp_path):
     with pytest.raises(RawMissingError):
-        read_trace(tmp_path / "absent.raw", "v(out)")
+        read_traces(tmp_path / "absent.raw", ["v(out)"])
 
 
 def test_missing_trace(rc_folder):
     with pytest.raises(TraceMissingError, match="v\\(nowhere\\)"):
-        read_trace(rc_folder / "rc_tran.raw", "v(nowhere)")
+        read_traces(rc_folder / "rc_tran.raw", ["v(nowhere)"])
 
 
 @pytest.mark.parametrize("name", TRANSIENT_FILES + AC_FILES)
@@ -69,7 +69,7 @@ def test_truncated(rc_folder, name, keep):
     cut.write_bytes(data[:int(len(data) * keep)])
 
     with pytest.raises(RawTruncatedError):
-        read_trace(cut, "v(out)")
+        read_traces(cut, ["v(out)"])
 
 
 def test_ascii_cut_inside_last_number(rc_folder):
@@ -79,7 +79,7 @@ def test_ascii_cut_inside_last_number(rc_folder):
     cut.write_bytes(data[:-4])
 
     with pytest.raises(RawTruncatedError):
-        read_trace(cut, "v(out)")
+        read_traces(cut, ["v(out)"])
 
 
 def test_header_only(rc_folder):
@@ -88,7 +88,7 @@ def test_header_only(rc_folder):
     cut.write_bytes(data[:data.index(b"Binary:\n") + 8])
 
     with pytest.raises(RawTruncatedError):
-        read_trace(cut, "v(out)")
+        read_traces(cut, ["v(out)"])
 
 
 @pytest.mark.parametrize("name", TRANSIENT_FILES)
@@ -99,7 +99,7 @@ def test_points_beyond_header_count(rc_folder, name):
     bad.write_bytes(re.sub(rb"No. Points: \d+", b"No. Points: 10", data))
 
     with pytest.raises(RawGarbledError):
-        read_trace(bad, "v(out)")
+        read_traces(bad, ["v(out)"])
 
 
 def test_empty_file(tmp_path):
@@ -107,7 +107,7 @@ def test_empty_file(tmp_path):
     empty.write_bytes(b"")
 
     with pytest.raises(RawTruncatedError):
-        read_trace(empty, "v(out)")
+        read_traces(empty, ["v(out)"])
 
 
 @pytest.mark.parametrize("content", [
@@ -119,7 +119,7 @@ def test_garbled(tmp_path, content):
     bad.write_bytes(content)
 
     with pytest.raises(RawGarbledError):
-        read_trace(bad, "v(out)")
+        read_traces(bad, ["v(out)"])
 
 
 def test_junk_after_data(rc_folder):
@@ -128,7 +128,7 @@ def test_junk_after_data(rc_folder):
     bad.write_bytes(data + bytes(range(256)))
 
     with pytest.raises(RawGarbledError):
-        read_trace(bad, "v(out)")
+        read_traces(bad, ["v(out)"])
 
 
 def test_garbled_ascii_numbers(rc_folder):
@@ -137,4 +137,4 @@ def test_garbled_ascii_numbers(rc_folder):
     bad.write_text(text.replace("e-0", "x-0"))
 
     with pytest.raises(RawGarbledError):
-        read_trace(bad, "v(out)")
+        read_traces(bad, ["v(out)"])

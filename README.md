@@ -97,24 +97,38 @@ The plots come from the same run, drawn by `python3 scripts/plots.py build/signo
 
 ## Running it
 
-The project needs ngspice, the sky130A kit under PDK_ROOT, Python 3.11 or later with numpy,
-spicelib and pytest, and `signoff`, the sign-off command installed on the design machine. signoff
-runs every bench at every corner and judges the figures against signoff/rebar.limits.toml, the
-locked copy of the specification's rows. Only a run whose last line reads SIGNOFF PASS is signed
+The project needs ngspice, the sky130A kit under PDK_ROOT, Magic, netgen and KLayout, Python 3.11
+or later, and `signoff`, the sign-off command installed on the design machine. The system python3
+refuses a system-wide pip install, so the Python packages (numpy, spicelib, pytest, and klayout for
+the layout script) are installed into a virtual environment in build/venv. `make venv` creates it,
+every target that runs Python creates it first, and everything Python runs as
+build/venv/bin/python, the benches' post scripts included.
+
+signoff runs every bench at every corner and judges the figures against signoff/rebar.limits.toml,
+the locked copy of the specification's rows. Only a run whose last line reads SIGNOFF PASS is signed
 off. Today the last line reads SIGNOFF OPEN, because the rows in signoff/pending are not met yet.
 
 ```
 make sim     # step bench at tt, prints its figures
-make test    # pytest on the measurement code, then signoff run signoff/rebar.toml
+make test    # pytest, the gain core's GDS, then signoff run on every configuration in signoff/
 ```
 
-Other targets run one bench at one corner (`make bench BENCH=noise CORNER=ss_hot`) and the
-operating point (`make op CORNER=ss_cold`). `python3 scripts/headroom_table.py RUN` types out
-doc/headroom.rst from the op bench of a run.
+`make test` runs every signoff/*.toml except the locked *.limits.toml files, and fails if any of
+them fails. CI runs .ci/run with an empty HOME. It installs make, python3-venv and KLayout from
+Debian where they are missing, and netgen as Debian's netgen-lvs. Magic has no Debian package, so a
+machine without it fails with a message. Then it runs `make venv`, `make layout` and `make test`.
 
-The benches are plain ngspice decks in bench/. The Python in rebar_measure/ reads ngspice raw
-files with spicelib's RawRead, and computes THD, the signed gain, the step error and the noise
-shares. Its tests are in tests/, with the decks they simulate in tests/cases/.
+Other targets run one bench at one corner (`make bench BENCH=noise CORNER=ss_hot`) and the
+operating point (`make op CORNER=ss_cold`). `build/venv/bin/python scripts/headroom_table.py RUN`
+types out doc/headroom.rst from the op bench of a run.
+
+The benches are plain ngspice decks in bench/. The ac, thd and step decks write raw files, and
+their post scripts in rebar_measure/ read them with spicelib's RawRead and print the judged
+figures: the signed pin-to-pin gain at 1 kHz and the -3 dB frequency from the sources (ac_post),
+THD at 400 mVpp (thd_post) and the step error (step_post). The thd deck sizes its sine from the
+small-signal gain, then once more from the fundamental of a first transient, and thd_post gives no
+THD when the output fundamental is not 400 mVpp within 0.5 %. The noise post reads the noise
+bench's print files. The tests are in tests/, with the decks they simulate in tests/cases/.
 
 ## Documents
 
