@@ -33,5 +33,13 @@ $(DEPS): pyproject.toml
 	$(PYTHON) -m pip install -q numpy spicelib pytest
 	mkdir -p build && touch $@
 
+# the drawn core and its picture; the GDS stays in build/
+.PHONY: layout
+layout: build/venv/bin/python
+	build/venv/bin/python layout/rebar_gain_core.py --gds build/gds/rebar_gain_core.gds --png doc/img/rebar_gain_core.png
+
+build/venv/bin/python:
+	python3 -m venv build/venv && build/venv/bin/pip install -q numpy spicelib pytest klayout
+
 clean:
 	rm -rf build
