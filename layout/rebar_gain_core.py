@@ -121,18 +121,25 @@ def unique(nets):
     return list(dict.fromkeys(nets))
 
 
+def row_tracks(islands):
+    """Track heights from the diffusion bottom: over the narrowest finger while they fit, then below."""
+    nets = unique([net for item in islands if not item.get("dummy") for net in item["sds"] + item["gates"]])
+    fit = max(0, (min(item["w"] for item in islands) - 800) // TRACK_PITCH)
+    return {net: 600 + k * TRACK_PITCH if k < fit else -900 - (k - fit) * TRACK_PITCH for k, net in enumerate(nets)}
+
+
+def row_depth(islands):
+    return 500 - min([0] + [y + 900 for y in row_tracks(islands).values()])
+
+
 def row_height(islands):
-    return 500 + max(item["w"] for item in islands) + BAR_GAP + BAR_H + 300
+    return row_depth(islands) + max(item["w"] for item in islands) + BAR_GAP + BAR_H + 300
 
 
 def mos_row(d, cx, y0, islands, implant, span):
     """Islands side by side with their diffusion bottom at y0 and every track over the diffusion.
     Returns the dummies' outer strips."""
-    active = [item for item in islands if not item.get("dummy")]
-    nets = unique([net for item in active for net in item["sds"] + item["gates"]])
-    low = min(item["w"] for item in islands)
-    track_y = {net: y0 + 600 + k * TRACK_PITCH for k, net in enumerate(nets)}
-    assert y0 + 500 + len(nets) * TRACK_PITCH - 300 <= y0 + low, "tracks do not fit over the narrowest finger"
+    track_y = {net: y0 + y for net, y in row_tracks(islands).items()}
 
     straps, stubs, outer = [], [], []
     x = snap(cx - row_width(islands) // 2)
@@ -184,6 +191,7 @@ def mos_row(d, cx, y0, islands, implant, span):
         d.track(net, y, *span)
         for strap_net, centre in straps:
             if strap_net == net:
+                d.rect("m1", centre - 130, min(y - 200, y0), centre + 130, y0)
                 d.via1(centre, y)
         for stub_net, centre, high in stubs:
             if stub_net == net:
@@ -228,7 +236,7 @@ def mos_block(d, cx, y, width, rows, supply, well):
             tap_strip(d, x0 + RING, cursor + CLEAR, x1 - RING, cursor + CLEAR + RING, well)
             cursor += CLEAR + RING
         below = cursor - RING // 2
-        y0 = cursor + CLEAR + 500
+        y0 = cursor + CLEAR + row_depth(islands)
         for centre in mos_row(d, cx, y0, islands, "psdm" if well else "nsdm", span):
             d.rect("m1", centre - 130, below, centre + 130, y0)
         cursor += CLEAR + row_height(islands)
@@ -239,10 +247,18 @@ def mos_block(d, cx, y, width, rows, supply, well):
 
 # Poly resistors
 
+def resistor_size(name):
+    size = SIZES[name[:2]]
+    w, length = nm(size["w"]), nm(size["l"]) // size["segments"]
+    assert length * size["segments"] == nm(size["l"]), f"{name}: segments are off the 5 nm grid"
+    return w, length
+
+
 def resistor_layout(names):
     """Strip order: one segment of each resistor per group, every other group mirrored."""
     segments = SIZES[names[0][:2]]["segments"]
     assert segments % 2 == 0, "resistor segments must be even"
+    assert all(SIZES[name[:2]]["segments"] == segments for name in names), "interleaved resistors differ in segments"
     order = []
     for group in range(segments):
         order += names if group % 2 == 0 else names[::-1]
@@ -252,46 +268,46 @@ def resistor_layout(names):
 def resistor_array(d, x, y, names, ends):
     """Strips from the left at x, bodies from y up; returns the terminals and the bottom of their pads."""
     order, segments = resistor_layout(names)
-    size = SIZES[names[0][:2]]
-    w, length = nm(size["w"]), nm(size["l"]) // segments
-    assert length * segments == nm(size["l"]), "resistor segments are off the 5 nm grid"
-    pitch = w + RES_GAP
-    lower, upper = y - RES_HEAD, y + length + RES_HEAD
-    count = (w - 160 + SLOT[2]) // (SLOT[0] + SLOT[2])
-    first_slot = snap(x + (w - count * SLOT[0] - (count - 1) * SLOT[2]) // 2)
-    slots = [first_slot + k * (SLOT[0] + SLOT[2]) for k in range(count)]
-    for index in range(len(order)):
-        left = x + index * pitch
-        d.rect("poly", left, lower, left + w, upper)
+    lower, upper = y - RES_HEAD, y + resistor_body(names) + RES_HEAD
+    centre = {}
+    left = x
+    for name in order:
+        w, length = resistor_size(name)
+        top = y + length + RES_HEAD
+        d.rect("poly", left, lower, left + w, top)
         d.rect("polyres", left, y, left + w, y + length)
-        for head_low, head_high in ((lower, y + 80), (y + length - 80, upper)):
+        for head_low, head_high in ((lower, y + 80), (y + length - 80, top)):
             d.rect("li", left, head_low, left + w, head_high)
             d.rect("m1", left, head_low, left + w, head_high)
             d.cuts("mcon", left + 100, head_low + 100, left + w - 100, head_high - 100, 170, 190)
+
         # 0.19 by 2 um slots, as the kit's resistors have (licon.1b, licon.1c)
-        for slot in slots:
-            offset = slot - x + left
-            d.rect("licon", offset, y - 2000, offset + SLOT[0], y)
-            d.rect("licon", offset, y + length, offset + SLOT[0], y + length + 2000)
-    right = x + len(order) * pitch - RES_GAP
+        count = (w - 160 + SLOT[2]) // (SLOT[0] + SLOT[2])
+        first = snap(left + (w - count * SLOT[0] - (count - 1) * SLOT[2]) // 2)
+        for slot in range(first, first + count * (SLOT[0] + SLOT[2]), SLOT[0] + SLOT[2]):
+            d.rect("licon", slot, y - 2000, slot + SLOT[0], y)
+            d.rect("licon", slot, y + length, slot + SLOT[0], y + length + 2000)
+        centre.setdefault(name, []).append((left + w // 2, top))
+        left += w + RES_GAP
+    right = left - RES_GAP
     d.rect("rpm", x - 500, lower - 200, right + 500, upper + 200)
     d.rect("psdm", x - 110, lower - 110, right + 110, upper + 110)
     d.rect("npc", x - 95, lower - 95, right + 95, upper + 95)
 
     # series joints alternate between the top and the bottom ends; both terminals land at the bottom
-    centre = {}
-    for index, name in enumerate(order):
-        centre.setdefault(name, []).append(x + index * pitch + w // 2)
     joints = {"top": [], "bottom": []}
     terminals = []
     for name in names:
-        xs = centre[name]
+        strips = centre[name]
         for k in range(segments - 1):
-            joints["top" if k % 2 == 0 else "bottom"].append((xs[k], xs[k + 1]))
-        terminals += [(ends[name][0], xs[0]), (ends[name][1], xs[-1])]
-    for side, pad, step in (("top", upper, 1), ("bottom", lower, -1)):
-        for k, (xa, xb) in enumerate(joints[side]):
-            ty = pad + step * (600 + k * TRACK_PITCH)
+            if k % 2 == 0:
+                joints["top"].append((strips[k][0], strips[k + 1][0], strips[k][1]))
+            else:
+                joints["bottom"].append((strips[k][0], strips[k + 1][0], lower))
+        terminals += [(ends[name][0], strips[0][0]), (ends[name][1], strips[-1][0])]
+    for side, edge, step in (("top", upper, 1), ("bottom", lower, -1)):
+        for k, (xa, xb, pad) in enumerate(joints[side]):
+            ty = edge + step * (600 + k * TRACK_PITCH)
             for xc in (xa, xb):
                 d.rect("m1", xc - 200, pad, xc + 200, ty + step * 200)
                 d.via1(xc, ty)
@@ -301,11 +317,11 @@ def resistor_array(d, x, y, names, ends):
 
 def resistor_width(names):
     order, _ = resistor_layout(names)
-    return len(order) * (nm(SIZES[names[0][:2]]["w"]) + RES_GAP) - RES_GAP
+    return sum(resistor_size(name)[0] + RES_GAP for name in order) - RES_GAP
 
 
 def resistor_body(names):
-    return nm(SIZES[names[0][:2]]["l"]) // SIZES[names[0][:2]]["segments"]
+    return max(resistor_size(name)[1] for name in names)
 
 
 def resistor_jumpers(names):
