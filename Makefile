@@ -9,7 +9,7 @@ CORNER ?= tt
 JOBS ?=
 SIGNOFF_JOBS := $(if $(JOBS),-j $(JOBS))
 
-.PHONY: venv sim test pytest signoff op bench clean
+.PHONY: venv sim test pytest signoff op bench layout clean
 
 sim: venv
 	signoff sim $(CONFIG) step --corner $(CORNER) --schematic $(SIGNOFF_JOBS)
@@ -48,12 +48,8 @@ $(VENV)/.installed: Makefile
 	touch $@
 
 # the drawn core and its picture; the GDS stays in build/
-.PHONY: layout
-layout: build/venv/bin/python
-	build/venv/bin/python layout/rebar_gain_core.py --gds build/gds/rebar_gain_core.gds --png doc/img/rebar_gain_core.png
-
-build/venv/bin/python:
-	python3 -m venv build/venv && build/venv/bin/pip install -q numpy spicelib pytest klayout
+layout: venv
+	$(PYTHON) layout/rebar_gain_core.py --gds build/gds/rebar_gain_core.gds --png doc/img/rebar_gain_core.png
 
 clean:
 	rm -rf build
