@@ -18,6 +18,11 @@ Xchan vdd 0 iref bolo_act bolo_blind outp outn rebar_channel
 Cloadp outp 0 2p
 Cloadn outn 0 2p
 
+* stress only: extra current out of both folding nodes, zero in the sign-off runs
+.param sink_extra=0
+Iextran xchan.xgain.foldn 0 {sink_extra}
+Iextrap xchan.xgain.foldp 0 {sink_extra}
+
 * gain_db and f3db_mhz are printed by rebar_measure.ac_post from ac.raw
 .control
 set num_threads=1

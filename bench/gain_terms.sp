@@ -20,27 +20,22 @@ set num_threads=1
 op
 
 * input device and composite sense device, side n
-let id_md = -@m.xchan.xgain.xcore.xmdn.msky130_fd_pr__pfet_01v8_lvt[id]
+let id_md = abs(@m.xchan.xgain.xcore.xmdn.msky130_fd_pr__pfet_01v8_lvt[id])
 let gm_md = @m.xchan.xgain.xcore.xmdn.msky130_fd_pr__pfet_01v8_lvt[gm]
-let id_m2 = -@m.xchan.xgain.xcore.xm2n.msky130_fd_pr__pfet_01v8_lvt[id]
+let id_m2 = abs(@m.xchan.xgain.xcore.xm2n.msky130_fd_pr__pfet_01v8_lvt[id])
 let gm_m2 = @m.xchan.xgain.xcore.xm2n.msky130_fd_pr__pfet_01v8_lvt[gm]
-let id_m1 = -@m.xchan.xgain.xcore.xm1n.msky130_fd_pr__pfet_01v8_lvt[id]
+let id_m1 = abs(@m.xchan.xgain.xcore.xm1n.msky130_fd_pr__pfet_01v8_lvt[id])
 let id_il = @m.xchan.xgain.xgbias.xmcn.msky130_fd_pr__nfet_01v8[id]
 let inj_ua = @m.xchan.xgain.xgbias.xmjn.msky130_fd_pr__nfet_01v8[id]*1e6
+let irep_ua = @m.xchan.xgain.xgbias.xmrs.msky130_fd_pr__nfet_01v8[id]*1e6
 let m1_margin_mv = 1000*(abs(@m.xchan.xgain.xcore.xm1n.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xchan.xgain.xcore.xm1n.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let vgn = v(xchan.gn)
 let servo_err_mv = 1000*(v(xchan.xgain.xgbias.cm) - v(xchan.xgain.lsr))
 echo "inj_ua = $&inj_ua"
+echo "irep_ua = $&irep_ua"
 echo "m1_margin_mv = $&m1_margin_mv"
 echo "vgn = $&vgn"
 echo "servo_err_mv = $&servo_err_mv"
-echo "dbg vy=$&v(xchan.xgain.xgbias.vy) xa=$&v(xchan.xgain.xgbias.xa) sa=$&v(xchan.xgain.xgbias.sa) cm=$&v(xchan.xgain.xgbias.cm) lsr=$&v(xchan.xgain.lsr) lsn=$&v(xchan.xgain.lsn) lsp=$&v(xchan.xgain.lsp)"
-let ims = @m.xchan.xgain.xgbias.xmsn.msky130_fd_pr__nfet_01v8[id]
-let ija = @m.xchan.xgain.xgbias.xmjn.msky130_fd_pr__nfet_01v8[id]
-let ima = @m.xchan.xgain.xgbias.xmaa.msky130_fd_pr__pfet_01v8_lvt[id]
-let imb = @m.xchan.xgain.xgbias.xmab.msky130_fd_pr__pfet_01v8_lvt[id]
-let irs = @m.xchan.xgain.xgbias.xmrs.msky130_fd_pr__nfet_01v8[id]
-echo "dbg ims=$&ims ija=$&ija ima=$&ima imb=$&imb irs=$&irs"
 let gmi_md = gm_md/id_md
 let gmi_m2 = gm_m2/id_m2
 let r = gmi_md/gmi_m2

@@ -17,6 +17,11 @@ Xchan vdd 0 iref bolo_act bolo_blind outp outn rebar_channel
 Cloadp outp 0 2p
 Cloadn outn 0 2p
 
+* stress only: extra current out of both folding nodes, zero in the sign-off runs
+.param sink_extra=0
+Iextran xchan.xgain.foldn 0 {sink_extra}
+Iextrap xchan.xgain.foldp 0 {sink_extra}
+
 * thd_db is printed by rebar_measure.thd_post from thd.raw
 .control
 set num_threads=1

@@ -33,6 +33,11 @@ BLOCKS = {"xbolo": "bolo", "xgain": "gain", "xfolp": "folp", "xfoln": "foln", "x
 CHANNEL = "xchan"
 OUTSIDE = "bench"
 
+# the gain stage's common-mode servo, printed apart from the rest of the gain stage
+SERVO_PATH = ("xgain", "xgbias")
+SERVO = {"xmjn", "xmjp", "xrjn", "xrjp", "xmaa", "xmab", "xmam", "xmao", "xmat", "xrat",
+         "xrcn", "xrcp", "xmrs", "xrrs"}
+
 
 def read_print(path):
     """Read an ngspice `print all` file of a one-point analysis into {name: value}.
@@ -79,8 +84,10 @@ def contributions(values):
 
 
 def block_of(path):
-    """The block a device path belongs to: a block name of BLOCKS, or OUTSIDE."""
+    """The block a device path belongs to: a block name of BLOCKS, "servo", or OUTSIDE."""
     parts = path.split(".")
+    if len(parts) >= 4 and parts[0] == CHANNEL and tuple(parts[1:3]) == SERVO_PATH and parts[3] in SERVO:
+        return "servo"
     if len(parts) >= 2 and parts[0] == CHANNEL and parts[1] in BLOCKS:
         return BLOCKS[parts[1]]
     return OUTSIDE

@@ -13,6 +13,8 @@ DEVICES = {
     "onoise.m.xchan.xgain.xmsn.msky130_fd_pr__nfet_01v8": 40e-9,
     "onoise_r.xchan.xbolo.xr3.rbody": 120e-9,
     "onoise.m.xchan.xfolp.xmi.msky130_fd_pr__nfet_01v8": 10e-9,
+    "onoise.m.xchan.xgain.xgbias.xmjn.msky130_fd_pr__nfet_01v8": 3e-9,
+    "onoise.m.xchan.xgain.xgbias.xmsp.msky130_fd_pr__nfet_01v8": 4e-9,
     "onoise_rsup": 1e-12,
 }
 
@@ -46,7 +48,8 @@ def write_folder(folder, gains="gain_1k = 20\ngain_100k = 20\n", devices=DEVICES
 
 def test_block_shares(tmp_path):
     blocks, devices = noise_share.shares(noise_share.read_print(write_print(tmp_path / "n.txt")))
-    assert blocks["gain"] == pytest.approx(50e-9)
+    assert blocks["gain"] == pytest.approx(math.sqrt(50e-9 ** 2 + 4e-9 ** 2))
+    assert blocks["servo"] == pytest.approx(3e-9)
     assert blocks["bolo"] == pytest.approx(120e-9)
     assert blocks["folp"] == pytest.approx(10e-9)
     assert blocks["bench"] == pytest.approx(1e-12)
@@ -86,9 +89,11 @@ def test_main_prints_input_referred_shares(tmp_path, monkeypatch, capsys):
     assert noise_share.main([]) == 0
     out = capsys.readouterr().out
     figures = dict(line.split(" = ") for line in out.splitlines() if not line.startswith("#"))
-    assert float(figures["share_gain_1k"]) == pytest.approx(1e9 * 50e-9 / GAIN, rel=1e-3)
+    gain_stage = math.sqrt(50e-9**2 + 4e-9**2)
+    assert float(figures["share_gain_1k"]) == pytest.approx(1e9 * gain_stage / GAIN, rel=1e-3)
+    assert float(figures["share_servo_1k"]) == pytest.approx(1e9 * 3e-9 / GAIN, rel=1e-3)
     assert float(figures["share_bolo_100k"]) == pytest.approx(1e9 * 120e-9 / GAIN, rel=1e-3)
-    rest = math.sqrt(50e-9**2 + 10e-9**2 + 1e-12**2)
+    rest = math.sqrt(gain_stage**2 + 3e-9**2 + 10e-9**2 + 1e-12**2)
     assert float(figures["share_rest_1k"]) == pytest.approx(1e9 * rest / GAIN, rel=1e-3)
 
 
