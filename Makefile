@@ -9,7 +9,7 @@ CORNER ?= tt
 JOBS ?=
 SIGNOFF_JOBS := $(if $(JOBS),-j $(JOBS))
 
-.PHONY: venv sim test pytest signoff op bench layout clean
+.PHONY: venv sim test pytest signoff op bench layout crossings gain-table headroom clean
 
 sim: venv
 	signoff sim $(CONFIG) step --corner $(CORNER) --schematic $(SIGNOFF_JOBS)
@@ -38,6 +38,12 @@ op: venv
 	$(PYTHON) scripts/gen_op_bench.py
 	signoff sim $(CONFIG) op --corner $(CORNER) --schematic $(SIGNOFF_JOBS)
 
+# operating point at the five corners, typed out as doc/headroom.rst
+headroom: venv
+	$(PYTHON) scripts/gen_op_bench.py
+	signoff sim $(CONFIG) op --schematic $(SIGNOFF_JOBS) --out build/op
+	$(PYTHON) scripts/headroom_table.py build/op
+
 # Python packages go into a venv because the system python3 refuses a
 # system-wide pip install.
 venv: $(VENV)/.installed
@@ -46,6 +52,15 @@ $(VENV)/.installed: Makefile
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install -q $(PACKAGES)
 	touch $@
+
+# crossings of the specified ranges, run once outside CI
+crossings: venv
+	signoff run study/crossings.toml $(SIGNOFF_JOBS)
+
+# gain terms over the corners and both supply ends, typed out as doc/gain_table.rst
+gain-table: venv
+	signoff sim $(CONFIG) gain_terms --schematic --at vdd=1.71,1.8,1.89 $(SIGNOFF_JOBS) --out build/gain_terms
+	$(PYTHON) scripts/gain_table.py build/gain_terms
 
 # the drawn core and its picture; the GDS stays in build/
 layout: venv

@@ -237,6 +237,20 @@ let core_m2n_vth = @m.xchan.xgain.xcore.xm2n.msky130_fd_pr__pfet_01v8_lvt[vth]
 let core_m2n_id = @m.xchan.xgain.xcore.xm2n.msky130_fd_pr__pfet_01v8_lvt[id]
 let core_m2n_gm = @m.xchan.xgain.xcore.xm2n.msky130_fd_pr__pfet_01v8_lvt[gm]
 echo "op core_m2n $&core_m2n_vgs $&core_m2n_vds $&core_m2n_vdsat $&core_m2n_vth $&core_m2n_id $&core_m2n_gm"
+let core_m2r_vgs = @m.xchan.xgain.xcore.xm2r.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let core_m2r_vds = @m.xchan.xgain.xcore.xm2r.msky130_fd_pr__pfet_01v8_lvt[vds]
+let core_m2r_vdsat = @m.xchan.xgain.xcore.xm2r.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let core_m2r_vth = @m.xchan.xgain.xcore.xm2r.msky130_fd_pr__pfet_01v8_lvt[vth]
+let core_m2r_id = @m.xchan.xgain.xcore.xm2r.msky130_fd_pr__pfet_01v8_lvt[id]
+let core_m2r_gm = @m.xchan.xgain.xcore.xm2r.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op core_m2r $&core_m2r_vgs $&core_m2r_vds $&core_m2r_vdsat $&core_m2r_vth $&core_m2r_id $&core_m2r_gm"
+let core_m2p_vgs = @m.xchan.xgain.xcore.xm2p.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let core_m2p_vds = @m.xchan.xgain.xcore.xm2p.msky130_fd_pr__pfet_01v8_lvt[vds]
+let core_m2p_vdsat = @m.xchan.xgain.xcore.xm2p.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let core_m2p_vth = @m.xchan.xgain.xcore.xm2p.msky130_fd_pr__pfet_01v8_lvt[vth]
+let core_m2p_id = @m.xchan.xgain.xcore.xm2p.msky130_fd_pr__pfet_01v8_lvt[id]
+let core_m2p_gm = @m.xchan.xgain.xcore.xm2p.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op core_m2p $&core_m2p_vgs $&core_m2p_vds $&core_m2p_vdsat $&core_m2p_vth $&core_m2p_id $&core_m2p_gm"
 let core_m3n_vgs = @m.xchan.xgain.xcore.xm3n.msky130_fd_pr__nfet_01v8_lvt[vgs]
 let core_m3n_vds = @m.xchan.xgain.xcore.xm3n.msky130_fd_pr__nfet_01v8_lvt[vds]
 let core_m3n_vdsat = @m.xchan.xgain.xcore.xm3n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
@@ -265,20 +279,6 @@ let core_m1n_vth = @m.xchan.xgain.xcore.xm1n.msky130_fd_pr__pfet_01v8_lvt[vth]
 let core_m1n_id = @m.xchan.xgain.xcore.xm1n.msky130_fd_pr__pfet_01v8_lvt[id]
 let core_m1n_gm = @m.xchan.xgain.xcore.xm1n.msky130_fd_pr__pfet_01v8_lvt[gm]
 echo "op core_m1n $&core_m1n_vgs $&core_m1n_vds $&core_m1n_vdsat $&core_m1n_vth $&core_m1n_id $&core_m1n_gm"
-let core_m2p_vgs = @m.xchan.xgain.xcore.xm2p.msky130_fd_pr__pfet_01v8_lvt[vgs]
-let core_m2p_vds = @m.xchan.xgain.xcore.xm2p.msky130_fd_pr__pfet_01v8_lvt[vds]
-let core_m2p_vdsat = @m.xchan.xgain.xcore.xm2p.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let core_m2p_vth = @m.xchan.xgain.xcore.xm2p.msky130_fd_pr__pfet_01v8_lvt[vth]
-let core_m2p_id = @m.xchan.xgain.xcore.xm2p.msky130_fd_pr__pfet_01v8_lvt[id]
-let core_m2p_gm = @m.xchan.xgain.xcore.xm2p.msky130_fd_pr__pfet_01v8_lvt[gm]
-echo "op core_m2p $&core_m2p_vgs $&core_m2p_vds $&core_m2p_vdsat $&core_m2p_vth $&core_m2p_id $&core_m2p_gm"
-let core_m2r_vgs = @m.xchan.xgain.xcore.xm2r.msky130_fd_pr__pfet_01v8_lvt[vgs]
-let core_m2r_vds = @m.xchan.xgain.xcore.xm2r.msky130_fd_pr__pfet_01v8_lvt[vds]
-let core_m2r_vdsat = @m.xchan.xgain.xcore.xm2r.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let core_m2r_vth = @m.xchan.xgain.xcore.xm2r.msky130_fd_pr__pfet_01v8_lvt[vth]
-let core_m2r_id = @m.xchan.xgain.xcore.xm2r.msky130_fd_pr__pfet_01v8_lvt[id]
-let core_m2r_gm = @m.xchan.xgain.xcore.xm2r.msky130_fd_pr__pfet_01v8_lvt[gm]
-echo "op core_m2r $&core_m2r_vgs $&core_m2r_vds $&core_m2r_vdsat $&core_m2r_vth $&core_m2r_id $&core_m2r_gm"
 let core_m3p_vgs = @m.xchan.xgain.xcore.xm3p.msky130_fd_pr__nfet_01v8_lvt[vgs]
 let core_m3p_vds = @m.xchan.xgain.xcore.xm3p.msky130_fd_pr__nfet_01v8_lvt[vds]
 let core_m3p_vdsat = @m.xchan.xgain.xcore.xm3p.msky130_fd_pr__nfet_01v8_lvt[vdsat]

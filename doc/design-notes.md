@@ -1,8 +1,9 @@
 # Design notes
 
-Each entry is a failure met while designing the first cut of the channel, with what caused it
-and how it was mended. Figures are from the schematic with estimated wire loads, from the
-bench and corner named.
+Each entry is a failure met while designing the channel, with what caused it and how it was
+mended. Figures are from the schematic with estimated wire loads, from the bench and corner
+named. The entries under "Gain accuracy" come from the corners work, the rest from the first
+cut.
 
 ## Gain stage
 
@@ -62,10 +63,85 @@ three fixes.
    changing gm/ID ratio of MD and M2. The corner spread grew from 0.64 dB to 0.94 dB, the gain
    row failed at ss_cold (26.59 dB) and THD at ff_cold (-45.0 dB).
 
-The design keeps the open-loop stage. A fix needs a load-current reference that follows the
-gm/ID ratio of MD and M2 over process and temperature, and the row stays open until then.
+The first cut kept the open-loop stage. The corners work below replaced it.
+
+## Gain accuracy
+
+The first cut's gain spanned 25.37 to 26.54 dB over the five corners at 1.71, 1.8 and 1.89 V
+(gain_terms bench, `signoff sim --at vdd=1.71,1.8,1.89`), its sigma over 30 samples was 0.21 dB,
+and the thd bench, once it held 400 mVpp, gave -45.97 dB at ff_cold. The gain table
+(doc/gain_table.rst) splits each point into r, ID/I2, the loss to output conductance and the
+follower. The figures below are from that bench and from `signoff sim` of ac, thd, noise and
+idle at the corners named, all on the schematic.
+
+**The probe's floor was too low.** The gm/I probe of the plan uses the kit's ngspice library,
+while signoff simulates the combined library. Run on the combined models, the spread of r with
+every current held is 1.19 dB for the first cut's devices (not 0.80), and 0.91, 0.74, 0.62 and
+0.46 dB for M2 at W/L 2, 2.5, 3 and 4. The process part vanishes near W/L 3, where M2's gm/I
+follows MD's, and about 0.25 dB of temperature and 0.18 dB of supply remain. A fixed source-body
+voltage on MD (0.3 to 0.7 V) brings those figures to 0.70, 0.53, 0.43 and 0.29 dB for about 2 %
+of MD's gm, but needs a well bias above the tail that 1.71 V leaves no room for. So the open-loop
+stage cannot meet the 0.7 dB budget, because M2 at W/L 3 costs about 2.3 dB of HD3 and THD had
+none to give.
+
+**Attempt 1, an ideal common-mode hold.** A study deck held the mean of M2's gates at the gate of
+a replica M2 fed with a fixed share of the tail current, through an integrator and ideal
+injectors into the folding nodes. Over the 15 points the spread was 1.36 dB at M2 W/L 1.5,
+1.03 dB at 2 and 0.89 dB at 3 (with the level-shift diode widened to 64/4 for M1's room), because
+the first cut's load current had drifted in a direction that partly cancelled r, and the hold
+takes that drift away. A coefficient of -0.1 %/K on the replica current brought it to 0.42 dB.
+At W/L 3 the loss to output conductance grew from -0.5 dB at tt to -0.9 dB at ff_hot. The deck
+was removed once the real servo was built, and THD was not run on it.
+
+**Attempt 2, the servo in transistors at M2 W/L 3.** The servo of the present design (replica M2
+in the core, 1 Mohm sense resistors on lsn and lsp, a PMOS sense pair, degenerated NMOS injectors
+standing at 4.6 to 5.5 uA) held the servo error to 2 to 3 mV and made ID/I2 flat within
+0.05 dB. The spread was 0.98 dB. Three faults were met on the way. The first folding sinks were
+sized from a wrong resistor formula, so IL alone exceeded the target and the injectors sat at
+zero with the loop against its rail. The replica current came from a PMOS copy turned by an NMOS
+mirror, whose cascode had no room at the slow corners, so I2 moved by 8 % with the supply at
+ss_cold. It is now 1.65 NMOS bias units straight from vbn. The sense pair's tail was 100 mV in
+triode until the pair's wells were tied to their source. What remained was the folding node:
+at W/L 3, I2 falls to 13.6 uA, the NMOS cascode runs at 9.5 uA in weak inversion, and the share
+of MD's current lost to MD's own gds and the sink grows from 6 % at -20 C to about 13 % at
+85 C. The loss term then spans 0.5 dB, more than r gains.
+
+**Attempt 3, M2 between the two.** With the same servo, M2 at W/L 2 gave 0.91 dB (THD -56.3 and
+-55.7 dB at ff_cold at 1.71 and 1.89 V, noise_100k 11.80 nV/rtHz at ss_hot, 498.7 uA at tt), and
+W/L 2.5 gave 0.81 dB, which we kept. Two side trials did not help. MD at L = 2.5 cut the loss by
+0.08 dB everywhere but worsened r, for 0.85 dB. A temperature coefficient built as a density
+mismatch between the replica sink and the NMOS reference moved I2 the wrong way with a density
+ratio of 8 and made the loss term worse with a ratio of 1/4 (1.41 and 1.16 dB). Such a
+coefficient also carries the resistor corner into I2 one for one, since it is a voltage over a
+poly resistor. The composite's degeneration resistors were then widened (R3, R4 to 2/40,
+R5, R1 to 4/110) because their mismatch set most of the remaining sigma: the gain's sigma went
+from 0.08 to 0.061 to 0.073 dB.
+
+As kept, the design spans 25.54 to 26.34 dB over the 15 points (0.80 dB) with sigma 0.061 to
+0.073 dB. Every gain row is met, with 0.02 to 0.07 dB to spare, but the 0.7 dB and 0.05 dB
+budgets are not. MD's gm at ss_hot is 0.997 of the first cut's, THD at ff_cold is -52.3 dB at
+both supply ends, and the supply current is 482 uA. The largest term left is the temperature
+drift of the folding node's loss, about 0.3 dB between -20 and 85 C, which needs more current
+in the NMOS cascode than the composite supplies at this gain.
+
+**The level-shift diode, backwards.** For the planted fault we checked the slip recorded above.
+Swapping only the drain and source of ML changes nothing, because the device is symmetric and
+its gate still sits on the lower terminal, so it stays a diode from gn to lsn. The fault that
+breaks the stage ties the diode's gate to the output side (gn) instead, which turns ML off. The
+level-shift sinks then pull M2's gates down and the gain falls to 17 to 21 dB.
 
 ## Bias and bolometer sources
+
+**Bias devices at the edge of saturation.** The first cut's headroom table had the cascode XMNC2
+of the branch that feeds the PMOS reference 104 mV in triode at ss_cold, because it hung from
+vbpc, 0.2 V under vbp. At ff_hot the PMOS reference and every copy under vbpc sat up to 32 mV
+below Vdsat, because the Vsd of XMP and its cascode add up to Vsg of XMP alone. The NMOS copy now
+drains into vbp, and vbpc comes from a diode of its own (XMPB, a narrow 1/1.2 device with 30 kohm
+of degeneration at 5 uA). A narrow diode alone left vbpc too low at ff_hot and a degenerated wide
+one too high at ss_cold, so we took half of each. The PMOS cascodes are three units wide, and
+the NMOS reference cascode and the folding cascodes are twice as wide, for lower Vgs. Every bias
+device now keeps at least 55 mV over Vdsat at the five corners.
+
 
 **Replica sink in triode at ss_cold.** The ibolo pin sits at only 0.27 to 0.29 V at ss_cold.
 A sink taken from vbn, with the 0.3 V degeneration of the folding sinks, had no Vds left, so
