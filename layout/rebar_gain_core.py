@@ -11,15 +11,15 @@ import klayout.db as db
 # Resistors are split into equal straight segments, an even number of them.
 SIZES = {
     "MD": dict(w=400, l=2, units=4, fingers=4),
-    "M2": dict(w=6, l=4, units=1, fingers=1),
+    "M2": dict(w=10, l=4, units=1, fingers=2),
     "M3": dict(w=80, l=4, units=2, fingers=2),
     "M4": dict(w=80, l=4, units=2, fingers=2),
     "M5": dict(w=96, l=2, units=2, fingers=2),
     "M1": dict(w=96, l=2, units=2, fingers=2),
-    "R3": dict(w=1, l=20, segments=2),
-    "R4": dict(w=1, l=20, segments=2),
-    "R5": dict(w=2, l=55, segments=2),
-    "R1": dict(w=2, l=55, segments=2),
+    "R3": dict(w=2, l=40, segments=2),
+    "R4": dict(w=2, l=40, segments=2),
+    "R5": dict(w=4, l=110, segments=2),
+    "R1": dict(w=4, l=110, segments=2),
 }
 
 LAYERS = {
@@ -48,10 +48,13 @@ RES_HEAD = 2080     # poly beyond the resistor body: 2 um contact slot and its s
 SLOT = (190, 2000, 520)
 ARRAY_GAP = 3000
 
-TRUNK_ORDER = [("tail",), ("inp", "inn"), ("foldn", "foldp"), ("lsn", "lsp"), ("m3n", "m3p"),
+# tail and lsr share the centre column. lsr stays below the pair block and leaves at the bottom
+# edge, so neither single net moves off the centre line.
+TRUNK_ORDER = [("tail", "lsr"), ("inp", "inn"), ("foldn", "foldp"), ("lsn", "lsp"), ("m3n", "m3p"),
                ("m5n", "m5p"), ("gn", "gp"), ("s3n", "s3p"), ("s4n", "s4p"), ("s5n", "s5p"),
                ("s1n", "s1p"), ("vdd", "vdd"), ("vss", "vss")]
-PORTS = ["vdd", "vss", "inp", "inn", "tail", "foldn", "foldp", "gn", "gp", "lsn", "lsp"]
+PORTS = ["vdd", "vss", "inp", "inn", "tail", "foldn", "foldp", "gn", "gp", "lsn", "lsp", "lsr"]
+LOWER_PORTS = ["lsr"]
 
 
 def nm(value):
@@ -408,13 +411,12 @@ def interleaved(first, second, nets, supply, rows):
 
 
 def m2_row():
+    """M2n, the replica and M2p as equal islands, so that the replica sees what both sides see."""
     w, l = finger("M2")
-    count = SIZES["M2"]["units"] * SIZES["M2"]["fingers"]
-    left = [("m3n" if (k + count) % 2 == 1 else "vdd") for k in range(count + 1)]
-    right = [net.replace("m3n", "m3p") for net in reversed(left)]
-    sds = left + right[1:]
-    gates = ["lsn"] * count + ["lsp"] * count
-    return [dummy("vdd", w, l), dict(w=w, l=l, gates=gates, sds=sds), dummy("vdd", w, l)]
+    fingers = SIZES["M2"]["units"] * SIZES["M2"]["fingers"]
+    devices = [("lsn", "m3n"), ("lsr", "lsr"), ("lsp", "m3p")]
+    items = [island(gate, "vdd", drain, w, l, fingers) for gate, drain in devices]
+    return [dummy("vdd", w, l)] + items + [dummy("vdd", w, l)]
 
 
 def build():
@@ -450,22 +452,28 @@ def build():
     # vertical third-metal trunks, symmetric about the centre line
     trunks = []
     for offset, group in enumerate(TRUNK_ORDER):
-        if len(group) == 1:
-            trunks.append((group[0], cx))
-        else:
-            trunks += [(group[0], cx - offset * TRUNK_PITCH), (group[1], cx + offset * TRUNK_PITCH)]
-    edge = top + 2000
+        trunks += [(group[0], cx - offset * TRUNK_PITCH), (group[1], cx + offset * TRUNK_PITCH)]
+    edge, floor = top + 2000, -2000
+    spans = {}
     for net, x in trunks:
         hits = [ty for track_net, ty, x0, x1 in d.tracks if track_net == net and x0 + 300 <= x <= x1 - 300]
         assert hits, f"no track for {net}"
-        high = edge if net in PORTS else max(hits) + 200
-        d.rect("m3", x - TRUNK // 2, min(hits) - 200, x + TRUNK // 2, high)
+        low, high = min(hits) - 200, max(hits) + 200
+        if net in LOWER_PORTS:
+            low = floor
+        elif net in PORTS:
+            high = edge
+        for other_low, other_high in spans.get(x, []):
+            assert high + 1000 < other_low or other_high + 1000 < low, f"{net} trunk runs into another at x = {x}"
+        spans.setdefault(x, []).append((low, high))
+        d.rect("m3", x - TRUNK // 2, low, x + TRUNK // 2, high)
         for ty in hits:
             d.via2(x, ty)
         if net in PORTS:
-            d.rect("m3_pin", x - TRUNK // 2, edge - 800, x + TRUNK // 2, edge)
-            d.cell.shapes(d.layer["m3_label"]).insert(db.Text(net, db.Trans(db.Point(x, edge - 400))))
-    d.rect("boundary", 0, -300, width, edge)
+            pin = low if net in LOWER_PORTS else high - 800
+            d.rect("m3_pin", x - TRUNK // 2, pin, x + TRUNK // 2, pin + 800)
+            d.cell.shapes(d.layer["m3_label"]).insert(db.Text(net, db.Trans(db.Point(x, pin + 400))))
+    d.rect("boundary", 0, floor, width, edge)
     return d
 
 
