@@ -4,11 +4,5 @@
 Xcore vdd vss inp inn tail foldn foldp gn gp lsn lsp lsr rebar_gain_core
 Xgbias vdd vss tail foldn foldp gn gp lsn lsp lsr vbp vbpc vbn vbnc rebar_gain_bias
 
-* estimated loads of the routes between the core and the bias leaf
-Cw_tail tail vss 40f
-Cw_foldn foldn vss 30f
-Cw_foldp foldp vss 30f
-Cw_lsn lsn vss 20f
-Cw_lsp lsp vss 20f
-Cw_lsr lsr vss 20f
+* The core's own wiring comes from its extracted layout, so its nets carry no estimated loads.
 .ends rebar_gain

@@ -1,7 +1,7 @@
 * rebar_gain_bias: tail, folding sinks, cascodes, level shifters and output capacitors of the gain stage
 
 .subckt rebar_gain_bias vdd vss tail foldn foldp gn gp lsn lsp lsr vbp vbpc vbn vbnc
-.param nsink=13.43 nrep=1.648 wcc=38 rj=123 iinj=4.5
+.param nsink=13.45 nrep=1.680 wcc=38 rj=123 iinj=4.5
 
 * tail, 26 bias units
 XRT vdd st vss sky130_fd_pr__res_high_po W=5.73 L=12.8
