@@ -9,7 +9,7 @@ CORNER ?= tt
 JOBS ?=
 SIGNOFF_JOBS := $(if $(JOBS),-j $(JOBS))
 
-.PHONY: venv sim test pytest signoff op bench layout crossings gain-table headroom clean
+.PHONY: venv sim test pytest signoff op bench layout crossings gain-table headroom plots clean
 
 sim: venv
 	signoff sim $(CONFIG) step --corner $(CORNER) --schematic $(SIGNOFF_JOBS)
@@ -61,6 +61,11 @@ crossings: venv
 gain-table: venv
 	signoff sim $(CONFIG) gain_terms --schematic --at vdd=1.71,1.8,1.89 $(SIGNOFF_JOBS) --out build/gain_terms
 	$(PYTHON) scripts/gain_table.py build/gain_terms
+
+# datasheet plots from the last sign-off run; matplotlib only for this
+plots: venv
+	$(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) scripts/plots.py build/signoff/rebar
 
 # the drawn core and its picture; the GDS stays in build/
 layout: venv

@@ -1,7 +1,7 @@
 * rebar_gain_bias: tail, folding sinks, cascodes, level shifters and output capacitors of the gain stage
 
 .subckt rebar_gain_bias vdd vss tail foldn foldp gn gp lsn lsp lsr vbp vbpc vbn vbnc
-.param nsink=13.45 nrep=1.680 wcc=38 rj=123 iinj=4.5
+.param nsink=13.85 nrep=1.800 wcc=38 rj=123 iinj=4.5
 
 * tail, 26 bias units
 XRT vdd st vss sky130_fd_pr__res_high_po W=5.73 L=12.8
@@ -35,11 +35,11 @@ XRKD skd vss vss sky130_fd_pr__res_high_po W=1 L=75
 * level shifters, each in its own well
 XMLn lsn lsn gn gn sky130_fd_pr__pfet_01v8_lvt W=64 L=4 nf=2 ad=18.56 as=18.56 pd=129.16 ps=129.16
 * puts the output at 1.1 to 1.3 V, inside the follower's input range
-XMKn lsn kg skn vss sky130_fd_pr__nfet_01v8 W=25.6 L=2 nf=2 ad=7.42 as=7.42 pd=52.36 ps=52.36
-XRKn skn vss vss sky130_fd_pr__res_high_po W=1 L=75
+XMKn lsn kg skn vss sky130_fd_pr__nfet_01v8 W=8.5 L=2 ad=2.47 as=2.47 pd=17.58 ps=17.58
+XRKn skn vss vss sky130_fd_pr__res_high_po W=1 L=225
 XMLp lsp lsp gp gp sky130_fd_pr__pfet_01v8_lvt W=64 L=4 nf=2 ad=18.56 as=18.56 pd=129.16 ps=129.16
-XMKp lsp kg skp vss sky130_fd_pr__nfet_01v8 W=25.6 L=2 nf=2 ad=7.42 as=7.42 pd=52.36 ps=52.36
-XRKp skp vss vss sky130_fd_pr__res_high_po W=1 L=75
+XMKp lsp kg skp vss sky130_fd_pr__nfet_01v8 W=8.5 L=2 ad=2.47 as=2.47 pd=17.58 ps=17.58
+XRKp skp vss vss sky130_fd_pr__res_high_po W=1 L=225
 
 * output capacitors
 XCN gn vdd sky130_fd_pr__cap_mim_m3_1 W=40 L=40

@@ -117,12 +117,25 @@ poly resistor. The composite's degeneration resistors were then widened (R3, R4 
 R5, R1 to 4/110) because their mismatch set most of the remaining sigma: the gain's sigma went
 from 0.08 to 0.061 to 0.073 dB.
 
-As kept, the design spans 25.54 to 26.34 dB over the 15 points (0.80 dB) with sigma 0.061 to
-0.073 dB. Every gain row is met, with 0.02 to 0.07 dB to spare, but the 0.7 dB and 0.05 dB
-budgets are not. MD's gm at ss_hot is 0.997 of the first cut's, THD at ff_cold is -52.3 dB at
-both supply ends, and the supply current is 482 uA. The largest term left is the temperature
-drift of the folding node's loss, about 0.3 dB between -20 and 85 C, which needs more current
-in the NMOS cascode than the composite supplies at this gain.
+**Attempt 4, less level-shift current.** The level-shift diodes draw their bias from gn, so the
+NMOS cascode carries I1 less that current. Cutting it from 4 uA to 2 uA, and then to 1.33 uA
+(MK at a third of its diode, with three times the resistor), raised the cascode's current and
+gm by a fifth and took most of the temperature term out of the loss, which now spans -0.02 to
+-0.18 dB. The spread fell to 0.71 and then 0.66 dB over the 15 points. The cost is noise and
+settling. ML's own noise grows as its gm falls, so noise_100k at ss_hot went from 11.79 to
+11.92 nV/rtHz once the folding sinks were raised to bring the injectors back to 5 uA, and the
+composite's overshoot at ff_cold went from 15 to 20 % against the 23 % row, because lsn now sits
+behind 1/gm of a diode at 1.33 uA.
+
+Two trials on the sigma, on the schematic at tt and ff_cold, were not kept. M2 and its replica
+at four times the area (20/8) cut the gain's sigma by 7 %, and the sense pair at four times the
+area by 8 %. Neither brings it to 0.05 dB on its own, and M2's size is drawn in the core.
+
+As kept, on the extracted core, the design spans 25.64 to 26.30 dB over the 15 points
+(0.66 dB, centred 0.03 dB under 26 dB), inside the 0.7 dB budget, and its sigma over 30 samples
+is 0.054 to 0.067 dB, over the 0.05 dB budget. Every gain row is met with at least 0.12 dB to
+spare. MD's gm at ss_hot is 0.997 of the first cut's, THD at ff_cold is -54.5 dB at 1.89 V, and
+the supply current is 491 uA at tt.
 
 **The level-shift diode, backwards.** For the planted fault we checked the slip recorded above.
 Swapping only the drain and source of ML changes nothing, because the device is symmetric and
