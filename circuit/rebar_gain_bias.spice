@@ -1,7 +1,6 @@
 * rebar_gain_bias: tail, folding sinks, cascodes, level shifters and output capacitors of the gain stage
 
 .subckt rebar_gain_bias vdd vss tail foldn foldp gn gp lsn lsp lsr vbp vbpc vbn vbnc
-.param nsink=13.85 nrep=1.800 wcc=38 rj=123 iinj=4.5
 
 * tail, 26 bias units
 XRT vdd st vss sky130_fd_pr__res_high_po W=5.73 L=12.8
@@ -11,12 +10,13 @@ XMT tc vbp st vdd sky130_fd_pr__pfet_01v8_lvt W=416 L=1 nf=16 ad=120.64 as=120.6
 XMTC tail vbpc tc vdd sky130_fd_pr__pfet_01v8_lvt W=1248 L=1 nf=48 ad=361.92 as=361.92 pd=2523.84 ps=2523.84
 * cascode keeps ID flat against the input common mode, three units wide like XMPC
 
-* folding sinks, {nsink} bias units each, L = 2 for flicker area
-XMSN foldn vbn ssn vss sky130_fd_pr__nfet_01v8 W={16*nsink} L=2 nf=16 ad={4.64*nsink} as={4.64*nsink} pd={32*nsink+9.28} ps={32*nsink+9.28}
-XRSN ssn vss vss sky130_fd_pr__res_high_po W=5.73 L={510.4/nsink}
+* folding sinks, 13.85 bias units each, L = 2 for flicker area
+XMSN foldn vbn ssn vss sky130_fd_pr__nfet_01v8 W=221.6 L=2 nf=16 ad=64.26 as=64.26 pd=452.48 ps=452.48
+* ID plus IL less the injectors' 5 uA, so the injectors stand in the middle of their range
+XRSN ssn vss vss sky130_fd_pr__res_high_po W=5.73 L=36.85
 * 0.3 V, cuts the sinks' flicker and thermal noise, limited by MD's drain at ff_hot
-XMSP foldp vbn ssp vss sky130_fd_pr__nfet_01v8 W={16*nsink} L=2 nf=16 ad={4.64*nsink} as={4.64*nsink} pd={32*nsink+9.28} ps={32*nsink+9.28}
-XRSP ssp vss vss sky130_fd_pr__res_high_po W=5.73 L={510.4/nsink}
+XMSP foldp vbn ssp vss sky130_fd_pr__nfet_01v8 W=221.6 L=2 nf=16 ad=64.26 as=64.26 pd=452.48 ps=452.48
+XRSP ssp vss vss sky130_fd_pr__res_high_po W=5.73 L=36.85
 
 * NMOS cascodes, weak inversion for the most gm, L = 1 for flicker
 * Wide, so that the folding node loses less of MD's current to the sink and MD's own gds.
@@ -24,18 +24,20 @@ XMCN gn vbnc foldn vss sky130_fd_pr__nfet_01v8 W=51.2 L=1 nf=4 ad=14.85 as=14.85
 XMCP gp vbnc foldp vss sky130_fd_pr__nfet_01v8 W=51.2 L=1 nf=4 ad=14.85 as=14.85 pd=104.72 ps=104.72
 
 * level-shift sink bias, 4 uA
-* lsn sits only 0.34 V above vss at ss_cold, so the level-shift sinks cannot take the 0.3 V
-* degeneration of vbn. They get their own 0.1 V mirror, fed from a 0.4-unit PMOS copy.
+* The level-shift sinks get their own 0.1 V mirror, fed from a 0.4-unit PMOS copy, because
+* the 0.3 V degeneration of vbn would put them in triode on the swing at ss_cold.
 XMKB kc vbp kbs vdd sky130_fd_pr__pfet_01v8_lvt W=6.4 L=1 ad=1.86 as=1.86 pd=13.38 ps=13.38
 XRKB vdd kbs vss sky130_fd_pr__res_high_po W=1 L=150
 XMKBC kg vbpc kc vdd sky130_fd_pr__pfet_01v8_lvt W=19.2 L=1 ad=5.57 as=5.57 pd=39.18 ps=39.18
 XMKD kg kg skd vss sky130_fd_pr__nfet_01v8 W=25.6 L=2 nf=2 ad=7.42 as=7.42 pd=52.36 ps=52.36
 XRKD skd vss vss sky130_fd_pr__res_high_po W=1 L=75
 
-* level shifters, each in its own well
+* level shifters, each in its own well, 1.33 uA
 XMLn lsn lsn gn gn sky130_fd_pr__pfet_01v8_lvt W=64 L=4 nf=2 ad=18.56 as=18.56 pd=129.16 ps=129.16
-* puts the output at 1.1 to 1.3 V, inside the follower's input range
+* weak inversion, so gn sits at 1.1 to 1.45 V with M2 at W/L 2.5 and M1 keeps 0.17 V of room
 XMKn lsn kg skn vss sky130_fd_pr__nfet_01v8 W=8.5 L=2 ad=2.47 as=2.47 pd=17.58 ps=17.58
+* a third of XMKD. This current comes out of the NMOS cascode, whose gm sets the folding
+* node's loss at 85 C, so we keep it small. Less than this costs noise and lsn's pole.
 XRKn skn vss vss sky130_fd_pr__res_high_po W=1 L=225
 XMLp lsp lsp gp gp sky130_fd_pr__pfet_01v8_lvt W=64 L=4 nf=2 ad=18.56 as=18.56 pd=129.16 ps=129.16
 XMKp lsp kg skp vss sky130_fd_pr__nfet_01v8 W=8.5 L=2 ad=2.47 as=2.47 pd=17.58 ps=17.58
@@ -51,27 +53,35 @@ XCP gp vdd sky130_fd_pr__cap_mim_m3_1 W=40 L=40
 * fixed share of the tail current. M2's square law then gives a differential current that is
 * linear in the output, and IL no longer sets the gain.
 
-* replica current, {nrep} NMOS bias units like the folding sinks
-XMRS lsr vbn srs vss sky130_fd_pr__nfet_01v8 W={16*nrep} L=2 nf=2 ad={4.64*nrep} as={4.64*nrep} pd={32*nrep+1.16} ps={32*nrep+1.16}
-XRRS srs vss vss sky130_fd_pr__res_high_po W=1 L={90/nrep}
+* replica current, 1.8 NMOS bias units like the folding sinks
+XMRS lsr vbn srs vss sky130_fd_pr__nfet_01v8 W=28.8 L=2 nf=2 ad=8.35 as=8.35 pd=58.76 ps=58.76
+* sets I2 and so the gain, centred by simulation over the corners and both supply ends
+XRRS srs vss vss sky130_fd_pr__res_high_po W=1 L=50
 
 * common-mode sense, 1 Mohm from each gate of M2
+* Sensing at M2's gates needs no replica of the level shifter. The resistors load lsn by 3 %.
 XRCn lsn cm vss sky130_fd_pr__res_high_po W=0.35 L=1077
 XRCp lsp cm vss sky130_fd_pr__res_high_po W=0.35 L=1077
 
 * sense pair, PMOS for the 0.75 V of lsr at ss_cold
 XRAT vdd sat vss sky130_fd_pr__res_high_po W=1 L=75
+* half the degeneration of a 0.4-unit copy, for the tail's room at ss_cold, about 6.5 uA
 XMAT sa vbp sat vdd sky130_fd_pr__pfet_01v8_lvt W=6.4 L=1 ad=1.86 as=1.86 pd=13.38 ps=13.38
 XMAa xa cm sa sa sky130_fd_pr__pfet_01v8_lvt W=80 L=4 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32
+* wells on the source for headroom, 320 um2 against offset
 XMAb vy lsr sa sa sky130_fd_pr__pfet_01v8_lvt W=80 L=4 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32
 XMAm xa xa vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMAo vy xa vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCC vy vss sky130_fd_pr__cap_mim_m3_1 W={wcc} L={wcc}
+XCC vy vss sky130_fd_pr__cap_mim_m3_1 W=60 L=60
+* 7.2 pF, the servo's dominant pole, far enough under the 4 MHz output pole that a common-mode step
+* overshoots by 6 % at most. 2.9 pF gave 28 % at ff_hot.
 
-* injectors, class A near {iinj} uA each
+* injectors, class A near 5 uA each
 XMJn foldn vy sjn vss sky130_fd_pr__nfet_01v8 W=32 L=4 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16
-XRJn sjn vss vss sky130_fd_pr__res_high_po W=1 L={rj}
+* wide for a low Vdsat under the folding node at ff_hot, long for flicker
+XRJn sjn vss vss sky130_fd_pr__res_high_po W=1 L=123
+* 40 kohm, 0.2 V, as much as the folding node leaves; the injectors' noise is listed in the noise bench
 XMJp foldp vy sjp vss sky130_fd_pr__nfet_01v8 W=32 L=4 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16
-XRJp sjp vss vss sky130_fd_pr__res_high_po W=1 L={rj}
+XRJp sjp vss vss sky130_fd_pr__res_high_po W=1 L=123
 
 .ends rebar_gain_bias
