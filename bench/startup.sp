@@ -32,7 +32,7 @@ end
 let settle_us = (last - 10u)*1e6
 echo "settle_us = $&settle_us"
 
-* reference arriving 40 us after the supply
+* reference arriving 30 us after the supply ramp has ended
 alterparam tref=40u
 reset
 tran 0.05u 240u 0 0.2u

@@ -5,10 +5,13 @@ SKY130 analog IP for a wearable body-temperature chip. Two cascoded PMOS sources
 and a blind bolometer at 20 uA each, and the difference of their voltages is amplified by 26 dB
 with no feedback network. The gain stage is a PMOS-input folded cascode loaded by low-gm
 composite PMOS transistors, so the gain is set by device and current ratios and the mobility
-cancels. Two followers drive the 2 pF loads.
+cancels. A common-mode servo holds the composite loads' gates at the level of a replica, which
+keeps the loads' differential current linear and sets their current as a share of the tail's.
+Two followers drive the 2 pF loads.
 
-The circuits are hand-written ngspice netlists on the sky130A kit, at schematic level with
-estimated wire loads. No block is drawn yet.
+The circuits are hand-written ngspice netlists on the sky130A kit. The gain stage's core (input
+pair and composite loads) is drawn by a klayout.db script and signed off with DRC, LVS and
+extraction. The other leaves are schematics with estimated wire loads.
 
 ## Block diagram
 
@@ -22,8 +25,10 @@ estimated wire loads. No block is drawn yet.
        bolo_act     bolo_blind      (pins, bolometers to vss)     |
            |            |                                         |
           inp          inn                                        |
-        [rebar_gain]  lvt PMOS pair, folded cascode,              |
-           |            |  composite PMOS loads with level shift  |
+        [rebar_gain_core]  drawn: lvt PMOS pair, composite loads, |
+           |            |         replica of the sense device     |
+        [rebar_gain_bias]  tail, folding sinks, cascodes, level   |
+           |            |  shift, load servo, output capacitors   |
           gn           gp                                         |
            |            |                                         |
    [rebar_follower] [rebar_follower] <----------------------------+
@@ -35,11 +40,13 @@ estimated wire loads. No block is drawn yet.
 |---|---|---|
 | rebar_bias | circuit/rebar_bias.spice | cascode bias voltages and bias currents from the 10 uA reference, no self-biased loop |
 | rebar_bolo_bias | circuit/rebar_bolo_bias.spice | two 20 uA cascoded, degenerated PMOS sources with one shared replica |
-| rebar_gain | circuit/rebar_gain.spice | folded cascode with composite PMOS loads, gain 20 |
+| rebar_gain_core | circuit/rebar_gain_core.spice, layout/rebar_gain_core.py | input pair and composite PMOS loads, drawn |
+| rebar_gain_bias | circuit/rebar_gain_bias.spice | tail, folding sinks, cascodes, level shifters, common-mode load servo, output capacitors |
 | rebar_follower | circuit/rebar_follower.spice | unity follower, loop closed through a diode-connected twin of the input device |
 
-circuit/rebar_channel.spice wires the leaves and holds the estimated wire loads. It is not a cell
-of its own, and every bench includes it.
+circuit/rebar_gain.spice wires the two gain-stage leaves, and circuit/rebar_channel.spice wires
+the blocks and holds the estimated wire loads between them. Neither is a cell of its own, and
+every bench includes both.
 
 ## Pins
 
@@ -50,50 +57,65 @@ of its own, and every bench includes it.
 | iref | input | 10 uA pushed into the pin |
 | bolo_act | analog | 20 uA out to the active bolometer, sensed by the amplifier |
 | bolo_blind | analog | 20 uA out to the blind bolometer |
-| outp, outn | output | differential output, 2 pF each, common mode 1.1 to 1.3 V |
+| outp, outn | output | differential output, 2 pF each, common mode 1.1 to 1.45 V |
 
 outp - outn = +G (v(bolo_act) - v(bolo_blind)), so a warmer active bolometer steps the output
 negative.
 
 ## Results
 
-Figures from `signoff run signoff/rebar.toml` on the schematic with estimated wire loads, on
-2026-12-25, at the five corners of the specification (tt 1.8 V 27 C, ss and ff at 1.71 and
-1.89 V, -20 and 85 C). The worst corner is the one nearest the limit.
+Figures from `signoff run signoff/rebar.toml` on 2026-12-25, at the five corners of the
+specification (tt 1.8 V 27 C, ss and ff at 1.71 and 1.89 V, -20 and 85 C). Every row ran with the
+gain-stage core extracted from its layout (build/gds/rebar_gain_core.gds) and the other leaves in
+schematic with estimated wire loads. The worst corner is the one nearest the limit.
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
-| gain | 25.5 to 26.5 dB | 25.58 dB (25.58 to 26.22) | ff_hot | met |
-| gain_tight (stretch) | 25.8 to 26.2 dB | 25.58 dB | ff_hot | missed |
-| bandwidth | at least 1 MHz | 2.80 MHz | ss_hot | met |
-| noise_1k | at most 30 nV/rtHz | 25.0 nV/rtHz | ss_hot | met |
-| noise_100k | at most 12 nV/rtHz | 11.91 nV/rtHz | ss_hot | met |
-| noise_1k_low (stretch) | at most 15 nV/rtHz | 25.0 nV/rtHz | ss_hot | missed |
-| offset | within 4.5 mV, 3 sigma | 2.29 mV | ss_hot, 30 samples | met |
-| thd | at most -46 dB | -46.16 dB | ff_cold | met |
-| step_typical | at most 2 % | 0.58 % | tt | met |
-| step | at most 8 % | 4.59 % | ff_hot | met |
-| supply_current | at most 520 uA | 494.7 uA | tt | met |
-| follower_pm | at least 45 deg | 102.8 deg | ff_hot | met |
-| startup | at most 50 us | 0.48 us | ss_cold | met |
+| gain | 25.5 to 26.5 dB | 26.27 dB (25.81 to 26.27) | ff_cold | met |
+| gain_tight (stretch) | 25.8 to 26.2 dB | 26.27 dB | ff_cold | missed |
+| bandwidth | at least 1 MHz | 2.93 MHz | ss_hot | met |
+| noise_1k | at most 30 nV/rtHz | 24.6 nV/rtHz | ss_hot | met |
+| noise_100k | at most 12 nV/rtHz | 11.92 nV/rtHz | ss_hot | met |
+| noise_1k_low (stretch) | at most 15 nV/rtHz | 24.6 nV/rtHz | ss_hot | missed |
+| offset | within 4.5 mV, 3 sigma | 1.71 mV | ss_hot, 30 samples | met |
+| thd | at most -46 dB | -54.2 dB | ff_cold | met |
+| step_typical | at most 2 % | 0.46 % | tt | met |
+| step | at most 8 % | 2.99 % | ff_cold | met |
+| supply_current | at most 520 uA | 490.6 uA | tt | met |
+| follower_pm | at least 45 deg | 102.9 deg | ff_hot | met |
+| startup | at most 50 us | 3.6 us | ss_cold | met |
 | model_gain | within 0.2 dB | not measured | | open, no model yet |
 
 The project adds rows of its own from the design review:
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
-| gain_mismatch | 25.5 to 26.5 dB, 30 samples a corner | 25.14 dB | ff_hot, sample 14 | missed, 15 of 150 outside |
-| bolometer_current_active | 19.8 to 20.2 uA | 20.11 uA | ff_hot | met |
-| bolometer_current_blind | 19.8 to 20.2 uA | 20.11 uA | ff_hot | met |
-| composite_ring | at most 23 % | 12.9 % | ff_cold | met |
+| gain_mismatch | 25.5 to 26.5 dB, 30 samples a corner | 26.34 dB (25.68 to 26.34) | ff_cold | met |
+| gain_supply_ends | 25.5 to 26.5 dB at 1.71 and 1.89 V | 25.64 dB (25.64 to 26.30) | ff_hot, 1.71 V | met |
+| thd_supply_ends | at most -46 dB at 1.71 and 1.89 V | -54.2 dB | ff_cold, 1.89 V | met |
+| bolometer_current_active | 19.8 to 20.2 uA | 19.91 uA | ss_cold | met |
+| bolometer_current_blind | 19.8 to 20.2 uA | 19.91 uA | ss_cold | met |
+| composite_ring | at most 23 % | 19.8 % | ff_cold | met |
+| servo_ring | at most 23 % | 6.0 % | ff_hot | met |
 
-Every figure above comes from the schematic. signoff/pending lists what is open, with its reason.
+`signoff run signoff/rebar_gain_core.toml` judges the drawn core alone: KLayout and Magic DRC
+clean, LVS matched (21 devices, 12 ports), 1907 fF of extracted wiring, and the channel's gain
+with the core extracted 25.81 to 26.27 dB over the five corners. Its last line reads
+SIGNOFF PASS. The last line of `signoff run signoff/rebar.toml` reads SIGNOFF OPEN, because the
+model row in signoff/pending is not built yet. signoff/pending also lists the gain's random
+budget (sigma 0.052 to 0.065 dB against 0.05 dB), which no row gates but the plan asks for.
+
+Two faults are planted, each a patch in tests/faults/ applied to a copy: the level-shift diodes
+tied on the output side (caught by the gain row) and one composite unit of each mirror wired to
+the other side in the layout script (caught by LVS).
 
 ![Gain from the bolometer sources at the five corners](doc/img/ac_gain.png)
 
 ![Output for a -2 % step of the active bolometer at tt](doc/img/step_tt.png)
 
-The plots come from the same run, drawn by `python3 scripts/plots.py build/signoff/rebar`.
+![The drawn gain-stage core, made by layout/rebar_gain_core.py](doc/img/rebar_gain_core.png)
+
+The first two plots come from the same run, drawn by `make plots`.
 
 ## Running it
 
@@ -119,8 +141,11 @@ Debian where they are missing, and netgen as Debian's netgen-lvs. Magic has no D
 machine without it fails with a message. Then it runs `make venv`, `make layout` and `make test`.
 
 Other targets run one bench at one corner (`make bench BENCH=noise CORNER=ss_hot`) and the
-operating point (`make op CORNER=ss_cold`). `build/venv/bin/python scripts/headroom_table.py RUN`
-types out doc/headroom.rst from the op bench of a run.
+operating point (`make op CORNER=ss_cold`). `make headroom` and `make gain-table` type out
+doc/headroom.rst and doc/gain_table.rst from op and gain_terms runs at the five corners, and
+`make crossings` runs each block's shortest bench at the crossings of the specified ranges
+(study/crossings.toml), once, outside CI. `make plots` draws the datasheet's curves from the last
+sign-off run, with matplotlib installed into the venv for that target alone.
 
 The benches are plain ngspice decks in bench/. The ac, thd and step decks write raw files, and
 their post scripts in rebar_measure/ read them with spicelib's RawRead and print the judged
@@ -134,5 +159,6 @@ bench's print files. The tests are in tests/, with the decks they simulate in te
 
 - doc/design_review.rst: the findings on the plan, their fixes and the runs that cover them
 - doc/design-notes.md: design failures met so far, each with its cause and fix
-- doc/headroom.rst: Vds - Vdsat of every device at tt and ss_cold
+- doc/headroom.rst: Vds - Vdsat of every device at the five corners
+- doc/gain_table.rst: each term of the gain at the five corners and both supply ends
 - doc/datasheet.md: the channel's figures for a user of the IP

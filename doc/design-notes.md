@@ -131,10 +131,16 @@ Two trials on the sigma, on the schematic at tt and ff_cold, were not kept. M2 a
 at four times the area (20/8) cut the gain's sigma by 7 %, and the sense pair at four times the
 area by 8 %. Neither brings it to 0.05 dB on its own, and M2's size is drawn in the core.
 
+**The servo rang.** A common-mode current step of 0.5 uA into gn and gp (ring bench) made the
+injector current overshoot by 19 to 28 %, worst at ff_hot, with the first 2.9 pF at the sense
+pair's output. At 7.2 pF it overshoots by 2 to 6 %, and THD at ff_cold stayed near -54 dB,
+because the servo's hold at DC, not its bandwidth, is what straightens the loads at 10 kHz. The
+row servo_ring now holds that overshoot to 23 %.
+
 As kept, on the extracted core, the design spans 25.64 to 26.30 dB over the 15 points
 (0.66 dB, centred 0.03 dB under 26 dB), inside the 0.7 dB budget, and its sigma over 30 samples
-is 0.054 to 0.067 dB, over the 0.05 dB budget. Every gain row is met with at least 0.12 dB to
-spare. MD's gm at ss_hot is 0.997 of the first cut's, THD at ff_cold is -54.5 dB at 1.89 V, and
+is 0.052 to 0.065 dB, over the 0.05 dB budget. Every gain row is met with at least 0.14 dB to
+spare. MD's gm at ss_hot is 0.997 of the first cut's, THD at ff_cold is -54.2 dB at 1.89 V, and
 the supply current is 491 uA at tt.
 
 **The level-shift diode, backwards.** For the planted fault we checked the slip recorded above.
