@@ -44,7 +44,7 @@ the kit, the fast corners the low ones.
 | Input noise, 1 kHz | bolometers noiseless | 23.6 nV/rtHz | 24.6 at ss_hot | at most 30 |
 | Input noise, 100 kHz | bolometers noiseless | 11.27 nV/rtHz | 11.92 at ss_hot | at most 12 |
 | Input offset | 3 sigma about the mean, 30 samples | | within 1.71 mV (ss_hot) | within 4.5 mV |
-| THD | 10 kHz, 400 mVpp differential out | -55.2 dB | -62.7 to -54.2 dB, both supply ends | at most -46 dB |
+| THD | 10 kHz, 400 mVpp differential out | -58.0 dB | -62.7 to -54.2 dB, both supply ends | at most -46 dB |
 | Step error | -2 % step of the active bolometer | 0.46 % | 0.46 to 2.99 % | 2 % at tt, 8 % |
 | Bolometer current | each source | 19.97 uA | 19.91 to 20.04 uA | 19.8 to 20.2 uA |
 | Supply current | bolometer current excluded | 490.6 uA | | at most 520 uA |
