@@ -9,9 +9,10 @@ CORNER ?= tt
 JOBS ?=
 SIGNOFF_JOBS := $(if $(JOBS),-j $(JOBS))
 
-.PHONY: venv sim test pytest signoff op bench layout crossings gain-table headroom plots clean
+.PHONY: venv sim test pytest signoff model op bench layout crossings gain-table headroom plots \
+	linearity noise-spectrum ocm budget clean
 
-sim: venv
+sim: venv model
 	signoff sim $(CONFIG) step --corner $(CORNER) --schematic $(SIGNOFF_JOBS)
 
 test: pytest signoff
@@ -20,7 +21,7 @@ pytest: venv
 	$(PYTHON) -m pytest -q
 
 # Every configuration runs to its verdict before a failure is reported.
-signoff: venv layout
+signoff: venv layout model
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
 	@failed=""; \
 	for config in $(CONFIGS); do \
@@ -31,18 +32,26 @@ signoff: venv layout
 	if [ -n "$$failed" ]; then echo "signoff failed:$$failed" >&2; exit 1; fi
 
 # one bench at one corner while designing, e.g. make bench BENCH=noise CORNER=ss_hot
-bench: venv
+bench: venv model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --schematic $(SIGNOFF_JOBS)
 
-op: venv
+op: venv model
 	$(PYTHON) scripts/gen_op_bench.py
 	signoff sim $(CONFIG) op --corner $(CORNER) --schematic $(SIGNOFF_JOBS)
 
 # operating point at the five corners, typed out as doc/headroom.rst
-headroom: venv
+headroom: venv model
 	$(PYTHON) scripts/gen_op_bench.py
 	signoff sim $(CONFIG) op --schematic $(SIGNOFF_JOBS) --out build/op
 	$(PYTHON) scripts/headroom_table.py build/op
+
+# the channel's Verilog-A model, loaded by every simulation of signoff/rebar.toml
+model: build/osdi/rebar.osdi
+
+build/osdi/rebar.osdi: model/rebar.va
+	@command -v openvaf >/dev/null || { echo "openvaf is not on PATH" >&2; exit 1; }
+	mkdir -p $(@D)
+	openvaf $< -o $@
 
 # Python packages go into a venv because the system python3 refuses a
 # system-wide pip install.
@@ -58,7 +67,7 @@ crossings: venv
 	signoff run study/crossings.toml $(SIGNOFF_JOBS)
 
 # gain terms over the corners and both supply ends, typed out as doc/gain_table.rst
-gain-table: venv
+gain-table: venv model
 	signoff sim $(CONFIG) gain_terms --schematic --at vdd=1.71,1.8,1.89 $(SIGNOFF_JOBS) --out build/gain_terms
 	$(PYTHON) scripts/gain_table.py build/gain_terms
 
@@ -70,6 +79,26 @@ plots: venv
 # the drawn core and its picture; the GDS stays in build/
 layout: venv
 	$(PYTHON) layout/rebar_gain_core.py --gds build/gds/rebar_gain_core.gds --png doc/img/rebar_gain_core.png
+
+# long records of the model at one corner, copied into doc/records with their plots
+linearity: venv model
+	signoff sim $(CONFIG) linearity --corner $(CORNER) $(SIGNOFF_JOBS) --out build/records/linearity
+	$(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) scripts/records.py linearity build/records/linearity/spec/linearity/$(CORNER) $(CORNER)
+
+noise-spectrum: venv model
+	signoff sim $(CONFIG) noise_spectrum --corner $(CORNER) $(SIGNOFF_JOBS) --out build/records/noise
+	$(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) scripts/records.py noise build/records/noise/spec/noise_spectrum/$(CORNER) $(CORNER)
+
+# output common mode over supply and temperature at typical process
+ocm: venv model
+	signoff sim $(CONFIG) idle --corner tt --at vdd=1.71,1.8,1.89 --at temp=-20,27,85 $(SIGNOFF_JOBS) --out build/ocm
+
+# error budget in kelvin from the last sign-off run and the committed noise record
+budget: venv
+	$(PYTHON) -m rebar_measure.budget --run build/signoff/rebar \
+	    --noise doc/records/noise_spectrum_$(CORNER).csv --markdown doc/error_budget.md
 
 clean:
 	rm -rf build

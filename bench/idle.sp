@@ -48,6 +48,9 @@ meas tran iblind_avg avg iblind from=30u to=40u
 let idd_ua = 1e6*(isup_avg - iact_avg - iblind_avg)
 let i_act_ua = 1e6*iact_avg
 let i_blind_ua = 1e6*iblind_avg
+let ocm = (v(outp) + v(outn))/2
+meas tran ocm_avg avg ocm from=30u to=40u
+let ocm_v = ocm_avg
 
 * blocks of the second copy
 let ibias = i(vdbias)
@@ -70,6 +73,7 @@ let blocks_sum_ua = bias_ua + bolo_replica_ua + gain_ua + follower_p_ua + follow
 echo "idd_ua = $&idd_ua"
 echo "i_act_ua = $&i_act_ua"
 echo "i_blind_ua = $&i_blind_ua"
+echo "ocm_v = $&ocm_v"
 echo "bias_ua = $&bias_ua"
 echo "bolo_replica_ua = $&bolo_replica_ua"
 echo "gain_ua = $&gain_ua"

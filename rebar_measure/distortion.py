@@ -22,6 +22,7 @@ class Distortion:
     hd2_db: float
     hd3_db: float
     fundamental_vpp: float
+    third: float
 
 
 def _natural_spline(x, y, query):
@@ -65,6 +66,8 @@ def _to_db(ratio):
 def harmonic_distortion(time, signal, fundamental, periods=4, harmonics=10,
                         samples_per_period=256):
     """THD, HD2 and HD3 in dB below the fundamental, and its peak-to-peak size.
+
+    third is the third harmonic over the fundamental, signed as the cubic term that makes it.
 
     The last `periods` whole periods of the record are resampled onto a
     uniform grid and transformed, so every harmonic falls on its own bin.
@@ -115,10 +118,16 @@ def harmonic_distortion(time, signal, fundamental, periods=4, harmonics=10,
     if tones[0] == 0.0:
         raise MeasureError("no signal at the fundamental")
 
+    # A cubic a3 x^3 puts its third harmonic at three times the fundamental's phase, with
+    # the sign of a3, so the third's phase against that gives the term's sign.
+    lag = np.angle(spectrum[3 * periods]) - 3 * np.angle(spectrum[periods])
+    third = math.copysign(tones[2] / tones[0], math.cos(lag))
+
     residue = math.sqrt(float(np.sum(tones[1:] ** 2)))
     return Distortion(
         thd_db=_to_db(residue / tones[0]),
         hd2_db=_to_db(tones[1] / tones[0]),
         hd3_db=_to_db(tones[2] / tones[0]),
         fundamental_vpp=2.0 * float(tones[0]),
+        third=third,
     )

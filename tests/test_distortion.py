@@ -77,3 +77,16 @@ def test_linear_rc_reads_clean(run_deck):
     # 0.4 Vpp through a pole at 15.9 kHz
     assert result.fundamental_vpp == pytest.approx(0.4 / math.hypot(1, 10 / 15.9155), rel=2e-3)
     assert result.thd_db < -90
+
+
+@pytest.mark.parametrize("cubic", [-40.0, 25.0])
+@pytest.mark.parametrize("phase", [0.0, 0.7])
+def test_third_carries_the_cubic_sign(cubic, phase):
+    # y = x + a3 x^3 at x = A sin: the third is -a3 A^2/4 on sin(3 wt), over A (1 + 3 a3 A^2/4)
+    time = uneven_time()
+    amplitude = 0.01
+    x = amplitude * np.sin(2 * math.pi * FUNDAMENTAL * time + phase)
+    result = harmonic_distortion(time, x + cubic * x ** 3, FUNDAMENTAL)
+
+    expected = (cubic * amplitude ** 2 / 4) / (1 + 3 * cubic * amplitude ** 2 / 4)
+    assert result.third == pytest.approx(expected, rel=1e-3)

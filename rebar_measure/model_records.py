@@ -1,0 +1,162 @@
+"""Long records of the channel model: python -m rebar_measure.model_records linearity|noise"""
+
+import argparse
+import math
+import sys
+
+import numpy as np
+
+from .distortion import harmonic_distortion
+from .errors import MeasureError, RawFileError
+from .model_bench import (BIAS_BLOCKS, channel_deck, characterise, device_power, environment,
+                          model_card, read_columns, read_named, simulate)
+from .raw import read_traces
+
+SINE = 10e3
+
+# differential output swing of the DC transfer, and the THD points in mVpp
+SWING = 0.3
+MODEL_POINTS = [50, 100, 200, 300, 400, 500, 600]
+TRANSISTOR_POINTS = [200, 400, 600]
+
+# noise grids: the model from 0.1 Hz, the transistors at fewer points from 1 Hz
+MODEL_GRID = {"POINTS": 10, "START": 0.1}
+TRANSISTOR_GRID = {"POINTS": 2, "START": 1}
+CHANNEL = "xchan"
+
+SUMMARY = {"1": 1.0, "10": 10.0, "1k": 1e3, "100k": 1e5}
+
+# model parameters of the amplifier's own noise, zeroed to leave the bias sources alone
+AMPLIFIER_NOISE = ("vn_white", "kf_flicker")
+
+
+def total_gain(values):
+    return abs(values["gain"] * values["follow"])
+
+
+def header(settings, record):
+    return [f"# {record} of the REBAR channel model, from signoff sim signoff/rebar.toml "
+            f"{record} --corner {settings['SIGNOFF_CORNER']}",
+            f"# corner = {settings['SIGNOFF_CORNER']}",
+            "# model parameters from the gain-stage and follower runs of that command; "
+            "transistor figures from the channel with the extracted core"]
+
+
+def linearity(settings):
+    folder, tokens, values, card = characterise(settings)
+    gain = total_gain(values)
+
+    # DC transfer over the output swing and a margin
+    span = 1.1 * SWING / (2 * gain)
+    sweep = {**tokens, "SPAN": f"{span:.6g}", "STEP": f"{span / 110:.6g}"}
+    transfer = {}
+    for kind in ("model", "transistor"):
+        work, _ = simulate(folder, f"dc_{kind}", channel_deck("model/linearity_dc.sp", kind, sweep, card))
+        data = read_columns(work / "linearity_dc.txt", 4)
+        transfer[kind] = (data[:, 1], data[:, 3])
+
+    # straight line through the model's small-signal slope at the origin
+    vd, vout = transfer["model"]
+    slope = np.polyfit(vd[np.abs(vd) < 0.1 * span * 2], vout[np.abs(vd) < 0.1 * span * 2], 1)[0]
+    offset = np.interp(0.0, vd, vout)
+    rows = ["input_mv,model_out_mv,model_error_mv,transistor_out_mv"]
+    transistor_out = np.interp(vd, *transfer["transistor"])
+    for point, out, other in zip(vd, vout, transistor_out):
+        error = out - (offset + slope * point)
+        rows.append(f"{1e3 * point:.5f},{1e3 * out:.4f},{1e3 * error:.5f},{1e3 * other:.4f}")
+    (folder / "linearity_dc.csv").write_text("\n".join(header(settings, "linearity") + rows) + "\n")
+
+    # THD against amplitude
+    rows = ["kind,target_mvpp,out_mvpp,thd_db,hd3_db"]
+    figures = {}
+    for kind, points in (("model", MODEL_POINTS), ("transistor", TRANSISTOR_POINTS)):
+        for target in points:
+            amplitude = {**tokens, "AMPLITUDE": f"{1e-3 * target / (4 * gain):.6g}"}
+            work, _ = simulate(folder, f"thd_{kind}_{target}",
+                               channel_deck("model/thd_point.sp", kind, amplitude, card))
+            time, traces = read_traces(work / "thd.raw", ["v(outp)", "v(outn)"])
+            result = harmonic_distortion(time, traces["v(outp)"] - traces["v(outn)"], SINE)
+            rows.append(f"{kind},{target},{1e3 * result.fundamental_vpp:.2f},"
+                        f"{result.thd_db:.2f},{result.hd3_db:.2f}")
+            if target == 400:
+                figures[f"{kind}_thd_400_db"] = result.thd_db
+    (folder / "linearity_thd.csv").write_text("\n".join(header(settings, "linearity") + rows) + "\n")
+
+    edge = np.abs(vout - offset) <= SWING
+    figures["model_error_300mv_mv"] = 1e3 * np.max(np.abs(vout - (offset + slope * vd))[edge])
+    return figures
+
+
+def spectrum(folder, kind, tokens, card, grid):
+    deck = channel_deck("model/noise_spectrum.sp", kind, {**tokens, **{k: str(v) for k, v in grid.items()}}, card)
+    work, _ = simulate(folder, f"noise_{kind}", deck)
+    gain = read_columns(work / "spectrum_gain.txt", 2)
+    table = read_named(work / "spectrum_noise.txt")
+    if not np.allclose(gain[:, 0], table["frequency"], rtol=1e-6):
+        raise MeasureError(f"noise_{kind}: the gain and noise grids differ")
+    return table, gain[:, 1]
+
+
+def noise(settings):
+    folder, tokens, values, card = characterise(settings)
+
+    # model, whole and with its amplifier noise zeroed
+    table, gain = spectrum(folder, "model", tokens, card, MODEL_GRID)
+    frequency = table["frequency"]
+    model = table["onoise_spectrum"] / gain
+    quiet = model_card({**values, **{name: 0.0 for name in AMPLIFIER_NOISE}})
+    bias_table, bias_gain = spectrum(folder, "model_bias", tokens, quiet, MODEL_GRID)
+    model_bias = bias_table["onoise_spectrum"] / bias_gain
+
+    # transistors, with the bias sources' devices apart
+    table, gain = spectrum(folder, "transistor", tokens, card, TRANSISTOR_GRID)
+    bias_paths = tuple(f"{CHANNEL}.{block}" for block in BIAS_BLOCKS)
+    _, power = device_power(table, {"bias": bias_paths})
+    transistor = dict(zip(table["frequency"], table["onoise_spectrum"] / gain))
+    transistor_bias = dict(zip(table["frequency"], np.sqrt(power["bias"]) / gain))
+
+    rows = ["freq_hz,model_vn,model_bias_vn,transistor_vn,transistor_bias_vn"]
+    matched = 0
+    for point, vn, bias in zip(frequency, model, model_bias):
+        near = [key for key in transistor if abs(key / point - 1) < 1e-6]
+        if near:
+            matched += 1
+            rows.append(f"{point:.6g},{vn:.6g},{bias:.6g},{transistor[near[0]]:.6g},"
+                        f"{transistor_bias[near[0]]:.6g}")
+        else:
+            rows.append(f"{point:.6g},{vn:.6g},{bias:.6g},,")
+    if matched != len(transistor):
+        raise MeasureError("the transistor grid does not fall on the model grid")
+    (folder / "noise_spectrum.csv").write_text("\n".join(header(settings, "noise_spectrum") + rows) + "\n")
+
+    figures = {}
+    for label, point in SUMMARY.items():
+        key = [key for key in transistor if abs(key / point - 1) < 1e-6][0]
+        figures[f"model_vn_{label}_nv"] = 1e9 * model[np.argmin(np.abs(frequency / point - 1))]
+        figures[f"transistor_vn_{label}_nv"] = 1e9 * transistor[key]
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python -m rebar_measure.model_records",
+        description="Set the channel model at $SIGNOFF_CORNER and write one long record.")
+    parser.add_argument("record", choices=["linearity", "noise"])
+    options = parser.parse_args(argv)
+    try:
+        settings = environment()
+        figures = linearity(settings) if options.record == "linearity" else noise(settings)
+    except (MeasureError, RawFileError, OSError) as error:
+        print(f"model_records: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"model_records: {name} is not finite", file=sys.stderr)
+            return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
