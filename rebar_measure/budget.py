@@ -324,19 +324,38 @@ def budget(run, noise, scene_k=SCENE_K):
 
 # report
 
-def markdown(items, run, scene_k):
+LABELS = {
+    "offset_mk": "Untrimmed offset, 3 sigma",
+    "noise_lf_mk": "Channel noise, 0.1 to 10 Hz",
+    "noise_band_mk": "Channel noise, readout band",
+    "gain_box_mk": "Gain error over the corners and supply ends",
+    "gain_mismatch_mk": "Gain error from mismatch",
+    "bias_noise_lf_mk": "Bias sources' noise, 0.1 to 10 Hz",
+    "bias_noise_band_mk": "Bias sources' noise, readout band",
+    "noise_total_lf_mk": "Channel noise total, 0.1 to 10 Hz",
+    "noise_total_band_mk": "Channel noise total, readout band",
+    "bolometer_lf_mk": "Bolometers' own noise, 0.1 to 10 Hz",
+    "bolometer_band_mk": "Bolometers' own noise, readout band",
+}
+
+
+def markdown(items, run, noise, scene_k):
     lines = [
         "# Error budget at the input",
         "",
+        f"Typed out by `make budget` (python -m rebar_measure.budget) from the sign-off run in {run} "
+        f"and the model noise record {noise}. Do not edit by hand.",
+        "",
         f"Every figure is referred to the bolometer through {SENSITIVITY * 1e3:g} mV/K "
         f"({BIAS_CURRENT * 1e6:g} uA times {TCR * 100:g} %/K times {BOLOMETER_OHMS / 1e3:g} kohm). "
-        f"The gain items are taken on a {scene_k:g} K scene, and the corner values come from {run}.",
+        f"The gain items are taken on a {scene_k:g} K scene.",
         "",
         "| Item | Figure | mK | Source |",
         "|---|---|---|---|",
     ]
     for name, item in items.items():
-        lines.append(f"| {name} | {item.figure:.4g} {item.unit} | {item.kelvin * 1e3:.4g} | {item.source} |")
+        label = LABELS.get(name, name)
+        lines.append(f"| {label} | {item.figure:.4g} {item.unit} | {item.kelvin * 1e3:.4g} | {item.source} |")
     lines += [
         "",
         "The noise totals hold the channel noise alone, because the bias noise is part of it. "
@@ -359,7 +378,7 @@ def main(argv=None):
     try:
         items = budget(options.run, options.noise, options.scene_k)
         if options.markdown:
-            Path(options.markdown).write_text(markdown(items, options.run, options.scene_k))
+            Path(options.markdown).write_text(markdown(items, options.run, options.noise, options.scene_k))
     except (MeasureError, OSError) as error:
         print(f"budget: {error}", file=sys.stderr)
         return 1

@@ -317,7 +317,8 @@ def parameters(stage, buffer):
 
 
 def model_card(values):
-    lines = [f"+ {name}={value:.6g}" for name, value in values.items()]
+    # adding 0.0 turns a negative zero into a plain one
+    lines = [f"+ {name}={value + 0.0:.6g}" for name, value in values.items()]
     return ".model rebar_model rebar\n" + "\n".join(lines) + "\n"
 
 

@@ -34,12 +34,49 @@ def total_gain(values):
     return abs(values["gain"] * values["follow"])
 
 
-def header(settings, record):
-    return [f"# {record} of the REBAR channel model, from signoff sim signoff/rebar.toml "
-            f"{record} --corner {settings['SIGNOFF_CORNER']}",
+def header(settings, record, target):
+    return [f"# {record} record of the REBAR channel model, written by rebar_measure.model_records "
+            f"under make {target}: signoff sim signoff/rebar.toml {record} --corner {settings['SIGNOFF_CORNER']}",
             f"# corner = {settings['SIGNOFF_CORNER']}",
             "# model parameters from the gain-stage and follower runs of that command; "
             "transistor figures from the channel with the extracted core"]
+
+
+def line_error(vd, vout):
+    """Departure of a DC transfer from the straight line of its slope at the origin.
+
+    The slope is fitted over the middle tenth of the sweep, where the cubic term is negligible.
+    """
+    vd = np.asarray(vd, float)
+    vout = np.asarray(vout, float)
+    if len(vd) < 21 or np.any(np.diff(vd) <= 0) or not vd[0] < 0 < vd[-1]:
+        raise MeasureError("the DC transfer must rise through zero in at least 21 points")
+    middle = np.abs(vd) <= 0.1 * max(-vd[0], vd[-1])
+    if middle.sum() < 3:
+        raise MeasureError("too few DC points near zero")
+    slope = np.polyfit(vd[middle], vout[middle], 1)[0]
+    return vout - (np.interp(0.0, vd, vout) + slope * vd)
+
+
+def merge_spectra(frequency, model, model_bias, transistor, transistor_bias):
+    """CSV rows of the noise record, the transistor points on the model's grid.
+
+    transistor and transistor_bias are {frequency: density}; each of their frequencies must
+    fall on the model's grid.
+    """
+    rows = ["freq_hz,model_vn,model_bias_vn,transistor_vn,transistor_bias_vn"]
+    matched = 0
+    for point, vn, bias in zip(frequency, model, model_bias):
+        near = [key for key in transistor if abs(key / point - 1) < 1e-6]
+        if near:
+            matched += 1
+            rows.append(f"{point:.6g},{vn:.6g},{bias:.6g},{transistor[near[0]]:.6g},"
+                        f"{transistor_bias[near[0]]:.6g}")
+        else:
+            rows.append(f"{point:.6g},{vn:.6g},{bias:.6g},,")
+    if matched != len(transistor):
+        raise MeasureError("the transistor grid does not fall on the model grid")
+    return rows
 
 
 def linearity(settings):
@@ -55,16 +92,13 @@ def linearity(settings):
         data = read_columns(work / "linearity_dc.txt", 4)
         transfer[kind] = (data[:, 1], data[:, 3])
 
-    # straight line through the model's small-signal slope at the origin
     vd, vout = transfer["model"]
-    slope = np.polyfit(vd[np.abs(vd) < 0.1 * span * 2], vout[np.abs(vd) < 0.1 * span * 2], 1)[0]
-    offset = np.interp(0.0, vd, vout)
+    error = line_error(vd, vout)
     rows = ["input_mv,model_out_mv,model_error_mv,transistor_out_mv"]
     transistor_out = np.interp(vd, *transfer["transistor"])
-    for point, out, other in zip(vd, vout, transistor_out):
-        error = out - (offset + slope * point)
-        rows.append(f"{1e3 * point:.5f},{1e3 * out:.4f},{1e3 * error:.5f},{1e3 * other:.4f}")
-    (folder / "linearity_dc.csv").write_text("\n".join(header(settings, "linearity") + rows) + "\n")
+    for point, out, miss, other in zip(vd, vout, error, transistor_out):
+        rows.append(f"{1e3 * point:.5f},{1e3 * out:.4f},{1e3 * miss:.5f},{1e3 * other:.4f}")
+    (folder / "linearity_dc.csv").write_text("\n".join(header(settings, "linearity", "linearity") + rows) + "\n")
 
     # THD against amplitude
     rows = ["kind,target_mvpp,out_mvpp,thd_db,hd3_db"]
@@ -80,16 +114,16 @@ def linearity(settings):
                         f"{result.thd_db:.2f},{result.hd3_db:.2f}")
             if target == 400:
                 figures[f"{kind}_thd_400_db"] = result.thd_db
-    (folder / "linearity_thd.csv").write_text("\n".join(header(settings, "linearity") + rows) + "\n")
+    (folder / "linearity_thd.csv").write_text("\n".join(header(settings, "linearity", "linearity") + rows) + "\n")
 
-    edge = np.abs(vout - offset) <= SWING
-    figures["model_error_300mv_mv"] = 1e3 * np.max(np.abs(vout - (offset + slope * vd))[edge])
+    inside = np.abs(vout - np.interp(0.0, vd, vout)) <= SWING
+    figures["model_error_300mv_mv"] = 1e3 * np.max(np.abs(error[inside]))
     return figures
 
 
 def spectrum(folder, kind, tokens, card, grid):
-    deck = channel_deck("model/noise_spectrum.sp", kind, {**tokens, **{k: str(v) for k, v in grid.items()}}, card)
-    work, _ = simulate(folder, f"noise_{kind}", deck)
+    settings = {**tokens, **{name: str(value) for name, value in grid.items()}}
+    work, _ = simulate(folder, f"noise_{kind}", channel_deck("model/noise_spectrum.sp", kind, settings, card))
     gain = read_columns(work / "spectrum_gain.txt", 2)
     table = read_named(work / "spectrum_noise.txt")
     if not np.allclose(gain[:, 0], table["frequency"], rtol=1e-6):
@@ -115,19 +149,8 @@ def noise(settings):
     transistor = dict(zip(table["frequency"], table["onoise_spectrum"] / gain))
     transistor_bias = dict(zip(table["frequency"], np.sqrt(power["bias"]) / gain))
 
-    rows = ["freq_hz,model_vn,model_bias_vn,transistor_vn,transistor_bias_vn"]
-    matched = 0
-    for point, vn, bias in zip(frequency, model, model_bias):
-        near = [key for key in transistor if abs(key / point - 1) < 1e-6]
-        if near:
-            matched += 1
-            rows.append(f"{point:.6g},{vn:.6g},{bias:.6g},{transistor[near[0]]:.6g},"
-                        f"{transistor_bias[near[0]]:.6g}")
-        else:
-            rows.append(f"{point:.6g},{vn:.6g},{bias:.6g},,")
-    if matched != len(transistor):
-        raise MeasureError("the transistor grid does not fall on the model grid")
-    (folder / "noise_spectrum.csv").write_text("\n".join(header(settings, "noise_spectrum") + rows) + "\n")
+    rows = merge_spectra(frequency, model, model_bias, transistor, transistor_bias)
+    (folder / "noise_spectrum.csv").write_text("\n".join(header(settings, "noise_spectrum", "noise-spectrum") + rows) + "\n")
 
     figures = {}
     for label, point in SUMMARY.items():

@@ -203,7 +203,7 @@ def test_command_line(tmp_path, run_post):
     assert result.figures["noise_lf_mk"] == pytest.approx(FLAT_LF_K * 1e3, rel=1e-3)
 
     text = table.read_text()
-    assert "| offset_mk | 1.2 mV | 300 |" in text
+    assert "| Untrimmed offset, 3 sigma | 1.2 mV | 300 |" in text
     assert str(run) in text
     assert TITLE.lstrip("# ") in text
 

@@ -11,7 +11,9 @@ Two followers drive the 2 pF loads.
 
 The circuits are hand-written ngspice netlists on the sky130A kit. The gain stage's core (input
 pair and composite loads) is drawn by a klayout.db script and signed off with DRC, LVS and
-extraction. The other leaves are schematics with estimated wire loads.
+extraction. The other leaves are schematics with estimated wire loads. A Verilog-A model of the
+channel (model/rebar.va), set at each corner from runs of the gain stage and one follower,
+carries the long records and the error budget in kelvin.
 
 ## Block diagram
 
@@ -57,7 +59,7 @@ every bench includes both.
 | iref | input | 10 uA pushed into the pin |
 | bolo_act | analog | 20 uA out to the active bolometer, sensed by the amplifier |
 | bolo_blind | analog | 20 uA out to the blind bolometer |
-| outp, outn | output | differential output, 2 pF each, common mode 1.1 to 1.45 V |
+| outp, outn | output | differential output, 2 pF each, common mode 1.12 to 1.41 V |
 
 outp - outn = +G (v(bolo_act) - v(bolo_blind)), so a warmer active bolometer steps the output
 negative.
@@ -84,9 +86,9 @@ schematic with estimated wire loads. The worst corner is the one nearest the lim
 | supply_current | at most 520 uA | 490.6 uA | tt | met |
 | follower_pm | at least 45 deg | 102.9 deg | ff_hot | met |
 | startup | at most 50 us | 3.6 us | ss_cold | met |
-| model_gain | within 0.2 dB | not measured | | open, no model yet |
+| model_gain | within 0.2 dB | 0.0001 dB | ss_cold | met |
 
-The project adds rows of its own from the design review:
+The project adds rows of its own, from the design review and for the model:
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
@@ -97,17 +99,30 @@ The project adds rows of its own from the design review:
 | bolometer_current_blind | 19.8 to 20.2 uA | 19.91 uA | ss_cold | met |
 | composite_ring | at most 23 % | 19.8 % | ff_cold | met |
 | servo_ring | at most 23 % | 6.0 % | ff_hot | met |
+| model_bandwidth | within 10 % of the transistors | -4.4 % | ff_hot | met |
+| model_noise_1k | within 5 %, tt and ss_hot | -0.15 % | tt | met |
+| model_noise_100k | within 5 %, tt and ss_hot | 0.15 % | tt | met |
+| model_hd3 | within 2 dB, tt and ss_hot | 0.10 dB | tt | met |
 
 `signoff run signoff/rebar_gain_core.toml` judges the drawn core alone: KLayout and Magic DRC
 clean, LVS matched (21 devices, 12 ports), 1907 fF of extracted wiring, and the channel's gain
-with the core extracted 25.81 to 26.27 dB over the five corners. Its last line reads
-SIGNOFF PASS. The last line of `signoff run signoff/rebar.toml` reads SIGNOFF OPEN, because the
-model row in signoff/pending is not built yet. signoff/pending also lists the gain's random
-budget (sigma 0.052 to 0.065 dB against 0.05 dB), which no row gates but the plan asks for.
+with the core extracted 25.81 to 26.27 dB over the five corners. The model rows compare the
+Verilog-A model with the transistor channel (extracted core) at the same corner, in one command
+bench (rebar_measure.model_bench) that first sets the model from the gain stage and a follower
+run alone.
 
-Two faults are planted, each a patch in tests/faults/ applied to a copy: the level-shift diodes
-tied on the output side (caught by the gain row) and one composite unit of each mirror wired to
-the other side in the layout script (caught by LVS).
+Four faults are planted, each a patch in tests/faults/ applied to a copy: the level-shift
+diodes tied on the output side (caught by the gain row), one composite unit of each mirror wired
+to the other side in the layout script (caught by LVS), the followers' inputs crossed in the
+channel wiring (caught by model_gain, since the model set from the blocks keeps its sign) and
+the model reading its gain parameter as decibels (caught by model_gain).
+
+The last line of `signoff run signoff/rebar.toml` reads SIGNOFF PASS, and so does the last line
+of `signoff run signoff/rebar_gain_core.toml`.
+
+signoff/pending lists the gain's random budget (sigma 0.052 to 0.065 dB against 0.05 dB), which
+no row gates but the plan asks for. The error budget in kelvin is in doc/error_budget.md, and
+the datasheet gives it with the model's records.
 
 ![Gain from the bolometer sources at the five corners](doc/img/ac_gain.png)
 
@@ -115,12 +130,14 @@ the other side in the layout script (caught by LVS).
 
 ![The drawn gain-stage core, made by layout/rebar_gain_core.py](doc/img/rebar_gain_core.png)
 
-The first two plots come from the same run, drawn by `make plots`.
+The first two plots come from the same run, drawn by `make plots`. The noise spectrum and the
+linearity of the model against the transistors are in the datasheet (doc/datasheet.md).
 
 ## Running it
 
-The project needs ngspice, the sky130A kit under PDK_ROOT, Magic, netgen and KLayout, Python 3.11
-or later, and `signoff`, the sign-off command installed on the design machine. The system python3
+The project needs ngspice, the sky130A kit under PDK_ROOT, Magic, netgen, KLayout, OpenVAF (the
+Verilog-A compiler), Python 3.11 or later, and `signoff`, the sign-off command installed on the
+design machine. The system python3
 refuses a system-wide pip install, so the Python packages (numpy, spicelib, pytest, and klayout for
 the layout script) are installed into a virtual environment in build/venv. `make venv` creates it,
 every target that runs Python creates it first, and everything Python runs as
@@ -128,7 +145,7 @@ build/venv/bin/python, the benches' post scripts included.
 
 signoff runs every bench at every corner and judges the figures against signoff/rebar.limits.toml,
 the locked copy of the specification's rows. Only a run whose last line reads SIGNOFF PASS is signed
-off. Today the last line reads SIGNOFF OPEN, because the rows in signoff/pending are not met yet.
+off.
 
 ```
 make sim     # step bench at tt, prints its figures
@@ -136,9 +153,11 @@ make test    # pytest, the gain core's GDS, then signoff run on every configurat
 ```
 
 `make test` runs every signoff/*.toml except the locked *.limits.toml files, and fails if any of
-them fails. CI runs .ci/run with an empty HOME. It installs make, python3-venv and KLayout from
-Debian where they are missing, and netgen as Debian's netgen-lvs. Magic has no Debian package, so a
-machine without it fails with a message. Then it runs `make venv`, `make layout` and `make test`.
+them fails. It compiles the model first (`make model`, OpenVAF into build/osdi/rebar.osdi), which
+every simulation of signoff/rebar.toml loads. CI runs .ci/run with an empty HOME. It installs
+make, python3-venv and KLayout from Debian where they are missing, and netgen as Debian's
+netgen-lvs. Magic and OpenVAF have no Debian package, so a machine without them fails with a
+message. Then it runs `make venv`, `make layout`, `make model` and `make test`.
 
 Other targets run one bench at one corner (`make bench BENCH=noise CORNER=ss_hot`) and the
 operating point (`make op CORNER=ss_cold`). `make headroom` and `make gain-table` type out
@@ -147,13 +166,23 @@ doc/headroom.rst and doc/gain_table.rst from op and gain_terms runs at the five 
 (study/crossings.toml), once, outside CI. `make plots` draws the datasheet's curves from the last
 sign-off run, with matplotlib installed into the venv for that target alone.
 
+The model's long records run outside CI at one corner (CORNER=tt by default). `make linearity`
+writes the model's DC transfer and its THD against amplitude with three transistor points, and
+`make noise-spectrum` the model's input noise from 0.1 Hz to 10 MHz with the transistor .noise
+beside it and the bias sources apart. Each copies its CSV files into doc/records and draws its
+plot into doc/img. `make budget` types out doc/error_budget.md from the last sign-off run and the
+noise record, and `make ocm` runs the output common mode over supply and temperature.
+
 The benches are plain ngspice decks in bench/. The ac, thd and step decks write raw files, and
 their post scripts in rebar_measure/ read them with spicelib's RawRead and print the judged
 figures: the signed pin-to-pin gain at 1 kHz and the -3 dB frequency from the sources (ac_post),
 THD at 400 mVpp (thd_post) and the step error (step_post). The thd deck sizes its sine from the
 small-signal gain, then once more from the fundamental of a first transient, and thd_post gives no
 THD when the output fundamental is not 400 mVpp within 0.5 %. The noise post reads the noise
-bench's print files. The tests are in tests/, with the decks they simulate in tests/cases/.
+bench's print files. The model bench (rebar_measure.model_bench) is a command: it runs the decks
+in bench/model/ for the gain stage and a follower alone, fits the model's card, then runs the ac,
+noise and thd decks of bench/ on both the transistor and the model channel. The tests are in
+tests/, with the decks they simulate in tests/cases/.
 
 ## Documents
 
@@ -161,4 +190,7 @@ bench's print files. The tests are in tests/, with the decks they simulate in te
 - doc/design-notes.md: design failures met so far, each with its cause and fix
 - doc/headroom.rst: Vds - Vdsat of every device at the five corners
 - doc/gain_table.rst: each term of the gain at the five corners and both supply ends
-- doc/datasheet.md: the channel's figures for a user of the IP
+- doc/datasheet.md: the channel's figures for a user of the IP, with the model and its records
+- doc/error_budget.md: the error budget in kelvin, typed out by `make budget`
+- doc/records/: the model's linearity and noise records at tt, written by `make linearity` and
+  `make noise-spectrum`

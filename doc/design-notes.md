@@ -219,3 +219,32 @@ shows.
 **No max() of two values in ngspice.** The control language's max() takes one vector, so
 max(a, b) in the startup bench was an error. The bench picks the later of the two settling
 times with an if.
+
+## Channel model
+
+**Third-order term from a DC sweep.** The first model took the gain stage's cubic term from a
+DC sweep of the stage alone. Its HD3 at 400 mVpp then read 1.3 dB low at tt and 4.9 dB low at
+ss_hot against the transistor channel. The load servo does not hold the common mode at twice the
+signal frequency the way it does at DC, and the stage's common mode mixes back into the
+difference. The model bench now takes the term from a 10 kHz record of the stage alone at the
+amplitude that gives 400 mVpp at the outputs, with its sign from the phase of the third
+harmonic. HD3 now agrees within 0.1 dB at tt and ss_hot. The price is that the model's DC curve
+bows more than the transistors' at the ends of the sweep, 3.5 mV against 3.0 mV from a
+straight line at 300 mV out (make linearity, tt).
+
+**Stage output as R parallel C.** With the stage's output taken as rstage in parallel with a
+capacitor, the model's bandwidth read 11 to 14 % low at every corner. The stage alone peaks by
+about 3 dB near 3 MHz, because the diode-connected composite load has an inductive output. The
+model now takes the load as rstage plus lstage in parallel with cstage, both found from the
+output admittance at 1 MHz, and its bandwidth is within 2.8 to 4.4 % of the transistors'.
+
+**OpenVAF dropped a capacitor.** Written as one contribution, `I(stage) <+ -drive/rstage +
+V(load_current) + ddt(cstage*V(stage))`, the compiled model had no cstage in its small-signal
+response, and the bandwidth read 290 % high. OpenVAF had turned the sum into an implicit
+equation. Each ddt now sits in a contribution of its own, which matches a SPICE RLC exactly, and
+tests/test_model_va.py checks the stage's response against the closed form.
+
+**Noise shares read as powers.** The first noise fit took the device columns of the swept
+.noise as powers and found 48 uV/rtHz of white noise. They are densities in V/rtHz, and the fit
+squares them before it sums. ngspice writes the device columns of a swept .noise only when the
+analysis is given a summary count, and the spectra are then the plot before the integrated one.
