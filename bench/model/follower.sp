@@ -17,6 +17,8 @@ Rblind bolo_blind 0 10k noisy=0
 Vifoln ifoln 0 0
 
 * follower on its own supply branch, its loop closed by a wire
+* The input is driven stiff on purpose. The model puts the input capacitance found here on the
+* gain stage's output impedance, which is how the two blocks load each other in the channel.
 Vfsup vdd vfol 0
 Xfol vfol 0 in out sense ifol rebar_follower
 Vsense out sense 0

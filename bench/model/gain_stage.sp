@@ -22,7 +22,7 @@ Xgain vdd 0 bolo_act bolo_blind gp gn vbp vbpc vbn vbnc rebar_gain
 Vifolp ifolp 0 0
 Vifoln ifoln 0 0
 
-* wire loads of the channel, the followers' inputs left to the model
+* wire loads of the channel; the followers' input capacitance is added in the model
 Cw_act bolo_act 0 40f
 Cw_blind bolo_blind 0 40f
 Cw_gp gp 0 30f
