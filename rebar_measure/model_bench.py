@@ -11,9 +11,10 @@ from pathlib import Path
 import numpy as np
 
 from . import ac_post, thd_post
-from .errors import MeasureError, RawFileError
+from .errors import MeasureError
 from .distortion import harmonic_distortion
 from .noise_share import contributions
+from .post import run
 from .raw import read_traces
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -347,35 +348,39 @@ def channel_deck(bench, kind, tokens, card=None):
     return "\n".join(head + body) + "\n"
 
 
-def compare(folder, tokens, card, agree):
-    figures = {}
-    gains = {}
-    for kind in ("transistor", "model"):
-        work, _ = simulate(folder, f"ac_{kind}", channel_deck("ac.sp", kind, tokens, card))
-        gains[kind] = ac_post.measure(work)
-    figures["gain_err_db"] = gains["model"]["gain_db"] - gains["transistor"]["gain_db"]
-    figures["gain_db"] = gains["transistor"]["gain_db"]
-    figures["model_gain_db"] = gains["model"]["gain_db"]
-    figures["f3db_err_pct"] = 100 * (gains["model"]["f3db_mhz"] / gains["transistor"]["f3db_mhz"] - 1)
+def on_both(folder, bench, tokens, card, measure):
+    """Run one channel bench on the transistor and on the model channel.
 
+    measure(work, log) takes each run's figures. Returns (transistor, model).
+    """
+    found = {}
+    for kind in ("transistor", "model"):
+        work, log = simulate(folder, f"{Path(bench).stem}_{kind}", channel_deck(bench, kind, tokens, card))
+        found[kind] = measure(work, log)
+    return found["transistor"], found["model"]
+
+
+def compare(folder, tokens, card, agree):
+    transistor, model = on_both(folder, "ac.sp", tokens, card, lambda work, log: ac_post.measure(work))
+    figures = {
+        "gain_err_db": model["gain_db"] - transistor["gain_db"],
+        "gain_db": transistor["gain_db"],
+        "model_gain_db": model["gain_db"],
+        "f3db_err_pct": 100 * (model["f3db_mhz"] / transistor["f3db_mhz"] - 1),
+    }
     if not agree:
         return figures
 
-    noise = {}
-    for kind in ("transistor", "model"):
-        _, log = simulate(folder, f"noise_{kind}", channel_deck("noise.sp", kind, tokens, card))
-        noise[kind] = read_figures(log, ["vn_1k", "vn_100k"])
+    transistor, model = on_both(folder, "noise.sp", tokens, card,
+                                lambda work, log: read_figures(log, ["vn_1k", "vn_100k"]))
     for point in ("vn_1k", "vn_100k"):
-        figures[f"{point}_err_pct"] = 100 * (noise["model"][point] / noise["transistor"][point] - 1)
-        figures[f"model_{point}"] = noise["model"][point]
+        figures[f"{point}_err_pct"] = 100 * (model[point] / transistor[point] - 1)
+        figures[f"model_{point}"] = model[point]
 
-    distortion = {}
-    for kind in ("transistor", "model"):
-        work, _ = simulate(folder, f"thd_{kind}", channel_deck("thd.sp", kind, tokens, card))
-        distortion[kind] = thd_post.measure(work)
-    figures["hd3_err_db"] = distortion["model"]["hd3_db"] - distortion["transistor"]["hd3_db"]
-    figures["hd3_db"] = distortion["transistor"]["hd3_db"]
-    figures["model_hd3_db"] = distortion["model"]["hd3_db"]
+    transistor, model = on_both(folder, "thd.sp", tokens, card, lambda work, log: thd_post.measure(work))
+    figures["hd3_err_db"] = model["hd3_db"] - transistor["hd3_db"]
+    figures["hd3_db"] = transistor["hd3_db"]
+    figures["model_hd3_db"] = model["hd3_db"]
     return figures
 
 
@@ -411,19 +416,13 @@ def main(argv=None):
                         help="corners that also compare noise and HD3 (default tt,ss_hot)")
     options = parser.parse_args(argv)
 
-    try:
+    def measure(folder):
         settings = environment()
-        folder, tokens, values, card = characterise(settings)
+        _, tokens, values, card = characterise(settings)
         agree = settings["SIGNOFF_CORNER"] in options.agree.split(",")
-        figures = compare(folder, tokens, card, agree)
-    except (MeasureError, RawFileError, OSError) as error:
-        print(f"model_bench: {error}", file=sys.stderr)
-        return 1
+        return {**compare(folder, tokens, card, agree), "vocm_v": values["vocm"]}
 
-    figures["vocm_v"] = values["vocm"]
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run("model_bench", measure)
 
 
 if __name__ == "__main__":

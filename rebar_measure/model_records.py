@@ -1,15 +1,15 @@
 """Long records of the channel model: python -m rebar_measure.model_records linearity|noise"""
 
 import argparse
-import math
 import sys
 
 import numpy as np
 
 from .distortion import harmonic_distortion
-from .errors import MeasureError, RawFileError
+from .errors import MeasureError
 from .model_bench import (BIAS_BLOCKS, channel_deck, characterise, device_power, environment,
                           model_card, read_columns, read_named, simulate)
+from .post import run
 from .raw import read_traces
 
 SINE = 10e3
@@ -166,19 +166,8 @@ def main(argv=None):
         description="Set the channel model at $SIGNOFF_CORNER and write one long record.")
     parser.add_argument("record", choices=["linearity", "noise"])
     options = parser.parse_args(argv)
-    try:
-        settings = environment()
-        figures = linearity(settings) if options.record == "linearity" else noise(settings)
-    except (MeasureError, RawFileError, OSError) as error:
-        print(f"model_records: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"model_records: {name} is not finite", file=sys.stderr)
-            return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    record = linearity if options.record == "linearity" else noise
+    return run("model_records", lambda folder: record(environment()))
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 """Common frame of the bench post scripts."""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -22,6 +23,11 @@ def run(name, measure):
         figures = measure(Path(folder))
     except (RawFileError, MeasureError) as error:
         print(f"{name}: {error}", file=sys.stderr)
+        return 1
+
+    unfinished = [figure for figure, value in figures.items() if not math.isfinite(value)]
+    if unfinished:
+        print(f"{name}: {', '.join(unfinished)} is not a finite number", file=sys.stderr)
         return 1
 
     for figure, value in figures.items():

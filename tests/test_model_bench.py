@@ -213,6 +213,17 @@ def test_command_fails_without_its_environment():
     environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
     result = subprocess.run([sys.executable, "-m", "rebar_measure.model_bench"], cwd=ROOT,
                             env=environment, capture_output=True, text=True, timeout=60)
-    assert result.returncode == 1
+    # the post scripts' frame exits 2 when SIGNOFF_DIR is unset
+    assert result.returncode == 2
     assert result.stdout == ""
     assert "SIGNOFF_DIR" in result.stderr
+
+
+def test_command_fails_without_the_header(tmp_path):
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    environment["SIGNOFF_DIR"] = str(tmp_path)
+    result = subprocess.run([sys.executable, "-m", "rebar_measure.model_bench"], cwd=ROOT,
+                            env=environment, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "SIGNOFF_HEADER" in result.stderr

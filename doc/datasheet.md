@@ -131,8 +131,8 @@ below 1 Hz extends its 1/f fit, since the transistor .noise starts at 1 Hz.
 
 ## Output common mode
 
-`make ocm` (idle bench at tt process, supply and temperature swept) gives the output common mode
-below. It follows the supply one to one and falls about 1 mV/K.
+`make ocm` (idle bench at tt process, supply and temperature swept, gain-stage core extracted)
+gives the output common mode below. It follows the supply one to one and falls about 1 mV/K.
 
 | Temperature | 1.71 V | 1.80 V | 1.89 V |
 |---|---|---|---|
@@ -183,11 +183,11 @@ The cards come from the model bench of the sign-off run. The follower's second-o
 cancels in the difference and shows only in the common mode.
 
 `make linearity` runs the model's DC transfer over ±300 mV differential out and its THD from 50
-to 600 mVpp at tt, with the transistor channel at 200, 400 and 600 mVpp. The model's THD is
+to 600 mVpp at tt, with the transistor channel (core extracted) at 200, 400 and 600 mVpp. The model's THD is
 -69.99, -57.92 and -50.84 dB at those three points, and the transistors' -69.89, -58.02 and
 -51.28 dB. At 300 mV out the model departs 3.5 mV from a straight line, the transistors 3.0 mV.
 `make noise-spectrum` runs the model's input noise from 0.1 Hz to 10 MHz at tt with the
-transistor .noise from 1 Hz at half-decade points. The two agree within 0.9 % from 1 Hz to
+transistor .noise (core extracted) from 1 Hz at half-decade points. The two agree within 0.9 % from 1 Hz to
 1 MHz and within 2.3 % at 3.2 MHz. At 10 MHz, past the channel's poles, the model reads 8 % low.
 At 1 Hz the model reads 428.6 nV/rtHz against 432.4 for the transistors. Both records
 are in doc/records.

@@ -222,6 +222,9 @@ times with an if.
 
 ## Channel model
 
+The figures below come from the model bench (`signoff sim signoff/rebar.toml model`, model
+against the channel with the extracted core) while it was being built.
+
 **Third-order term from a DC sweep.** The first model took the gain stage's cubic term from a
 DC sweep of the stage alone. Its HD3 at 400 mVpp then read 1.3 dB low at tt and 4.9 dB low at
 ss_hot against the transistor channel. The load servo does not hold the common mode at twice the
@@ -230,7 +233,7 @@ difference. The model bench now takes the term from a 10 kHz record of the stage
 amplitude that gives 400 mVpp at the outputs, with its sign from the phase of the third
 harmonic. HD3 now agrees within 0.1 dB at tt and ss_hot. The price is that the model's DC curve
 bows more than the transistors' at the ends of the sweep, 3.5 mV against 3.0 mV from a
-straight line at 300 mV out (make linearity, tt).
+straight line at 300 mV out (make linearity at tt, model against the extracted core).
 
 **Stage output as R parallel C.** With the stage's output taken as rstage in parallel with a
 capacitor, the model's bandwidth read 11 to 14 % low at every corner. The stage alone peaks by
