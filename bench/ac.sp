@@ -1,6 +1,7 @@
 REBAR ac: differential gain and bandwidth from the bolometer sources
 .include ../circuit/rebar_gain.spice
 .include ../circuit/rebar_channel.spice
+.include bolometer.inc
 
 * supply and reference
 Vsup vsupply 0 {vdd}
@@ -8,9 +9,9 @@ Rsup vsupply vdd 1
 Iref 0 iref 10u
 Rref iref 0 100meg
 
-* bolometers, 10 kohm, stimulus at their ground end
-Ract bolo_act sa 10k
-Rblind bolo_blind sb 10k
+* bolometers, stimulus at their ground end
+Ract bolo_act sa 10k rebar_bolometer
+Rblind bolo_blind sb 10k rebar_bolometer
 Vsa sa 0 dc 0 ac 0.5
 Vsb sb 0 dc 0 ac -0.5
 

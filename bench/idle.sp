@@ -1,13 +1,16 @@
 REBAR idle: supply current without the bolometer bias, each block's share, bolometer currents
 .include ../circuit/rebar_gain.spice
 .include ../circuit/rebar_channel.spice
+.include bolometer.inc
 
 Vsup vsupply 0 {vdd}
 Rsup vsupply vdd 1
 Iref 0 iref 10u
 Rref iref 0 100meg
-Ract bolo_act 0 10k
-Rblind bolo_blind 0 10k
+Ract bolo_act mact 10k rebar_bolometer
+Rblind bolo_blind mblind 10k rebar_bolometer
+Vmact mact 0 0
+Vmblind mblind 0 0
 
 Xchan vdd 0 iref bolo_act bolo_blind outp outn rebar_channel
 Cloadp outp 0 2p
@@ -24,8 +27,10 @@ Vdfolp vsupply2 vd_folp 0
 Vdfoln vsupply2 vd_foln 0
 Iref2 0 iref2 10u
 Rref2 iref2 0 100meg
-Ract2 act2 0 10k
-Rblind2 blind2 0 10k
+Ract2 act2 mact2 10k rebar_bolometer
+Rblind2 blind2 mblind2 10k rebar_bolometer
+Vmact2 mact2 0 0
+Vmblind2 mblind2 0 0
 Xbias2 vd_bias 0 iref2 vbp2 vbpc2 vbn2 vbnc2 ibolo2 ifolp2 ifoln2 rebar_bias
 Xbolo2 vd_bolo 0 ibolo2 act2 blind2 rebar_bolo_bias
 Xgain2 vd_gain 0 act2 blind2 gp2 gn2 vbp2 vbpc2 vbn2 vbnc2 rebar_gain
@@ -40,8 +45,8 @@ tran 0.1u 40u
 
 * channel
 let isup = -i(vsup)
-let iact = v(bolo_act)/10k
-let iblind = v(bolo_blind)/10k
+let iact = i(vmact)
+let iblind = i(vmblind)
 meas tran isup_avg avg isup from=30u to=40u
 meas tran iact_avg avg iact from=30u to=40u
 meas tran iblind_avg avg iblind from=30u to=40u
@@ -54,7 +59,7 @@ let ocm_v = ocm_avg
 
 * blocks of the second copy
 let ibias = i(vdbias)
-let ibolo = i(vdbolo) - v(act2)/10k - v(blind2)/10k
+let ibolo = i(vdbolo) - i(vmact2) - i(vmblind2)
 let igain = i(vdgain)
 let ifolp = i(vdfolp)
 let ifoln = i(vdfoln)

@@ -1,13 +1,14 @@
 REBAR op: operating point of every MOS in the channel (typed out by scripts/gen_op_bench.py)
 .include ../circuit/rebar_gain.spice
 .include ../circuit/rebar_channel.spice
+.include bolometer.inc
 
 Vsup vsupply 0 {vdd}
 Rsup vsupply vdd 1
 Iref 0 iref 10u
 Rref iref 0 100meg
-Ract bolo_act 0 10k
-Rblind bolo_blind 0 10k
+Ract bolo_act 0 10k rebar_bolometer
+Rblind bolo_blind 0 10k rebar_bolometer
 
 Xchan vdd 0 iref bolo_act bolo_blind outp outn rebar_channel
 Cloadp outp 0 2p
@@ -568,6 +569,8 @@ echo "node bolo_act $&v(bolo_act)"
 echo "node bolo_blind $&v(bolo_blind)"
 echo "node outp $&v(outp)"
 echo "node outn $&v(outn)"
+let vin_cm = (v(bolo_act) + v(bolo_blind))/2
+echo "node vin_cm $&vin_cm"
 let isup_ua = -1e6*i(vsup)
 echo "isup_ua = $&isup_ua"
 .endc

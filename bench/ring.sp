@@ -1,13 +1,14 @@
 REBAR ring: overshoot of the composite loads for a small current step at the gain-stage outputs
 .include ../circuit/rebar_gain.spice
 .include ../circuit/rebar_channel.spice
+.include bolometer.inc
 
 Vsup vsupply 0 {vdd}
 Rsup vsupply vdd 1
 Iref 0 iref 10u
 Rref iref 0 100meg
-Ract bolo_act 0 10k
-Rblind bolo_blind 0 10k
+Ract bolo_act 0 10k rebar_bolometer
+Rblind bolo_blind 0 10k rebar_bolometer
 
 Xchan vdd 0 iref bolo_act bolo_blind outp outn rebar_channel
 Cloadp outp 0 2p

@@ -1,14 +1,15 @@
 REBAR startup: settling after a 10 us supply ramp, reference present, late and missing
 .include ../circuit/rebar_gain.spice
 .include ../circuit/rebar_channel.spice
+.include bolometer.inc
 
 .param tref=0 iref_on=10u
 Vsup vsupply 0 pwl(0 0 10u {vdd})
 Rsup vsupply vdd 1
 Iref 0 iref pwl(0 0 {tref} 0 {tref+1u} {iref_on})
 Rref iref 0 100meg
-Ract bolo_act 0 10k
-Rblind bolo_blind 0 10k
+Ract bolo_act 0 10k rebar_bolometer
+Rblind bolo_blind 0 10k rebar_bolometer
 
 Xchan vdd 0 iref bolo_act bolo_blind outp outn rebar_channel
 Cloadp outp 0 2p

@@ -1,6 +1,7 @@
 REBAR step: -2 % step of the active bolometer (1 K) at 20 us
 .include ../circuit/rebar_gain.spice
 .include ../circuit/rebar_channel.spice
+.include bolometer.inc
 
 Vsup vsupply 0 {vdd}
 Rsup vsupply vdd 1
@@ -8,9 +9,12 @@ Iref 0 iref 10u
 Rref iref 0 100meg
 
 * The active bolometer is stepped in resistance, so the input step also carries the bias current.
+* Bstep adds -2 % of the bolometer's own voltage in series, which is a -2 % step of its value at
+* the bench temperature.
 Vedge edge 0 pwl(0 0 20u 0 21u 1)
-Bact bolo_act 0 i = v(bolo_act)/(10k*(1 - 0.02*v(edge)))
-Rblind bolo_blind 0 10k
+Ract bolo_act xact 10k rebar_bolometer
+Bstep xact 0 v = -0.02*v(edge)*v(bolo_act,xact)
+Rblind bolo_blind 0 10k rebar_bolometer
 
 Xchan vdd 0 iref bolo_act bolo_blind outp outn rebar_channel
 Cloadp outp 0 2p

@@ -1,6 +1,7 @@
 REBAR thd: 10 kHz sine sized for 400 mVpp differential output
 .include ../circuit/rebar_gain.spice
 .include ../circuit/rebar_channel.spice
+.include bolometer.inc
 
 Vsup vsupply 0 {vdd}
 Rsup vsupply vdd 1
@@ -8,8 +9,8 @@ Iref 0 iref 10u
 Rref iref 0 100meg
 
 * sine at the sources through the 10 kohm bolometers, sized in the control block
-Ract bolo_act sa 10k
-Rblind bolo_blind sb 10k
+Ract bolo_act sa 10k rebar_bolometer
+Rblind bolo_blind sb 10k rebar_bolometer
 Vsa sa 0 dc 0 ac 0.5 sin(0 5m 10k)
 Vsb sb 0 dc 0 ac -0.5 sin(0 -5m 10k)
 

@@ -325,6 +325,14 @@ def model_card(values):
 
 # channel runs
 
+def absolute_include(line, folder):
+    """An .include line with its path made absolute, since the deck runs in another folder."""
+    words = line.split(maxsplit=1)
+    if len(words) == 2 and words[0].lower() == ".include" and not Path(words[1]).is_absolute():
+        return f".include {(folder / words[1]).resolve()}"
+    return line
+
+
 def channel_deck(bench, kind, tokens, card=None):
     """A channel bench with its header, and the transistor or the model channel.
 
@@ -339,7 +347,7 @@ def channel_deck(bench, kind, tokens, card=None):
         raise MeasureError(f"{bench}: its wiring includes are not the expected two")
 
     head = [lines[0], f".include {tokens['SIGNOFF_HEADER']}"]
-    body = [line for line in lines[1:] if line not in wiring]
+    body = [absolute_include(line, (CHANNEL_DECKS / bench).parent) for line in lines[1:] if line not in wiring]
     if kind == "transistor":
         head += [f".include {tokens['SIGNOFF_NETLIST']}"] + [f".include {path}" for path in WIRING]
     else:

@@ -20,13 +20,14 @@ DEVICE = re.compile(r"^(X\S+)\s.*\b(sky130_fd_pr__[np]fet_01v8(?:_lvt)?)\b", re.
 HEAD = """REBAR op: operating point of every MOS in the channel (typed out by scripts/gen_op_bench.py)
 .include ../circuit/rebar_gain.spice
 .include ../circuit/rebar_channel.spice
+.include bolometer.inc
 
 Vsup vsupply 0 {vdd}
 Rsup vsupply vdd 1
 Iref 0 iref 10u
 Rref iref 0 100meg
-Ract bolo_act 0 10k
-Rblind bolo_blind 0 10k
+Ract bolo_act 0 10k rebar_bolometer
+Rblind bolo_blind 0 10k rebar_bolometer
 
 Xchan vdd 0 iref bolo_act bolo_blind outp outn rebar_channel
 Cloadp outp 0 2p
@@ -70,6 +71,8 @@ def main():
         lines.append(f'echo "node {node} $&v(xchan.{node})"')
     for node in ("iref", "bolo_act", "bolo_blind", "outp", "outn"):
         lines.append(f'echo "node {node} $&v({node})"')
+    lines.append("let vin_cm = (v(bolo_act) + v(bolo_blind))/2")
+    lines.append('echo "node vin_cm $&vin_cm"')
     lines.append("let isup_ua = -1e6*i(vsup)")
     lines.append('echo "isup_ua = $&isup_ua"')
     lines.append(".endc\n.end\n")

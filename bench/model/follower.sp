@@ -1,6 +1,7 @@
 REBAR model: one follower alone, driving 2 pF
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
+.include $ROOT/bench/bolometer.inc
 
 .param vin_dc = $VIN_DC
 
@@ -12,8 +13,8 @@ Rref iref 0 100meg noisy=0
 * bias generator in its channel state, the other follower's current sunk at ground
 Xbias vdd 0 iref vbp vbpc vbn vbnc ibolo ifol ifoln rebar_bias
 Xbolo vdd 0 ibolo bolo_act bolo_blind rebar_bolo_bias
-Ract bolo_act 0 10k noisy=0
-Rblind bolo_blind 0 10k noisy=0
+Ract bolo_act 0 10k rebar_bolometer noisy=0
+Rblind bolo_blind 0 10k rebar_bolometer noisy=0
 Vifoln ifoln 0 0
 
 * follower on its own supply branch, its loop closed by a wire

@@ -2,6 +2,7 @@ REBAR model: gain stage alone, bolometer pins to gain-stage outputs
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/circuit/rebar_gain.spice
+.include $ROOT/bench/bolometer.inc
 
 Vsup vsupply 0 {vdd}
 Rsup vsupply vdd 1
@@ -9,8 +10,9 @@ Iref 0 iref 10u
 Rref iref 0 100meg noisy=0
 
 * noiseless bolometers, the blind one driven opposite to the active one
-Ract bolo_act sa 10k noisy=0
-Rblind bolo_blind sb 10k noisy=0
+Ract bolo_act mact 10k rebar_bolometer noisy=0
+Rblind bolo_blind sb 10k rebar_bolometer noisy=0
+Vmact mact sa 0
 Vsa sa 0 dc 0 ac 0.5 sin(0 0 10k)
 Esb sb 0 sa 0 -1
 
@@ -36,7 +38,7 @@ Ign gn 0 dc 0 ac 0
 set num_threads=1
 op
 let idd_ua = -1e6*i(vsup)
-let ibolo_ua = 1e6*v(bolo_act)/10k
+let ibolo_ua = 1e6*i(vmact)
 let iref_v = v(iref)
 let gp_v = v(gp)
 let gn_v = v(gn)
@@ -52,7 +54,7 @@ let gain_1k = real((v(gp)-v(gn))/(v(bolo_act)-v(bolo_blind)))
 echo "gain_1k = $&gain_1k"
 set gain = "$&gain_1k"
 ac lin 1 100k 100k
-let yin = (v(sa)-v(bolo_act))/(10k*v(bolo_act))
+let yin = -i(vmact)/v(bolo_act)
 let cin_ff = 1e15*imag(yin)/(2*pi*100k)
 echo "cin_ff = $&cin_ff"
 

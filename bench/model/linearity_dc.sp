@@ -1,14 +1,15 @@
 REBAR linearity: DC transfer, the bolometer sources swept in opposition
 .include ../../circuit/rebar_gain.spice
 .include ../../circuit/rebar_channel.spice
+.include ../bolometer.inc
 
 Vsup vsupply 0 {vdd}
 Rsup vsupply vdd 1
 Iref 0 iref 10u
 Rref iref 0 100meg
 
-Ract bolo_act sa 10k
-Rblind bolo_blind sb 10k
+Ract bolo_act sa 10k rebar_bolometer
+Rblind bolo_blind sb 10k rebar_bolometer
 Vsa sa 0 dc 0
 Esb sb 0 sa 0 -1
 

@@ -1,14 +1,15 @@
 REBAR noise spectrum: input-referred noise of the channel, bolometer resistors noiseless
 .include ../../circuit/rebar_gain.spice
 .include ../../circuit/rebar_channel.spice
+.include ../bolometer.inc
 
 Vsup vsupply 0 {vdd}
 Rsup vsupply vdd 1
 Iref 0 iref 10u
 Rref iref 0 100meg noisy=0
 
-Ract bolo_act sa 10k noisy=0
-Rblind bolo_blind sb 10k noisy=0
+Ract bolo_act sa 10k rebar_bolometer noisy=0
+Rblind bolo_blind sb 10k rebar_bolometer noisy=0
 Vsa sa 0 dc 0 ac 0.5
 Vsb sb 0 dc 0 ac -0.5
 
