@@ -27,6 +27,16 @@ Iextrap xchan.xgain.foldp 0 {sink_extra}
 * gain_db and f3db_mhz are printed by rebar_measure.ac_post from ac.raw
 .control
 set num_threads=1
+
+* the load servo's injector currents, printed for every mismatch sample
+op
+let injector_n_ua = 1e6*@m.xchan.xgain.xgbias.xmjn.msky130_fd_pr__nfet_01v8[id]
+let injector_p_ua = 1e6*@m.xchan.xgain.xgbias.xmjp.msky130_fd_pr__nfet_01v8[id]
+let input_cm_mv = 500*(v(bolo_act)+v(bolo_blind))
+echo "injector_n_ua = $&injector_n_ua"
+echo "injector_p_ua = $&injector_p_ua"
+echo "input_cm_mv = $&input_cm_mv"
+
 save v(outp) v(outn) v(bolo_act) v(bolo_blind) v(sa) v(sb)
 ac dec 20 100 100meg
 write ac.raw v(outp) v(outn) v(bolo_act) v(bolo_blind) v(sa) v(sb)

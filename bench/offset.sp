@@ -28,5 +28,13 @@ let vdiff = v(outp)-v(outn)
 meas tran vout_diff avg vdiff from=15u to=20u
 let vos_mv = 1000*vout_diff/ac1.gain
 echo "vos_mv = $&vos_mv"
+
+* bias sources' share: their current mismatch times the bolometer, seen at the pins
+let vpins = v(bolo_act)-v(bolo_blind)
+meas tran vpins_avg avg vpins from=15u to=20u
+let sources_mv = 1000*vpins_avg
+let amplifier_mv = vos_mv - sources_mv
+echo "sources_mv = $&sources_mv"
+echo "amplifier_mv = $&amplifier_mv"
 .endc
 .end

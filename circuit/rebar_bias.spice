@@ -2,20 +2,18 @@
 .subckt rebar_bias vdd vss iref vbp vbpc vbn vbnc ibolo ifolp ifoln
 
 * NMOS reference, wide-swing cascode in one branch
-XRC iref vbnc vss sky130_fd_pr__res_high_po W=1 L=3
-* cascode gates draw no current, so this only filters
 XRB iref vbn vss sky130_fd_pr__res_high_po W=1 L=66
 * 22 kohm, puts the sink drains about 0.15 V above their degeneration plus Vdsat
 XMNC vbn iref cn vss sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 * wide, so its low Vgs leaves XMN 66 mV over Vdsat at ff_hot
 XMN cn vbn sn vss sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * bias unit, 10 uA, gm/ID near 16
-XRN sn vss vss sky130_fd_pr__res_high_po W=1 L=90
-* 30 kohm, 0.3 V like the folding sinks
+XRN sn vss vss sky130_fd_pr__res_high_po W=1 L=60
+* 20 kohm, 0.2 V like the folding sinks
 
 * NMOS unit feeding the PMOS reference
 XMN2 cn2 vbn sn2 vss sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XRN2 sn2 vss vss sky130_fd_pr__res_high_po W=1 L=90
+XRN2 sn2 vss vss sky130_fd_pr__res_high_po W=1 L=60
 XMNC2 vbp iref cn2 vss sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 * drains into vbp, not vbpc, so the cascode keeps 0.13 V over Vdsat at ss_cold
 
@@ -33,7 +31,21 @@ XMPB vbpc vbpc spb vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=1.2 ad=0.29 as=0.29 pd=
 * A narrow diode alone sat vbpc too low at ff_hot and a degenerated wide one too high at
 * ss_cold. Half of each keeps XMP and XMPC at least 57 mV over Vdsat at every corner.
 XMN3 vbpc vbn sn3 vss sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRN3 sn3 vss vss sky130_fd_pr__res_high_po W=1 L=180
+XRN3 sn3 vss vss sky130_fd_pr__res_high_po W=1 L=120
+
+* folding cascode gate, 2.5 uA
+* XRFD copies the folding sinks' resistor drop and XMFD adds one gate-source voltage at a high
+* density, so the folding nodes sit a Vdsat and a margin above the sinks' own need at every corner,
+* not at a fixed voltage. MD gets whatever is left under the tail, which at 85 C and 63 mV in is
+* little.
+XRFS vdd sfs vss sky130_fd_pr__res_high_po W=1 L=240
+XMFS cfs vbp sfs vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* a quarter of XMP
+XMFSC vbnc vbpc cfs vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMFD vbnc vbnc sfd vss sky130_fd_pr__nfet_01v8 W=0.7 L=2 ad=0.2 as=0.2 pd=1.98 ps=1.98
+* leaves the sinks 75 to 115 mV over Vdsat from -20 to 85 C and 63 to 512 mV in
+XRFD sfd vss vss sky130_fd_pr__res_high_po W=1 L=240
+* 80 kohm, the sinks' 0.2 V at 2.5 uA
 
 * follower bias, 2.5 uA each
 * A quarter of the PMOS unit with four times its resistor. The followers cancel this current's noise.
@@ -56,9 +68,9 @@ XMNO cno vbn sno vss sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps
 * half of XMN
 XMNCO pdo vbnc cno vss sky130_fd_pr__nfet_01v8 W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * W=6 instead of half of XMNC lifts XMNO to 54 mV above Vdsat at ff_hot, for 0.2 % of error
-XRNO1 sno rno vss sky130_fd_pr__res_high_po W=1 L=90
-XRNO2 rno vss vss sky130_fd_pr__res_high_po W=1 L=90
-* two units of XRN in series, 0.3 V at 5 uA
+XRNO1 sno rno vss sky130_fd_pr__res_high_po W=1 L=60
+XRNO2 rno vss vss sky130_fd_pr__res_high_po W=1 L=60
+* two units of XRN in series, 0.2 V at 5 uA
 
 * PMOS diode and its copy, 5 uA
 XRPD vdd spd vss sky130_fd_pr__res_high_po W=1 L=30
@@ -78,7 +90,8 @@ XMBDC vbo vbc dbd vss sky130_fd_pr__nfet_01v8 W=64 L=0.5 nf=2 ad=18.56 as=18.56 
 XMBC ibolo vbc nb vss sky130_fd_pr__nfet_01v8 W=128 L=0.5 nf=4 ad=37.12 as=37.12 pd=258.32 ps=258.32
 * wide for low Vdsat, so the cascoded sink keeps 50 mV of margin down to 0.25 V at the pin
 XMBD dbd vbo vss vss sky130_fd_pr__nfet_01v8 W=64 L=8 nf=2 ad=18.56 as=18.56 pd=129.16 ps=129.16
-XMB nb vbo vss vss sky130_fd_pr__nfet_01v8 W=128 L=8 nf=4 ad=37.12 as=37.12 pd=258.32 ps=258.32
+XMB nb vbo vss vss sky130_fd_pr__nfet_01v8 W=128.64 L=8 nf=4 ad=37.31 as=37.31 pd=258.44 ps=258.44
+* 0.5 % over twice XMBD centres the bolometer currents, which fall by 1 % at ss_cold with 512 mV at the pins
 * long, so its Vgs stays above that of the short cascode by the reverse short-channel effect
 
 .ends rebar_bias

@@ -2,21 +2,42 @@
 
 .subckt rebar_gain_bias vdd vss tail foldn foldp gn gp lsn lsp lsr vbp vbpc vbn vbnc
 
-* tail, 26 bias units
-XRT vdd st vss sky130_fd_pr__res_high_po W=5.73 L=12.8
-* 0.77 kohm, 0.2 V at 260 uA, the most the tail cascode can spare at ss_cold
-XMT tc vbp st vdd sky130_fd_pr__pfet_01v8_lvt W=416 L=1 nf=16 ad=120.64 as=120.64 pd=841.28 ps=841.28
-* 26 x the 16/1 bias unit, gm/ID near 11 for Vdsat near 0.15 V
-XMTC tail vbpc tc vdd sky130_fd_pr__pfet_01v8_lvt W=1248 L=1 nf=48 ad=361.92 as=361.92 pd=2523.84 ps=2523.84
-* cascode keeps ID flat against the input common mode, three units wide like XMPC
+* tail reference, 10 uA from an NMOS copy of vbn
+* The tail has its own reference unit because at 512 mV in and ss_cold only 50 mV of
+* degeneration fits above the tail, where the vbp copies keep 0.2 V. The unit is 64/2, eight
+* times the area of the 16/1 bias unit, which makes up for the lost degeneration in matching.
+XMNT ntc vbn nts vss sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRNT nts vss vss sky130_fd_pr__res_high_po W=1 L=60
+XMNTC vbpt vbnc ntc vss sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+XRPT vdd spt vss sky130_fd_pr__res_high_po W=1 L=15
+* 5 kohm, 50 mV
+XMPT cpt vbpt spt vdd sky130_fd_pr__pfet_01v8_lvt W=64 L=2 nf=2 ad=18.56 as=18.56 pd=129.16 ps=129.16
+XMPTC vbpt vbptc cpt vdd sky130_fd_pr__pfet_01v8_lvt W=48 L=1 nf=2 ad=13.92 as=13.92 pd=97.16 ps=97.16
+* same density as XMTC, so XMPT sees the Vsd of XMT
 
-* folding sinks, 13.85 bias units each, L = 2 for flicker area
-XMSN foldn vbn ssn vss sky130_fd_pr__nfet_01v8 W=221.6 L=2 nf=16 ad=64.26 as=64.26 pd=452.48 ps=452.48
-* ID plus IL less the injectors' 5 uA, so the injectors stand in the middle of their range
-XRSN ssn vss vss sky130_fd_pr__res_high_po W=5.73 L=36.85
-* 0.3 V, cuts the sinks' flicker and thermal noise, limited by MD's drain at ff_hot
-XMSP foldp vbn ssp vss sky130_fd_pr__nfet_01v8 W=221.6 L=2 nf=16 ad=64.26 as=64.26 pd=452.48 ps=452.48
-XRSP ssp vss vss sky130_fd_pr__res_high_po W=5.73 L=36.85
+* tail cascode gate, 2.5 uA
+* XMPTB sits one tail Vdsat and a margin above XMTC's own Vsg, both from vdd less the
+* degeneration, so XMT keeps its room at every corner.
+XMNTB vbptc vbn ntbs vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRNTB ntbs vss vss sky130_fd_pr__res_high_po W=1 L=240
+XRPTB vdd sptb vss sky130_fd_pr__res_high_po W=1 L=60
+XMPTB vbptc vbptc sptb vdd sky130_fd_pr__pfet_01v8_lvt W=4.5 L=4 ad=1.31 as=1.31 pd=9.58 ps=9.58
+* W=4.5 splits the room at ss_cold with 512 mV in, about 50 mV each for XMT and XMTC
+
+* tail, 26 reference units
+XRT vdd st vss sky130_fd_pr__res_high_po W=26 L=15
+* 192 ohm, 50 mV at 260 uA
+XMT tc vbpt st vdd sky130_fd_pr__pfet_01v8_lvt W=1664 L=2 nf=64 ad=482.56 as=482.56 pd=3365.12 ps=3365.12
+XMTC tail vbptc tc vdd sky130_fd_pr__pfet_01v8_lvt W=1248 L=1 nf=48 ad=361.92 as=361.92 pd=2523.84 ps=2523.84
+* cascode keeps ID flat against the input common mode, 26 x XMPTC
+
+* folding sinks, L = 2 for flicker area
+XMSN foldn vbn ssn vss sky130_fd_pr__nfet_01v8 W=229 L=2 nf=16 ad=66.41 as=66.41 pd=467.28 ps=467.28
+* 14.3 units, ID plus IL less the injectors' 5 uA, so the injectors stand in the middle of their range
+XRSN ssn vss vss sky130_fd_pr__res_high_po W=5.73 L=23.78
+* 0.2 V, cuts the sinks' flicker and thermal noise, limited by MD's drain at ff_hot with 63 mV in
+XMSP foldp vbn ssp vss sky130_fd_pr__nfet_01v8 W=229 L=2 nf=16 ad=66.41 as=66.41 pd=467.28 ps=467.28
+XRSP ssp vss vss sky130_fd_pr__res_high_po W=5.73 L=23.78
 
 * NMOS cascodes, weak inversion for the most gm, L = 1 for flicker
 * Wide, so that the folding node loses less of MD's current to the sink and MD's own gds.
@@ -56,7 +77,7 @@ XCP gp vdd sky130_fd_pr__cap_mim_m3_1 W=40 L=40
 * replica current, 1.8 NMOS bias units like the folding sinks
 XMRS lsr vbn srs vss sky130_fd_pr__nfet_01v8 W=28.8 L=2 nf=2 ad=8.35 as=8.35 pd=58.76 ps=58.76
 * sets I2 and so the gain, centred by simulation over the corners and both supply ends
-XRRS srs vss vss sky130_fd_pr__res_high_po W=1 L=50
+XRRS srs vss vss sky130_fd_pr__res_high_po W=1 L=33.33
 
 * common-mode sense, 1 Mohm from each gate of M2
 * Sensing at M2's gates needs no replica of the level shifter. The resistors load lsn by 3 %.
@@ -79,9 +100,9 @@ XCC vy vss sky130_fd_pr__cap_mim_m3_1 W=60 L=60
 * injectors, class A near 5 uA each
 XMJn foldn vy sjn vss sky130_fd_pr__nfet_01v8 W=32 L=4 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16
 * wide for a low Vdsat under the folding node at ff_hot, long for flicker
-XRJn sjn vss vss sky130_fd_pr__res_high_po W=1 L=123
-* 40 kohm, 0.2 V, as much as the folding node leaves; the injectors' noise is listed in the noise bench
+XRJn sjn vss vss sky130_fd_pr__res_high_po W=1 L=92
+* 30 kohm, so that 9 uA at high resistance still fits under the folding node at ff_hot with 63 mV in
 XMJp foldp vy sjp vss sky130_fd_pr__nfet_01v8 W=32 L=4 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16
-XRJp sjp vss vss sky130_fd_pr__res_high_po W=1 L=123
+XRJp sjp vss vss sky130_fd_pr__res_high_po W=1 L=92
 
 .ends rebar_gain_bias
