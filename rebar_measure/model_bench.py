@@ -333,6 +333,20 @@ def absolute_include(line, folder):
     return line
 
 
+def without_inner_nodes(lines):
+    """Lines that reach into xchan, and the control lines that use what they set, dropped."""
+    dropped, kept = set(), []
+    for line in lines:
+        words = set(re.findall(r"\w+", line.lower()))
+        if "xchan." in line.lower() or words & dropped:
+            assignment = re.match(r"^\s*let\s+(\w+)\s*=", line, re.IGNORECASE)
+            if assignment:
+                dropped.add(assignment[1].lower())
+            continue
+        kept.append(line)
+    return kept
+
+
 def channel_deck(bench, kind, tokens, card=None):
     """A channel bench with its header, and the transistor or the model channel.
 
@@ -352,7 +366,7 @@ def channel_deck(bench, kind, tokens, card=None):
         head += [f".include {tokens['SIGNOFF_NETLIST']}"] + [f".include {path}" for path in WIRING]
     else:
         head += [card.rstrip("\n"), f".include {MODEL_WRAPPER}"]
-        body = [line for line in body if "xchan." not in line.lower()]
+        body = without_inner_nodes(body)
     return "\n".join(head + body) + "\n"
 
 

@@ -187,6 +187,19 @@ def test_model_deck_swaps_the_channel():
     assert "Xchan vdd 0 iref bolo_act bolo_blind outp outn rebar_channel" in deck
 
 
+def test_model_deck_drops_what_the_inner_nodes_set():
+    lines = ["let inside = @m.xchan.xgain.xmd[id]", "let twice = 2*inside",
+             'echo "inside = $&inside"', 'echo "twice = $&twice"', "let outside = v(outp)",
+             'echo "outside = $&outside"']
+    assert model_bench.without_inner_nodes(lines) == lines[4:]
+
+
+def test_model_deck_keeps_the_bolometer_model_reachable():
+    deck = model_bench.channel_deck("ac.sp", "model", TOKENS, ".model rebar_model rebar\n")
+    assert f".include {ROOT}/bench/bolometer.inc" in deck.splitlines()
+    assert "injector_n_ua" not in deck
+
+
 def test_channel_deck_fails_without_its_wiring(tmp_path, monkeypatch):
     (tmp_path / "odd.sp").write_text("title\n.include ../circuit/rebar_channel.spice\n.end\n")
     monkeypatch.setattr(model_bench, "CHANNEL_DECKS", tmp_path)
