@@ -105,11 +105,17 @@ The project adds rows of its own, from the design review and for the model:
 | model_hd3 | within 2 dB, tt and ss_hot | 0.10 dB | tt | met |
 
 `signoff run signoff/rebar_gain_core.toml` judges the drawn core alone: KLayout and Magic DRC
-clean, LVS matched (21 devices, 12 ports), 1907 fF of extracted wiring, and the channel's gain
+clean, LVS matched (21 devices, 12 ports), 1995 fF of extracted wiring, and the channel's gain
 with the core extracted 25.81 to 26.27 dB over the five corners. The model rows compare the
 Verilog-A model with the transistor channel (extracted core) at the same corner, in one command
 bench (rebar_measure.model_bench) that first sets the model from the gain stage and a follower
 run alone.
+
+Sign-off cannot see placement, so tests/test_layout.py builds the core's GDS into a temporary
+folder, traces it back to devices and nets, and compares the finger order of every matched row
+with the intended pattern. It also fails on uneven metal cover between the devices of a row and
+on any via with fewer than two cuts (four on the tail, the folding nodes and the supplies). A copy
+of the script with the pair's rows drawn AABB (tests/cases/pair_rows_aabb.patch) must be rejected.
 
 Four faults are planted, each a patch in tests/faults/ applied to a copy: the level-shift
 diodes tied on the output side (caught by the gain row), one composite unit of each mirror wired

@@ -100,7 +100,7 @@ A model row compares the Verilog-A model with that channel at the same corner.
 | model_hd3 | within 2 dB, tt and ss_hot | 0.10 dB | tt | model against extracted |
 
 `signoff run signoff/rebar_gain_core.toml` judges the drawn core alone and read SIGNOFF PASS:
-KLayout and Magic DRC clean, LVS matched, 1907 fF of extracted wiring, and the channel's gain
+KLayout and Magic DRC clean, LVS matched, 1995 fF of extracted wiring, and the channel's gain
 with the core extracted 25.81 to 26.27 dB.
 
 ## Error budget in kelvin
@@ -204,8 +204,18 @@ are in doc/records.
 
 ## Layout
 
-The gain-stage core (input pair, composite loads and the servo's replica) is 16215 um2, drawn by
+The gain-stage core (input pair, composite loads and the servo's replica) is 31279 um2, drawn by
 layout/rebar_gain_core.py. The other blocks have no layout yet.
+
+Every matched set is drawn about one centre. The input pair is ABBA over BAAB, M3 with M4 and M5
+with M1 are interleaved unit by unit, and M2n, M2p and the replica share one mirrored row. Each
+degeneration resistor is two segments placed diagonally in a two-row array, so the series jumper
+of side n is the mirror image of side p's and has the same length. Every MOS row ends in a dummy
+on its supply, and every resistor row in a dummy strip on vss. The third-metal trunks run in two
+channels beside the arrays (side n's on the left, side p's on the right, shared nets in both), so
+no trunk crosses a gate or a resistor body, and every device of a row carries the same metal
+cover. Every via has at least two cuts, and the tail, folding nodes and supplies have arrays of
+four or more on wider tracks and trunks.
 
 ![The drawn gain-stage core](img/rebar_gain_core.png)
 
