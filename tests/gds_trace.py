@@ -222,7 +222,9 @@ class Trace:
         arrays = list(self.flat["rpm"].merged().each())
         for strip in self.strips:
             box = strip["box"]
-            array = next(k for k, p in enumerate(arrays) if p.bbox().contains(box.center()))
+            array = next((k for k, p in enumerate(arrays) if p.bbox().contains(box.center())), None)
+            if array is None:
+                raise TraceError(f"resistor body at {box} lies in no rpm array")
             rows.setdefault(("res", box.bottom, box.top, array), []).append(strip)
         self.rows = []
         for key in sorted(rows, key=lambda k: (k[1], k[3] if len(k) > 3 else 0)):
