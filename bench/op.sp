@@ -75,6 +75,20 @@ let bias_mn3_vth = @m.xchan.xbias.xmn3.msky130_fd_pr__nfet_01v8[vth]
 let bias_mn3_id = @m.xchan.xbias.xmn3.msky130_fd_pr__nfet_01v8[id]
 let bias_mn3_gm = @m.xchan.xbias.xmn3.msky130_fd_pr__nfet_01v8[gm]
 echo "op bias_mn3 $&bias_mn3_vgs $&bias_mn3_vds $&bias_mn3_vdsat $&bias_mn3_vth $&bias_mn3_id $&bias_mn3_gm"
+let bias_mfs_vgs = @m.xchan.xbias.xmfs.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let bias_mfs_vds = @m.xchan.xbias.xmfs.msky130_fd_pr__pfet_01v8_lvt[vds]
+let bias_mfs_vdsat = @m.xchan.xbias.xmfs.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let bias_mfs_vth = @m.xchan.xbias.xmfs.msky130_fd_pr__pfet_01v8_lvt[vth]
+let bias_mfs_id = @m.xchan.xbias.xmfs.msky130_fd_pr__pfet_01v8_lvt[id]
+let bias_mfs_gm = @m.xchan.xbias.xmfs.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op bias_mfs $&bias_mfs_vgs $&bias_mfs_vds $&bias_mfs_vdsat $&bias_mfs_vth $&bias_mfs_id $&bias_mfs_gm"
+let bias_mfd_vgs = @m.xchan.xbias.xmfd.msky130_fd_pr__nfet_01v8[vgs]
+let bias_mfd_vds = @m.xchan.xbias.xmfd.msky130_fd_pr__nfet_01v8[vds]
+let bias_mfd_vdsat = @m.xchan.xbias.xmfd.msky130_fd_pr__nfet_01v8[vdsat]
+let bias_mfd_vth = @m.xchan.xbias.xmfd.msky130_fd_pr__nfet_01v8[vth]
+let bias_mfd_id = @m.xchan.xbias.xmfd.msky130_fd_pr__nfet_01v8[id]
+let bias_mfd_gm = @m.xchan.xbias.xmfd.msky130_fd_pr__nfet_01v8[gm]
+echo "op bias_mfd $&bias_mfd_vgs $&bias_mfd_vds $&bias_mfd_vdsat $&bias_mfd_vth $&bias_mfd_id $&bias_mfd_gm"
 let bias_mf1_vgs = @m.xchan.xbias.xmf1.msky130_fd_pr__pfet_01v8_lvt[vgs]
 let bias_mf1_vds = @m.xchan.xbias.xmf1.msky130_fd_pr__pfet_01v8_lvt[vds]
 let bias_mf1_vdsat = @m.xchan.xbias.xmf1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
@@ -309,6 +323,48 @@ let core_m1p_id = @m.xchan.xgain.xcore.xm1p.msky130_fd_pr__pfet_01v8_lvt[id]
 let core_m1p_gm = @m.xchan.xgain.xcore.xm1p.msky130_fd_pr__pfet_01v8_lvt[gm]
 echo "op core_m1p $&core_m1p_vgs $&core_m1p_vds $&core_m1p_vdsat $&core_m1p_vth $&core_m1p_id $&core_m1p_gm"
 * rebar_gain_bias as xgain.xgbias
+let gbias_mnt_vgs = @m.xchan.xgain.xgbias.xmnt.msky130_fd_pr__nfet_01v8[vgs]
+let gbias_mnt_vds = @m.xchan.xgain.xgbias.xmnt.msky130_fd_pr__nfet_01v8[vds]
+let gbias_mnt_vdsat = @m.xchan.xgain.xgbias.xmnt.msky130_fd_pr__nfet_01v8[vdsat]
+let gbias_mnt_vth = @m.xchan.xgain.xgbias.xmnt.msky130_fd_pr__nfet_01v8[vth]
+let gbias_mnt_id = @m.xchan.xgain.xgbias.xmnt.msky130_fd_pr__nfet_01v8[id]
+let gbias_mnt_gm = @m.xchan.xgain.xgbias.xmnt.msky130_fd_pr__nfet_01v8[gm]
+echo "op gbias_mnt $&gbias_mnt_vgs $&gbias_mnt_vds $&gbias_mnt_vdsat $&gbias_mnt_vth $&gbias_mnt_id $&gbias_mnt_gm"
+let gbias_mntc_vgs = @m.xchan.xgain.xgbias.xmntc.msky130_fd_pr__nfet_01v8[vgs]
+let gbias_mntc_vds = @m.xchan.xgain.xgbias.xmntc.msky130_fd_pr__nfet_01v8[vds]
+let gbias_mntc_vdsat = @m.xchan.xgain.xgbias.xmntc.msky130_fd_pr__nfet_01v8[vdsat]
+let gbias_mntc_vth = @m.xchan.xgain.xgbias.xmntc.msky130_fd_pr__nfet_01v8[vth]
+let gbias_mntc_id = @m.xchan.xgain.xgbias.xmntc.msky130_fd_pr__nfet_01v8[id]
+let gbias_mntc_gm = @m.xchan.xgain.xgbias.xmntc.msky130_fd_pr__nfet_01v8[gm]
+echo "op gbias_mntc $&gbias_mntc_vgs $&gbias_mntc_vds $&gbias_mntc_vdsat $&gbias_mntc_vth $&gbias_mntc_id $&gbias_mntc_gm"
+let gbias_mpt_vgs = @m.xchan.xgain.xgbias.xmpt.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let gbias_mpt_vds = @m.xchan.xgain.xgbias.xmpt.msky130_fd_pr__pfet_01v8_lvt[vds]
+let gbias_mpt_vdsat = @m.xchan.xgain.xgbias.xmpt.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let gbias_mpt_vth = @m.xchan.xgain.xgbias.xmpt.msky130_fd_pr__pfet_01v8_lvt[vth]
+let gbias_mpt_id = @m.xchan.xgain.xgbias.xmpt.msky130_fd_pr__pfet_01v8_lvt[id]
+let gbias_mpt_gm = @m.xchan.xgain.xgbias.xmpt.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op gbias_mpt $&gbias_mpt_vgs $&gbias_mpt_vds $&gbias_mpt_vdsat $&gbias_mpt_vth $&gbias_mpt_id $&gbias_mpt_gm"
+let gbias_mptc_vgs = @m.xchan.xgain.xgbias.xmptc.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let gbias_mptc_vds = @m.xchan.xgain.xgbias.xmptc.msky130_fd_pr__pfet_01v8_lvt[vds]
+let gbias_mptc_vdsat = @m.xchan.xgain.xgbias.xmptc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let gbias_mptc_vth = @m.xchan.xgain.xgbias.xmptc.msky130_fd_pr__pfet_01v8_lvt[vth]
+let gbias_mptc_id = @m.xchan.xgain.xgbias.xmptc.msky130_fd_pr__pfet_01v8_lvt[id]
+let gbias_mptc_gm = @m.xchan.xgain.xgbias.xmptc.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op gbias_mptc $&gbias_mptc_vgs $&gbias_mptc_vds $&gbias_mptc_vdsat $&gbias_mptc_vth $&gbias_mptc_id $&gbias_mptc_gm"
+let gbias_mntb_vgs = @m.xchan.xgain.xgbias.xmntb.msky130_fd_pr__nfet_01v8[vgs]
+let gbias_mntb_vds = @m.xchan.xgain.xgbias.xmntb.msky130_fd_pr__nfet_01v8[vds]
+let gbias_mntb_vdsat = @m.xchan.xgain.xgbias.xmntb.msky130_fd_pr__nfet_01v8[vdsat]
+let gbias_mntb_vth = @m.xchan.xgain.xgbias.xmntb.msky130_fd_pr__nfet_01v8[vth]
+let gbias_mntb_id = @m.xchan.xgain.xgbias.xmntb.msky130_fd_pr__nfet_01v8[id]
+let gbias_mntb_gm = @m.xchan.xgain.xgbias.xmntb.msky130_fd_pr__nfet_01v8[gm]
+echo "op gbias_mntb $&gbias_mntb_vgs $&gbias_mntb_vds $&gbias_mntb_vdsat $&gbias_mntb_vth $&gbias_mntb_id $&gbias_mntb_gm"
+let gbias_mptb_vgs = @m.xchan.xgain.xgbias.xmptb.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let gbias_mptb_vds = @m.xchan.xgain.xgbias.xmptb.msky130_fd_pr__pfet_01v8_lvt[vds]
+let gbias_mptb_vdsat = @m.xchan.xgain.xgbias.xmptb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let gbias_mptb_vth = @m.xchan.xgain.xgbias.xmptb.msky130_fd_pr__pfet_01v8_lvt[vth]
+let gbias_mptb_id = @m.xchan.xgain.xgbias.xmptb.msky130_fd_pr__pfet_01v8_lvt[id]
+let gbias_mptb_gm = @m.xchan.xgain.xgbias.xmptb.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "op gbias_mptb $&gbias_mptb_vgs $&gbias_mptb_vds $&gbias_mptb_vdsat $&gbias_mptb_vth $&gbias_mptb_id $&gbias_mptb_gm"
 let gbias_mt_vgs = @m.xchan.xgain.xgbias.xmt.msky130_fd_pr__pfet_01v8_lvt[vgs]
 let gbias_mt_vds = @m.xchan.xgain.xgbias.xmt.msky130_fd_pr__pfet_01v8_lvt[vds]
 let gbias_mt_vdsat = @m.xchan.xgain.xgbias.xmt.msky130_fd_pr__pfet_01v8_lvt[vdsat]

@@ -39,10 +39,10 @@ XRN3 sn3 vss vss sky130_fd_pr__res_high_po W=1 L=120
 * not at a fixed voltage. MD gets whatever is left under the tail, which at 85 C and 63 mV in is
 * little.
 XRFS vdd sfs vss sky130_fd_pr__res_high_po W=1 L=240
-XMFS cfs vbp sfs vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* a quarter of XMP
-XMFSC vbnc vbpc cfs vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMFD vbnc vbnc sfd vss sky130_fd_pr__nfet_01v8 W=0.7 L=2 ad=0.2 as=0.2 pd=1.98 ps=1.98
+XMFS vbnc vbp sfs vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* a quarter of XMP. No cascode, because vbnc sits up to 1.2 V at ss_hot; a few percent of current
+* moves the diode's Vgs by millivolts.
+XMFD vbnc vbnc sfd vss sky130_fd_pr__nfet_01v8 W=0.8 L=2 ad=0.23 as=0.23 pd=2.18 ps=2.18
 * leaves the sinks 75 to 115 mV over Vdsat from -20 to 85 C and 63 to 512 mV in
 XRFD sfd vss vss sky130_fd_pr__res_high_po W=1 L=240
 * 80 kohm, the sinks' 0.2 V at 2.5 uA
@@ -66,8 +66,8 @@ XMFC2 ifoln vbpc cf2 vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=1 ad=3.48 as=3.48 pd
 * NMOS copy, 5 uA
 XMNO cno vbn sno vss sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * half of XMN
-XMNCO pdo vbnc cno vss sky130_fd_pr__nfet_01v8 W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* W=6 instead of half of XMNC lifts XMNO to 54 mV above Vdsat at ff_hot, for 0.2 % of error
+XMNCO pdo vbnc cno vss sky130_fd_pr__nfet_01v8 W=12 L=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* wide for a low Vgs under vbnc, which leaves XMNO at least 84 mV above Vdsat
 XRNO1 sno rno vss sky130_fd_pr__res_high_po W=1 L=60
 XRNO2 rno vss vss sky130_fd_pr__res_high_po W=1 L=60
 * two units of XRN in series, 0.2 V at 5 uA
@@ -90,8 +90,7 @@ XMBDC vbo vbc dbd vss sky130_fd_pr__nfet_01v8 W=64 L=0.5 nf=2 ad=18.56 as=18.56 
 XMBC ibolo vbc nb vss sky130_fd_pr__nfet_01v8 W=128 L=0.5 nf=4 ad=37.12 as=37.12 pd=258.32 ps=258.32
 * wide for low Vdsat, so the cascoded sink keeps 50 mV of margin down to 0.25 V at the pin
 XMBD dbd vbo vss vss sky130_fd_pr__nfet_01v8 W=64 L=8 nf=2 ad=18.56 as=18.56 pd=129.16 ps=129.16
-XMB nb vbo vss vss sky130_fd_pr__nfet_01v8 W=128.64 L=8 nf=4 ad=37.31 as=37.31 pd=258.44 ps=258.44
-* 0.5 % over twice XMBD centres the bolometer currents, which fall by 1 % at ss_cold with 512 mV at the pins
+XMB nb vbo vss vss sky130_fd_pr__nfet_01v8 W=128 L=8 nf=4 ad=37.12 as=37.12 pd=258.32 ps=258.32
 * long, so its Vgs stays above that of the short cascode by the reverse short-channel effect
 
 .ends rebar_bias

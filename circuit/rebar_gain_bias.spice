@@ -3,30 +3,31 @@
 .subckt rebar_gain_bias vdd vss tail foldn foldp gn gp lsn lsp lsr vbp vbpc vbn vbnc
 
 * tail reference, 10 uA from an NMOS copy of vbn
-* The tail has its own reference unit because at 512 mV in and ss_cold only 50 mV of
+* The tail has its own reference unit because at 512 mV in and ss_cold only 33 mV of
 * degeneration fits above the tail, where the vbp copies keep 0.2 V. The unit is 64/2, eight
 * times the area of the 16/1 bias unit, which makes up for the lost degeneration in matching.
 XMNT ntc vbn nts vss sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XRNT nts vss vss sky130_fd_pr__res_high_po W=1 L=60
 XMNTC vbpt vbnc ntc vss sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
-XRPT vdd spt vss sky130_fd_pr__res_high_po W=1 L=15
-* 5 kohm, 50 mV
+XRPT vdd spt vss sky130_fd_pr__res_high_po W=1 L=10
+* 3.3 kohm, 33 mV
 XMPT cpt vbpt spt vdd sky130_fd_pr__pfet_01v8_lvt W=64 L=2 nf=2 ad=18.56 as=18.56 pd=129.16 ps=129.16
-XMPTC vbpt vbptc cpt vdd sky130_fd_pr__pfet_01v8_lvt W=48 L=1 nf=2 ad=13.92 as=13.92 pd=97.16 ps=97.16
-* same density as XMTC, so XMPT sees the Vsd of XMT
+XMPTC vbpt vbptc cpt vdd sky130_fd_pr__pfet_01v8_lvt W=144 L=3 nf=2 ad=41.76 as=41.76 pd=291.48 ps=291.48
+* W/L of XMTC's units, but long, so its higher Vsg leaves itself room at ff_hot. XMPT then sits
+* about 15 mV under XMT's Vsd, which costs 0.2 % of tail current.
 
 * tail cascode gate, 2.5 uA
 * XMPTB sits one tail Vdsat and a margin above XMTC's own Vsg, both from vdd less the
 * degeneration, so XMT keeps its room at every corner.
 XMNTB vbptc vbn ntbs vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRNTB ntbs vss vss sky130_fd_pr__res_high_po W=1 L=240
-XRPTB vdd sptb vss sky130_fd_pr__res_high_po W=1 L=60
-XMPTB vbptc vbptc sptb vdd sky130_fd_pr__pfet_01v8_lvt W=4.5 L=4 ad=1.31 as=1.31 pd=9.58 ps=9.58
-* W=4.5 splits the room at ss_cold with 512 mV in, about 50 mV each for XMT and XMTC
+XRPTB vdd sptb vss sky130_fd_pr__res_high_po W=1 L=40
+XMPTB vbptc vbptc sptb vdd sky130_fd_pr__pfet_01v8_lvt W=4.6 L=4 ad=1.33 as=1.33 pd=9.78 ps=9.78
+* W=4.6 leaves XMT 53 mV and XMTC 65 mV at ss_cold with 512 mV in, and XMPTC 50 mV at ff_hot
 
 * tail, 26 reference units
-XRT vdd st vss sky130_fd_pr__res_high_po W=26 L=15
-* 192 ohm, 50 mV at 260 uA
+XRT vdd st vss sky130_fd_pr__res_high_po W=26 L=10
+* 128 ohm, 33 mV at 260 uA
 XMT tc vbpt st vdd sky130_fd_pr__pfet_01v8_lvt W=1664 L=2 nf=64 ad=482.56 as=482.56 pd=3365.12 ps=3365.12
 XMTC tail vbptc tc vdd sky130_fd_pr__pfet_01v8_lvt W=1248 L=1 nf=48 ad=361.92 as=361.92 pd=2523.84 ps=2523.84
 * cascode keeps ID flat against the input common mode, 26 x XMPTC

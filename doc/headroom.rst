@@ -5,89 +5,97 @@ Typed out by scripts/headroom_table.py from the op bench of `build/op` (schemati
 estimated wire loads). Vds-Vdsat is the drain-source voltage less the saturation voltage
 that the BSIM4 model reports, both as magnitudes.
 
-The least margin at tt is 76 mV (bolo_m1).
-The least margin at ss_cold is 67 mV (bias_mbc).
-The least margin at ss_hot is 68 mV (bolo_m1).
-The least margin at ff_cold is 69 mV (bias_mbd).
-The least margin at ff_hot is 55 mV (bias_mno).
+The least margin at tt is 65 mV (gbias_mpt).
+The least margin at ss_cold is 53 mV (gbias_mt).
+The least margin at ss_hot is 68 mV (gbias_mnt).
+The least margin at ff_cold is 61 mV (gbias_mpt).
+The least margin at ff_hot is 50 mV (gbias_mptc).
 
 ======  =====================  ==========  =================  ===============  ======================  ==============  =====================  ===============  ======================  ==============  =====================  ==============
 Device  Block                  ID tt (uA)  Vds-Vdsat tt (mV)  ID ss_cold (uA)  Vds-Vdsat ss_cold (mV)  ID ss_hot (uA)  Vds-Vdsat ss_hot (mV)  ID ff_cold (uA)  Vds-Vdsat ff_cold (mV)  ID ff_hot (uA)  Vds-Vdsat ff_hot (mV)  gm/ID tt (1/V)
 ======  =====================  ==========  =================  ===============  ======================  ==============  =====================  ===============  ======================  ==============  =====================  ==============
-MNC     rebar_bias             9.99        438                9.99             481                     9.99            386                    9.99             483                     9.99            390                    21.0          
-MN      rebar_bias             9.99        100                9.99             131                     9.99            114                    9.99             85                      9.99            66                     16.7          
-MN2     rebar_bias             9.99        100                9.99             126                     9.99            111                    9.99             86                      9.99            68                     16.7          
-MNC2    rebar_bias             9.99        379                9.99             72                      9.99            163                    9.99             603                     9.99            704                    21.0          
-MP      rebar_bias             9.99        105                9.99             88                      9.99            113                    9.99             98                      9.99            118                    11.1          
-MPC     rebar_bias             9.99        301                9.99             522                     9.99            268                    9.99             310                     9.99            58                     15.1          
-MPB     rebar_bias             5.04        506                5.00             693                     5.01            495                    5.07             498                     5.08            299                    4.4           
-MN3     rebar_bias             5.04        320                5.00             74                      5.01            111                    5.07             531                     5.08            576                    16.8          
-MF1     rebar_bias             2.62        91                 2.57             74                      2.62            92                     2.61             90                      2.66            106                    10.4          
-MFC1    rebar_bias             2.62        320                2.57             213                     2.62            134                    2.61             499                     2.66            427                    15.0          
-MF2     rebar_bias             2.62        91                 2.57             74                      2.62            92                     2.61             90                      2.66            106                    10.4          
-MFC2    rebar_bias             2.62        320                2.57             213                     2.62            134                    2.61             499                     2.66            427                    15.0          
-MNO     rebar_bias             4.98        87                 4.98             113                     4.98            97                     4.99             74                      4.99            55                     16.7          
-MNCO    rebar_bias             4.98        311                4.98             67                      4.98            112                    4.99             515                     4.99            569                    20.1          
-MPD     rebar_bias             4.98        84                 4.98             81                      4.98            84                     4.99             80                      4.99            80                     5.0           
-MO      rebar_bias             4.99        86                 4.98             78                      4.98            85                     4.99             85                      5.00            89                     5.0           
-MPDC    rebar_bias             4.98        383                4.98             569                     4.98            354                    4.99             395                     4.99            180                    16.3          
-MOC     rebar_bias             4.99        524                4.98             442                     4.98            387                    4.99             658                     5.00            607                    16.2          
-MBDC    rebar_bias             4.99        372                4.98             422                     4.98            312                    4.99             422                     4.99            314                    23.7          
-MBC     rebar_bias             9.97        397                9.95             67                      9.96            174                    9.99             626                     10.00           745                    23.7          
-MBD     rebar_bias             4.99        84                 4.98             98                      4.98            99                     4.99             69                      4.99            69                     19.1          
-MB      rebar_bias             9.97        84                 9.95             93                      9.96            97                     9.99             71                      10.00           73                     19.1          
-M1      rebar_bolo_bias        9.97        76                 9.95             80                      9.96            68                     9.99             82                      10.00           66                     15.9          
-M2      rebar_bolo_bias        9.97        276                9.95             469                     9.96            243                    9.99             292                     10.00           67                     18.6          
-M3      rebar_bolo_bias        19.97       97                 19.91            83                      19.94           80                     20.00            111                     20.04           110                    16.0          
-M4      rebar_bolo_bias        19.97       665                19.91            533                     19.94           452                    20.00            868                     20.04           795                    18.9          
-M5      rebar_bolo_bias        19.97       97                 19.91            83                      19.94           80                     20.00            111                     20.04           110                    16.0          
-M6      rebar_bolo_bias        19.97       665                19.91            533                     19.94           452                    20.00            868                     20.04           795                    18.9          
-MDN     rebar_gain_core        125.90      312                124.73           406                     125.34          194                    126.42           407                     127.01          203                    12.2          
-MDP     rebar_gain_core        125.90      312                124.73           406                     125.34          194                    126.42           407                     127.01          203                    12.2          
-M2N     rebar_gain_core        17.93       732                17.76            650                     17.81           594                    18.05            862                     18.12           808                    4.2           
-M2R     rebar_gain_core        17.93       568                17.84            735                     17.87           550                    18.00            568                     18.04           381                    4.2           
-M2P     rebar_gain_core        17.93       732                17.76            650                     17.81           594                    18.05            862                     18.12           808                    4.2           
-M3N     rebar_gain_core        17.93       430                17.76            491                     17.81           406                    18.05            447                     18.12           363                    17.5          
-M4N     rebar_gain_core        18.09       816                17.79            547                     17.90           676                    18.30            966                     18.42           1100                   17.4          
-M5N     rebar_gain_core        18.09       485                17.79            671                     17.90           462                    18.30            488                     18.42           278                    12.8          
-M1N     rebar_gain_core        17.96       240                17.54            176                     17.80           246                    18.15            236                     18.44           308                    12.8          
-M3P     rebar_gain_core        17.93       430                17.76            491                     17.81           406                    18.05            447                     18.12           363                    17.5          
-M4P     rebar_gain_core        18.09       816                17.79            547                     17.90           676                    18.30            966                     18.42           1100                   17.4          
-M5P     rebar_gain_core        18.09       485                17.79            671                     17.90           462                    18.30            488                     18.42           278                    12.8          
-M1P     rebar_gain_core        17.96       240                17.54            176                     17.80           246                    18.15            236                     18.44           308                    12.8          
-MT      rebar_gain_bias        251.80      106                249.46           82                      250.67          111                    252.84           101                     254.01          128                    11.2          
-MTC     rebar_gain_bias        251.80      264                249.46           97                      250.67          128                    252.84           404                     254.01          438                    15.2          
-MSN     rebar_gain_bias        137.20      119                136.08           150                     136.26          134                    138.15           103                     138.30          85                     16.8          
-MSP     rebar_gain_bias        137.20      119                136.08           150                     136.26          134                    138.15           103                     138.30          85                     16.8          
-MCN     rebar_gain_bias        16.59       677                16.19            623                     16.45           448                    16.78            893                     17.06           726                    21.4          
-MCP     rebar_gain_bias        16.59       677                16.19            623                     16.45           448                    16.78            893                     17.06           726                    21.4          
-MKB     rebar_gain_bias        4.05        106                4.03             86                      4.05            112                    4.05             102                     4.07            126                    11.0          
-MKBC    rebar_gain_bias        4.05        552                4.03             439                     4.05            404                    4.05             696                     4.07            666                    15.0          
+MNC     rebar_bias             9.99        421                9.99             462                     9.99            366                    9.99             468                     9.99            374                    20.9          
+MN      rebar_bias             9.99        98                 9.99             128                     9.99            112                    9.99             83                      9.99            64                     16.7          
+MN2     rebar_bias             9.99        99                 9.99             126                     9.99            111                    9.99             85                      9.99            68                     16.7          
+MNC2    rebar_bias             9.99        478                9.99             181                     9.99            279                    9.99             687                     9.99            792                    20.9          
+MP      rebar_bias             9.99        107                9.99             90                      9.99            115                    9.99             100                     9.99            120                    11.1          
+MPC     rebar_bias             9.99        299                9.99             520                     9.99            267                    9.99             308                     9.99            56                     15.1          
+MPB     rebar_bias             5.07        507                5.03             693                     5.03            495                    5.11             498                     5.12            299                    4.4           
+MN3     rebar_bias             5.07        416                5.03             180                     5.03            223                    5.11             611                     5.12            660                    16.8          
+MFS     rebar_bias             2.69        372                2.63             231                     2.65            187                    2.72             553                     2.75            517                    10.8          
+MFD     rebar_bias             2.69        628                2.63             695                     2.65            603                    2.72             646                     2.75            554                    7.9           
+MF1     rebar_bias             2.62        93                 2.58             76                      2.62            94                     2.61             92                      2.67            109                    10.4          
+MFC1    rebar_bias             2.62        318                2.58             211                     2.62            132                    2.61             497                     2.67            424                    15.0          
+MF2     rebar_bias             2.62        93                 2.58             76                      2.62            94                     2.61             92                      2.67            109                    10.4          
+MFC2    rebar_bias             2.62        318                2.58             211                     2.62            132                    2.61             497                     2.67            424                    15.0          
+MNO     rebar_bias             4.98        79                 4.97             80                      4.97            83                     4.99             73                      5.00            75                     16.6          
+MNCO    rebar_bias             4.98        429                4.97             221                     4.97            256                    4.99             608                     5.00            650                    21.8          
+MPD     rebar_bias             4.98        84                 4.97             81                      4.97            84                     4.99             80                      5.00            80                     5.0           
+MO      rebar_bias             4.98        87                 4.96             78                      4.97            85                     4.99             85                      5.00            89                     5.0           
+MPDC    rebar_bias             4.98        383                4.97             569                     4.97            354                    4.99             395                     5.00            180                    16.3          
+MOC     rebar_bias             4.98        524                4.96             443                     4.97            388                    4.99             658                     5.00            606                    16.2          
+MBDC    rebar_bias             4.98        372                4.96             422                     4.97            312                    4.99             422                     5.00            313                    23.7          
+MBC     rebar_bias             9.96        398                9.93             70                      9.95            175                    9.99             626                     10.02           744                    23.7          
+MBD     rebar_bias             4.98        83                 4.96             97                      4.97            98                     4.99             69                      5.00            69                     19.1          
+MB      rebar_bias             9.96        84                 9.93             93                      9.95            97                     9.99             71                      10.01           73                     19.1          
+M1      rebar_bolo_bias        9.96        76                 9.93             80                      9.95            68                     9.99             82                      10.02           66                     15.9          
+M2      rebar_bolo_bias        9.96        276                9.93             469                     9.95            243                    9.99             292                     10.02           67                     18.6          
+M3      rebar_bolo_bias        19.95       97                 19.84            66                      19.91           86                     19.99            98                      20.08           115                    16.0          
+M4      rebar_bolo_bias        19.95       665                19.84            242                     19.91           585                    19.99            568                     20.08           927                    18.9          
+M5      rebar_bolo_bias        19.95       97                 19.84            66                      19.91           86                     19.99            98                      20.08           115                    16.0          
+M6      rebar_bolo_bias        19.95       665                19.84            242                     19.91           585                    19.99            568                     20.08           927                    18.9          
+MDN     rebar_gain_core        129.49      446                128.09           832                     128.77          240                    130.11           779                     130.50          184                    12.1          
+MDP     rebar_gain_core        129.49      446                128.09           832                     128.77          240                    130.11           779                     130.50          184                    12.1          
+M2N     rebar_gain_core        17.96       731                17.78            649                     17.85           593                    18.10            861                     18.19           806                    4.2           
+M2R     rebar_gain_core        17.94       568                17.84            735                     17.87           550                    18.04            568                     18.09           381                    4.2           
+M2P     rebar_gain_core        17.96       731                17.78            649                     17.85           593                    18.10            861                     18.19           806                    4.2           
+M3N     rebar_gain_core        17.96       430                17.78            491                     17.85           407                    18.10            447                     18.19           363                    17.5          
+M4N     rebar_gain_core        18.12       815                17.81            547                     17.95           675                    18.35            965                     18.50           1098                   17.4          
+M5N     rebar_gain_core        18.12       485                17.81            671                     17.95           462                    18.35            488                     18.50           278                    12.8          
+M1N     rebar_gain_core        17.99       240                17.55            176                     17.85           246                    18.20            236                     18.51           308                    12.8          
+M3P     rebar_gain_core        17.96       430                17.78            491                     17.85           407                    18.10            447                     18.19           363                    17.5          
+M4P     rebar_gain_core        18.12       815                17.81            547                     17.95           675                    18.35            965                     18.50           1098                   17.4          
+M5P     rebar_gain_core        18.12       485                17.81            671                     17.95           462                    18.35            488                     18.50           278                    12.8          
+M1P     rebar_gain_core        17.99       240                17.55            176                     17.85           246                    18.20            236                     18.51           308                    12.8          
+MNT     rebar_gain_bias        9.97        65                 9.96             67                      9.96            68                     9.97             61                      9.98            59                     16.5          
+MNTC    rebar_gain_bias        9.97        757                9.96             498                     9.96            611                    9.97             913                     9.98            1033                   20.9          
+MPT     rebar_gain_bias        9.97        65                 9.96             55                      9.96            68                     9.97             61                      9.98            72                     12.8          
+MPTC    rebar_gain_bias        9.97        285                9.96             498                     9.96            244                    9.97             305                     9.98            50                     14.6          
+MNTB    rebar_gain_bias        2.50        693                2.48             466                     2.49            548                    2.52             846                     2.53            931                    16.7          
+MPTB    rebar_gain_bias        2.50        513                2.48             686                     2.49            492                    2.52             514                     2.53            319                    6.5           
+MT      rebar_gain_bias        258.98      76                 256.18           53                      257.54          76                     260.23           73                      261.00          92                     12.9          
+MTC     rebar_gain_bias        258.98      484                256.18           67                      257.54          502                    260.23           325                     261.00          770                    14.7          
+MSN     rebar_gain_bias        140.25      83                 139.05           89                      139.40          87                     141.11           78                      141.54          74                     16.7          
+MSP     rebar_gain_bias        140.25      83                 139.05           89                      139.40          87                     141.11           78                      141.54          74                     16.7          
+MCN     rebar_gain_bias        16.63       812                16.21            793                     16.49           609                    16.82            1001                    17.13           824                    21.2          
+MCP     rebar_gain_bias        16.63       812                16.21            793                     16.49           609                    16.82            1001                    17.13           824                    21.2          
+MKB     rebar_gain_bias        4.05        108                4.03             88                      4.05            114                    4.05             104                     4.07            129                    11.0          
+MKBC    rebar_gain_bias        4.05        550                4.03             438                     4.05            402                    4.05             694                     4.07            663                    15.0          
 MKD     rebar_gain_bias        4.05        529                4.03             591                     4.05            494                    4.05             555                     4.07            458                    21.5          
 MLN     rebar_gain_bias        1.36        395                1.34             578                     1.35            362                    1.37             410                     1.38            194                    16.3          
-MKN     rebar_gain_bias        1.36        636                1.34             448                     1.35            500                    1.37             778                     1.38            832                    21.4          
+MKN     rebar_gain_bias        1.36        635                1.34             448                     1.35            499                    1.37             777                     1.38            831                    21.4          
 MLP     rebar_gain_bias        1.36        395                1.34             578                     1.35            362                    1.37             410                     1.38            194                    16.3          
-MKP     rebar_gain_bias        1.36        636                1.34             448                     1.35            500                    1.37             778                     1.38            832                    21.4          
-MRS     rebar_gain_bias        17.93       398                17.84            194                     17.87           222                    18.00            577                     18.04           610                    16.9          
-MAT     rebar_gain_bias        6.56        140                6.71             75                      6.61            134                    6.48             148                     6.37            210                    9.4           
-MAA     rebar_gain_bias        3.28        455                3.35             418                     3.30            311                    3.24             590                     3.18            485                    14.6          
-MAB     rebar_gain_bias        3.28        362                3.36             314                     3.31            185                    3.24             529                     3.19            410                    14.6          
+MKP     rebar_gain_bias        1.36        635                1.34             448                     1.35            499                    1.37             777                     1.38            831                    21.4          
+MRS     rebar_gain_bias        17.94       496                17.84            302                     17.87           336                    18.04            659                     18.09           697                    16.9          
+MAT     rebar_gain_bias        6.56        141                6.71             75                      6.61            134                    6.48             149                     6.37            211                    9.4           
+MAA     rebar_gain_bias        3.28        454                3.35             417                     3.30            310                    3.24             589                     3.18            484                    14.6          
+MAB     rebar_gain_bias        3.28        400                3.36             358                     3.31            244                    3.24             549                     3.18            458                    14.6          
 MAM     rebar_gain_bias        3.28        556                3.35             616                     3.30            522                    3.24             583                     3.18            489                    8.3           
-MAO     rebar_gain_bias        3.28        649                3.36             720                     3.31            647                    3.24             644                     3.19            564                    8.3           
-MJN     rebar_gain_bias        5.30        224                4.84             283                     5.52            244                    5.05             202                     5.77            164                    19.4          
-MJP     rebar_gain_bias        5.30        224                4.84             283                     5.52            244                    5.05             202                     5.77            164                    19.4          
-MB      rebar_follower (outp)  2.62        581                2.57             643                     2.62            554                    2.61             602                     2.66            512                    12.7          
-MT      rebar_follower (outp)  24.81       303                24.21            240                     24.65           163                    24.91            442                     25.43           366                    12.7          
-MS      rebar_follower (outp)  6.27        921                6.13             903                     6.24            727                    6.29             1102                    6.41            931                    12.7          
-MI      rebar_follower (outp)  12.35       625                12.45            436                     12.19           630                    12.46            631                     12.28           825                    25.3          
-MF      rebar_follower (outp)  12.46       572                11.76            624                     12.46           510                    12.44            622                     13.15           510                    25.3          
-MPL     rebar_follower (outp)  12.35       398                12.45            585                     12.19           365                    12.46            413                     12.28           193                    16.2          
-MO      rebar_follower (outp)  18.73       451                17.90            397                     18.70           485                    18.73            421                     19.56           507                    16.2          
-MB      rebar_follower (outn)  2.62        581                2.57             643                     2.62            554                    2.61             602                     2.66            512                    12.7          
-MT      rebar_follower (outn)  24.81       303                24.21            240                     24.65           163                    24.91            442                     25.43           366                    12.7          
-MS      rebar_follower (outn)  6.27        921                6.13             903                     6.24            727                    6.29             1102                    6.41            931                    12.7          
-MI      rebar_follower (outn)  12.35       625                12.45            436                     12.19           630                    12.46            631                     12.28           825                    25.3          
-MF      rebar_follower (outn)  12.46       572                11.76            624                     12.46           510                    12.44            622                     13.15           510                    25.3          
-MPL     rebar_follower (outn)  12.35       398                12.45            585                     12.19           365                    12.46            413                     12.28           193                    16.2          
-MO      rebar_follower (outn)  18.73       451                17.90            397                     18.70           485                    18.73            421                     19.56           507                    16.2          
+MAO     rebar_gain_bias        3.28        611                3.36             675                     3.31            587                    3.24             623                     3.18            515                    8.3           
+MJN     rebar_gain_bias        5.86        123                5.25             152                     5.87            134                    5.82             113                     6.09            107                    19.0          
+MJP     rebar_gain_bias        5.86        123                5.25             152                     5.87            134                    5.82             113                     6.09            107                    19.0          
+MB      rebar_follower (outp)  2.62        581                2.58             643                     2.62            554                    2.61             602                     2.67            512                    12.7          
+MT      rebar_follower (outp)  24.82       303                24.22            240                     24.65           162                    24.91            441                     25.44           365                    12.7          
+MS      rebar_follower (outp)  6.27        920                6.14             902                     6.24            726                    6.29             1102                    6.41            930                    12.7          
+MI      rebar_follower (outp)  12.36       625                12.45            436                     12.20           630                    12.47            631                     12.28           826                    25.3          
+MF      rebar_follower (outp)  12.46       572                11.77            624                     12.46           510                    12.45            622                     13.16           510                    25.3          
+MPL     rebar_follower (outp)  12.36       398                12.45            585                     12.20           365                    12.47            413                     12.28           193                    16.2          
+MO      rebar_follower (outp)  18.73       451                17.90            397                     18.70           485                    18.74            422                     19.57           508                    16.2          
+MB      rebar_follower (outn)  2.62        581                2.58             643                     2.62            554                    2.61             602                     2.67            512                    12.7          
+MT      rebar_follower (outn)  24.82       303                24.22            240                     24.65           162                    24.91            441                     25.44           365                    12.7          
+MS      rebar_follower (outn)  6.27        920                6.14             902                     6.24            726                    6.29             1102                    6.41            930                    12.7          
+MI      rebar_follower (outn)  12.36       625                12.45            436                     12.20           630                    12.47            631                     12.28           826                    25.3          
+MF      rebar_follower (outn)  12.46       572                11.77            624                     12.46           510                    12.45            622                     13.16           510                    25.3          
+MPL     rebar_follower (outn)  12.36       398                12.45            585                     12.20           365                    12.47            413                     12.28           193                    16.2          
+MO      rebar_follower (outn)  18.73       451                17.90            397                     18.70           485                    18.74            422                     19.57           508                    16.2          
 ======  =====================  ==========  =================  ===============  ======================  ==============  =====================  ===============  ======================  ==============  =====================  ==============
