@@ -25,6 +25,7 @@ module rebar(vdd, vss, iref, bolo_act, bolo_blind, outp, outn);
     parameter real rstage = 1e5 from (0:inf);          // ohm, gain stage output, each side
     parameter real lstage = 0 from [0:inf);            // H, inductive rise of the composite load
     parameter real cstage = 1e-13 from [0:inf);        // F, gain stage output with the follower input, each side
+    parameter real cbootstrap = 0 from [0:inf);        // F, follower input to its output, each side
 
     // followers
     parameter real follow = 1 from (0:inf);            // V/V, follower gain
@@ -71,6 +72,12 @@ module rebar(vdd, vss, iref, bolo_act, bolo_blind, outp, outn);
         I(stage, vss) <+ ddt(cstage * V(stage, vss));
         I(load_current, vss) <+ V(stage, vss) - rstage * V(load_current, vss);
         I(load_current, vss) <+ -ddt(lstage * V(load_current, vss));
+
+        // follower inputs: cstage holds their capacitance at low frequency. Past the
+        // followers' own pole their outputs lag, the part of the input capacitance that
+        // they bootstrap comes back, and the lag gives it a negative conductance that
+        // sharpens the stage's peak. Only the stage sees this current.
+        I(stage, vss) <+ ddt(cbootstrap * (follow * V(stage, vss) - V(outp, outn)));
 
         // followers: each side follows half the stage swing
         side = V(stage, vss) / 2;

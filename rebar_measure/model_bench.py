@@ -28,10 +28,13 @@ TOKEN = re.compile(r"\$[A-Z_]+")
 FIGURE = re.compile(r"^\s*(?P<name>[a-z_][a-z0-9_]*)\s*=\s*(?P<value>\S+)\s*$", re.IGNORECASE)
 ERROR_LINE = re.compile(r"^\s*error\b", re.IGNORECASE)
 
-# the gain stage's sine, its record's traces, and the frequency of its reactance probe
+# the gain stage's sine and its record's traces
 SINE = 10e3
-STAGE_PROBE = 1e6
 STAGE_TRACES = ["v(gp)", "v(gn)", "v(bolo_act)", "v(bolo_blind)"]
+
+# Both blocks' reactances are taken near the channel's -3 dB frequency (2.7 to 3.7 MHz over the
+# corners), because neither the composite load nor the follower input is a plain L or C there.
+STAGE_PROBE = 3e6
 
 # the follower's DC sweep spans the outputs of a 300 mV differential swing and a margin
 FOLLOWER_SWEEP = 0.16
@@ -157,6 +160,21 @@ def load_reactance(resistance, conductance, susceptance, frequency):
     return inductance, capacitance
 
 
+def bootstrap(conductance, lag, frequency):
+    """The follower input capacitance that its own output bootstraps.
+
+    A capacitance Cb to a node that follows the input by A draws s Cb (1 - A), whose real part
+    omega Cb Im(A) is negative while the output lags. conductance and lag are the input
+    admittance's real part and Im(A), both at frequency.
+    """
+    if lag >= 0:
+        raise MeasureError("the follower's output does not lag its input at the probe")
+    capacitance = conductance / (2 * math.pi * frequency * lag)
+    if capacitance <= 0:
+        raise MeasureError("the follower's input conductance at the probe is not negative")
+    return capacitance
+
+
 def polynomial(x, y):
     """Least-squares y = c1 x + c2 x^2 + c3 x^3 through the origin, as (c1, c2, c3)."""
     x = np.asarray(x, float)
@@ -227,6 +245,7 @@ def device_power(table, blocks):
 
 def gain_stage(folder, tokens):
     template = (BLOCK_DECKS / "gain_stage.sp").read_text()
+    tokens = {**tokens, "PROBE_HZ": f"{STAGE_PROBE:g}"}
     work, log = simulate(folder, "gain_stage", fill(template, tokens))
     figures = read_figures(log, ["idd_ua", "ibolo_ua", "iref_v", "gp_v", "gn_v", "gain_1k",
                                  "cin_ff", "rstage_ohm", "ystage_re", "ystage_im"])
@@ -263,9 +282,10 @@ def follower(folder, tokens, input_dc):
     template = (BLOCK_DECKS / "follower.sp").read_text()
     tokens = {**tokens, "VIN_DC": f"{input_dc:.6f}",
               "VIN_LOW": f"{input_dc - FOLLOWER_SWEEP:.6f}",
-              "VIN_HIGH": f"{input_dc + FOLLOWER_SWEEP:.6f}"}
+              "VIN_HIGH": f"{input_dc + FOLLOWER_SWEEP:.6f}", "PROBE_HZ": f"{STAGE_PROBE:g}"}
     work, log = simulate(folder, "follower", fill(template, tokens))
-    figures = read_figures(log, ["out_v", "idd_ua", "follow_1k", "cin_ff", "f3db_hz", "rout_ohm"])
+    figures = read_figures(log, ["out_v", "idd_ua", "follow_1k", "cin_ff", "yin_re", "follow_im",
+                                 "f3db_hz", "rout_ohm"])
     transfer = read_columns(work / "follower_dc.txt", 4)
     table = read_named(work / "follower_noise.txt")
 
@@ -274,6 +294,7 @@ def follower(folder, tokens, input_dc):
 
     slope, square, cube = polynomial(transfer[:, 1] - input_dc, transfer[:, 3] - figures["out_v"])
     return {**figures, "square": square, "cubic": cube / slope,
+            "bootstrap": bootstrap(figures["yin_re"], figures["follow_im"], STAGE_PROBE),
             "noise_frequency": frequency, "noise_output": np.sqrt(power["own"])}
 
 
@@ -302,6 +323,7 @@ def parameters(stage, buffer):
         "rstage": stage["rstage_ohm"],
         "lstage": stage["lstage"],
         "cstage": stage["cstage"] + 1e-15 * buffer["cin_ff"],
+        "cbootstrap": buffer["bootstrap"],
         "follow": buffer["follow_1k"],
         "follow_square": buffer["square"],
         "follow_cubic": buffer["cubic"],

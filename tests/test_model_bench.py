@@ -94,6 +94,21 @@ def test_load_reactance_fails_when_the_conductance_exceeds_one_over_r():
         model_bench.load_reactance(10e3, 2e-4, 1e-5, 1e6)
 
 
+def test_bootstrap_of_a_known_follower():
+    frequency = 3e6
+    s = 2j * math.pi * frequency
+    follower = 0.984 / (1 + s / (2 * math.pi * 9.8e6))
+    admittance = s * (1.65e-12 + 2.05e-12 * (1 - follower))
+    found = model_bench.bootstrap(admittance.real, follower.imag, frequency)
+    assert found == pytest.approx(2.05e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("conductance, lag", [(1.2e-5, -0.34), (-1.2e-5, 0.34), (-1.2e-5, 0.0)])
+def test_bootstrap_fails_on_a_wrong_sign(conductance, lag):
+    with pytest.raises(MeasureError):
+        model_bench.bootstrap(conductance, lag, 3e6)
+
+
 def test_polynomial_through_the_origin():
     x = np.linspace(-0.16, 0.16, 65)
     c1, c2, c3 = model_bench.polynomial(x, 0.984 * x - 0.003 * x * x - 0.006 * x ** 3)
@@ -138,6 +153,7 @@ def blocks():
              "noise_bias": np.sqrt(9e-9 ** 2 + 4e-15 / frequency)}
     buffer = {"out_v": 1.27, "idd_ua": 31.0, "follow_1k": 0.98, "cin_ff": 1700.0,
               "f3db_hz": 8e6, "rout_ohm": 2500.0, "square": -0.003, "cubic": -0.006,
+              "bootstrap": 2e-12,
               "noise_frequency": frequency, "noise_output": np.zeros_like(frequency)}
     return stage, buffer
 
@@ -147,6 +163,7 @@ def test_parameters_from_block_runs():
     assert values["idd"] == pytest.approx((468 - 40 + 62) * 1e-6)
     assert values["riref"] == pytest.approx(120e3)
     assert values["cstage"] == pytest.approx(3e-12 + 1.7e-12)
+    assert values["cbootstrap"] == 2e-12
     assert values["cout"] == pytest.approx(1 / (2 * math.pi * 2500 * 8e6) - 2e-12)
     assert values["vn_white"] == pytest.approx(6e-9, rel=0.01)
     assert values["vb_white"] == pytest.approx(9e-9, rel=0.01)

@@ -11,7 +11,7 @@ from rebar_measure.model_bench import ROOT, model_card, read_figures
 CARD = {
     "idd": 450e-6, "riref": 120e3, "ibolo": 20e-6, "cin": 0.0,
     "gain": 20.0, "cubic": -50.0, "vos": 0.0,
-    "rstage": 14e3, "lstage": 0.5e-3, "cstage": 4.7e-12,
+    "rstage": 14e3, "lstage": 0.5e-3, "cstage": 4.7e-12, "cbootstrap": 0.0,
     "follow": 0.98, "follow_square": 0.0, "follow_cubic": 0.0,
     "vocm": 1.27, "rout": 1.0, "cout": 0.0,
     "vn_white": 6e-9, "kf_flicker": 1.8e-13, "af_flicker": 0.9,
@@ -89,6 +89,24 @@ def test_gain_follows_the_stage_load(osdi, tmp_path):
     assert figures["low"] == pytest.approx(20 * 0.98, rel=1e-6)
     assert figures["sign"] > 0
     assert figures["high"] == pytest.approx(20 * 0.98 * abs(load) / resistance, rel=1e-4)
+
+
+@pytest.mark.parametrize("bootstrap", [0.0, 2e-12])
+def test_follower_inputs_load_the_stage(osdi, tmp_path, bootstrap):
+    # a lagging follower gives the stage s Cb (follow - A) more, A = follow / (1 + s rout cout)
+    card = {**CARD, "rout": 2.5e3, "cout": 7e-12, "cbootstrap": bootstrap}
+    log = run(osdi, tmp_path, "\n".join([
+        "ac lin 1 3meg 3meg",
+        "let ratio = (v(outp)-v(outn))/(v(bolo_act)-v(bolo_blind))",
+        "let re = real(ratio)", "let im = imag(ratio)",
+        'echo "re = $&re"', 'echo "im = $&im"']), card=card)
+    figures = read_figures(log, ["re", "im"])
+    s = 2j * math.pi * 3e6
+    follower = card["follow"] / (1 + s * card["rout"] * card["cout"])
+    admittance = (1 / (card["rstage"] + s * card["lstage"]) + s * card["cstage"]
+                  + s * bootstrap * (card["follow"] - follower))
+    expected = card["gain"] / card["rstage"] / admittance * follower
+    assert complex(figures["re"], figures["im"]) == pytest.approx(expected, rel=1e-4)
 
 
 def test_gain_sign_follows_the_parameter(osdi, tmp_path):

@@ -18,7 +18,7 @@ Rblind bolo_blind 0 10k rebar_bolometer noisy=0
 Vifoln ifoln 0 0
 
 * follower on its own supply branch, its loop closed by a wire
-* The input is driven stiff on purpose. The model puts the input capacitance found here on the
+* The input is driven stiff on purpose. The model puts the input admittance found here on the
 * gain stage's output impedance, which is how the two blocks load each other in the channel.
 Vfsup vdd vfol 0
 Xfol vfol 0 in out sense ifol rebar_follower
@@ -45,6 +45,14 @@ echo "follow_1k = $&follow_1k"
 ac lin 1 100k 100k
 let cin_ff = 1e15*imag(-i(vin)/v(in))/(2*pi*100k)
 echo "cin_ff = $&cin_ff"
+
+* input admittance and lag at the reactance probe. The input's real part turns negative as
+* the output falls behind, and the stage's peak depends on it.
+ac lin 1 $PROBE_HZ $PROBE_HZ
+let yin_re = real(-i(vin)/v(in))
+let follow_im = imag(v(out)/v(in))
+echo "yin_re = $&yin_re"
+echo "follow_im = $&follow_im"
 
 * bandwidth into the load
 ac dec 50 1k 1g

@@ -65,7 +65,7 @@ alter @ign[acmag] = 1
 ac lin 1 1k 1k
 let rstage_ohm = real(v(gp))
 echo "rstage_ohm = $&rstage_ohm"
-ac lin 1 1meg 1meg
+ac lin 1 $PROBE_HZ $PROBE_HZ
 let ystage_re = real(1/v(gp))
 let ystage_im = imag(1/v(gp))
 echo "ystage_re = $&ystage_re"
