@@ -161,7 +161,8 @@ its run folder as rebar_model.spice.
 
 The model holds the gain stage's gain, its third-order term (taken at 10 kHz), its output as
 rstage plus lstage in parallel with cstage, two followers with their gain, second- and
-third-order terms and output resistance, the input capacitance, the bolometer bias currents,
+third-order terms, output resistance and the part of their input capacitance that the output
+bootstraps (cbootstrap), the input capacitance, the bolometer bias currents,
 the supply current, and input noise of white plus 1/f shape with the amplifier and the bias
 sources apart. It has no mismatch offset, no supply or common-mode rejection and no start-up.
 Its output stage is set with the 2 pF load, so other loads move its pole only through rout.

@@ -251,3 +251,42 @@ tests/test_model_va.py checks the stage's response against the closed form.
 .noise as powers and found 48 uV/rtHz of white noise. They are densities in V/rtHz, and the fit
 squares them before it sums. ngspice writes the device columns of a swept .noise only when the
 analysis is given a summary count, and the spectra are then the plot before the integrated one.
+
+**Bandwidth low at the cold corners.** Once the bench bolometers followed the die, the model's
+-3 dB bandwidth read 14.8 % low at ff_cold and 12.0 % low at ss_cold (3.9 % at tt, 1.2 to 1.7 % at
+the hot corners). The input pole was not at fault: the ratio of the pins to the sources agreed
+within 0.02 dB up to 10 MHz. The stage and followers were. At ff_cold the transistor channel
+peaks by 1.77 dB at 2.5 MHz from the pins, and the model by 0.68 dB. At -20 C the 25.6 kohm
+bolometer and 2.9 pF put the input pole near 2.1 MHz, under that peak, so the -3 dB point depends
+on how much droop the peak makes up. At 85 C the input pole is near 17 MHz and the peak matters
+less.
+
+The follower alone, driven stiff at ff_cold, shows why. Its input conductance is -1.5 uS at
+1 MHz, -14 uS at 3.2 MHz and -74 uS at 10 MHz, and its input capacitance grows from 1.69 pF to
+3.2 pF at 10 MHz. Part of the input device's capacitance is bootstrapped by the output. Past the
+follower's pole the output lags, so that part comes back, with a negative conductance that
+raises the stage's peak. The admittance fits s Ca + s Cb (1 - A) with Cb near 2.0 pF at every
+frequency, A being the follower's own gain. The composite load is not a plain R + sL either
+(L reads 457 uH at 1 MHz and 485 uH at 3.2 MHz, and its conductance turns negative from 10 to
+25 MHz).
+
+The model now has cbootstrap, a current ddt(cbootstrap (follow V(stage) - V(outp, outn))) into
+the stage node alone, as the follower's response measured with its input driven already holds
+the current's effect on its output. The follower deck prints its input conductance and the
+imaginary part of its gain at the probe, and cbootstrap is their ratio over omega. The probe for
+both blocks moved from 1 MHz to 3 MHz, near the channel's -3 dB frequency. With the card edited
+by hand at ff_cold, cbootstrap alone gave -6.2 % and the higher probe alone -11.3 %.
+
+| Corner | Transistors | Model | Error |
+|---|---|---|---|
+| tt | 3.507 MHz | 3.424 MHz | -2.34 % |
+| ss_cold | 2.693 MHz | 2.648 MHz | -1.68 % |
+| ss_hot | 3.180 MHz | 3.137 MHz | -1.35 % |
+| ff_cold | 2.907 MHz | 2.815 MHz | -3.16 % |
+| ff_hot | 3.693 MHz | 3.598 MHz | -2.59 % |
+
+These come from `signoff sim signoff/rebar.toml model -j 2 --out build/mall`, the model against
+the channel with the extracted core and the other leaves in schematic. Gain, noise and HD3 kept
+their agreement in the same run (at most 0.0001 dB, 0.30 % and 0.09 dB). Past 3 MHz the model's
+phase still leads the transistors' (the stage's transconductance adds about 5 degrees at 5 MHz,
+and the follower has more than one pole), which no row checks.
