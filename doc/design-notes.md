@@ -275,7 +275,8 @@ the stage node alone, as the follower's response measured with its input driven 
 the current's effect on its output. The follower deck prints its input conductance and the
 imaginary part of its gain at the probe, and cbootstrap is their ratio over omega. The probe for
 both blocks moved from 1 MHz to 3 MHz, near the channel's -3 dB frequency. With the card edited
-by hand at ff_cold, cbootstrap alone gave -6.2 % and the higher probe alone -11.3 %.
+by hand at ff_cold, cbootstrap alone (probe at 1 MHz) gave -6.2 % and a 3.2 MHz probe alone
+-11.3 %.
 
 | Corner | Transistors | Model | Error |
 |---|---|---|---|
