@@ -10,7 +10,7 @@ JOBS ?=
 SIGNOFF_JOBS := $(if $(JOBS),-j $(JOBS))
 
 .PHONY: venv sim test pytest signoff model op bench layout crossings gain-table headroom plots \
-	linearity noise-spectrum ocm budget clean
+	linearity noise-spectrum ocm budget budget-runs clean
 
 sim: venv model
 	signoff sim $(CONFIG) step --corner $(CORNER) --schematic $(SIGNOFF_JOBS)
@@ -82,23 +82,37 @@ layout: venv
 
 # long records of the model at one corner, copied into doc/records with their plots
 linearity: venv model
-	signoff sim $(CONFIG) linearity --corner $(CORNER) $(SIGNOFF_JOBS) --out build/records/linearity
+	signoff sim $(CONFIG) linearity --corner $(CORNER) $(SIGNOFF_JOBS) --out build/records/linearity_$(CORNER)
 	$(PYTHON) -m pip install -q matplotlib
-	$(PYTHON) scripts/records.py linearity build/records/linearity/spec/linearity/$(CORNER) $(CORNER)
+	$(PYTHON) scripts/records.py linearity build/records/linearity_$(CORNER)/spec/linearity/$(CORNER) $(CORNER)
 
 noise-spectrum: venv model
-	signoff sim $(CONFIG) noise_spectrum --corner $(CORNER) $(SIGNOFF_JOBS) --out build/records/noise
+	signoff sim $(CONFIG) noise_spectrum --corner $(CORNER) $(SIGNOFF_JOBS) --out build/records/noise_$(CORNER)
 	$(PYTHON) -m pip install -q matplotlib
-	$(PYTHON) scripts/records.py noise build/records/noise/spec/noise_spectrum/$(CORNER) $(CORNER)
+	$(PYTHON) scripts/records.py noise build/records/noise_$(CORNER)/spec/noise_spectrum/$(CORNER) $(CORNER)
 
 # output common mode over supply and temperature at typical process
 ocm: venv model
 	signoff sim $(CONFIG) idle --corner tt --at vdd=1.71,1.8,1.89 --at temp=-20,27,85 $(SIGNOFF_JOBS) --out build/ocm
 
-# error budget in kelvin from the last sign-off run and the committed noise record
+# runs of the error budget, outside CI: gain with mismatch at every corner and both supply
+# ends, gain at tt over temperature and supply, offset samples of the offset row
+BUDGET_RUNS := build/budget
+BUDGET_TEMPS := -20,15,27,45,85
+NOISE_CORNERS := tt ss_cold ss_hot
+
+budget-runs: venv model
+	signoff sim $(CONFIG) ac --at vdd=1.71,1.89 $(SIGNOFF_JOBS) --out $(BUDGET_RUNS)/gain
+	signoff sim $(CONFIG) ac --corner tt --at temp=$(BUDGET_TEMPS) --at vdd=1.71,1.8,1.89 --samples 0 \
+	    $(SIGNOFF_JOBS) --out $(BUDGET_RUNS)/drift
+	signoff sim $(CONFIG) offset $(SIGNOFF_JOBS) --out $(BUDGET_RUNS)/offset
+
+# error budget in kelvin from the budget runs and the committed records
 budget: venv
-	$(PYTHON) -m rebar_measure.budget --run build/signoff/rebar \
-	    --noise doc/records/noise_spectrum_$(CORNER).csv --markdown doc/error_budget.md
+	$(PYTHON) -m rebar_measure.budget --gain $(BUDGET_RUNS)/gain --drift $(BUDGET_RUNS)/drift \
+	    --offset $(BUDGET_RUNS)/offset --linearity doc/records/linearity_dc_tt.csv \
+	    $(foreach corner,$(NOISE_CORNERS),--noise doc/records/noise_spectrum_$(corner).csv) \
+	    --markdown doc/error_budget.md
 
 clean:
 	rm -rf build

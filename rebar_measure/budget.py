@@ -4,43 +4,75 @@ import argparse
 import csv
 import math
 import re
+import statistics
 import sys
-from dataclasses import dataclass
+import tomllib
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from .errors import MeasureError
 from .step import NOMINAL_GAIN_DB
 
-# bolometer operating point
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "rebar.limits.toml"
+
+# bolometer, R(T) = 10 kohm exp(-0.02 (T - 27 C)) at 20 uA
 BIAS_CURRENT = 20e-6  # A
 TCR = -0.02  # 1/K
 BOLOMETER_OHMS = 10e3
-SENSITIVITY = abs(BIAS_CURRENT * TCR * BOLOMETER_OHMS)  # V/K
-
+BOLOMETER_CELSIUS = 27.0
 BOLTZMANN = 1.380649e-23
-CORNER_CELSIUS = {"tt": 27.0, "ss_hot": 85.0, "ff_hot": 85.0, "ss_cold": -20.0, "ff_cold": -20.0}
 
-# bands and scene
+# one-point calibration and the die's temperature in use
+CALIBRATION_CELSIUS = 27.0
+CALIBRATION_VDD = 1.8
+DIE_SPAN = (15.0, 45.0)
+
+# noise bands: the readout's, and up to the channel's noise bandwidth
 BAND_START = 0.1  # Hz
-LOW_BAND_STOP = 10.0  # Hz
-SCENE_K = 10.0
+READOUT_STOP = 10.0  # Hz
 
-VALUES_NAME = Path("spec") / "values.csv"
-RECORD_COLUMNS = ["freq_hz", "model_vn", "model_bias_vn", "transistor_vn", "transistor_bias_vn"]
+# The linear range ends where the transfer leaves its straight line by this share of the
+# reading. The departure inside the range is carried as an item of its own.
+LINEARITY_LIMIT = 0.05
+
+NOISE_COLUMNS = ["freq_hz", "model_vn", "model_bias_vn", "transistor_vn", "transistor_bias_vn"]
+LINEARITY_COLUMNS = ["input_mv", "model_out_mv", "model_error_mv", "transistor_out_mv"]
 CORNER_LINE = re.compile(r"^#\s*corner\s*=\s*(?P<corner>\S+)\s*$")
-SAMPLE_WHERE = re.compile(r"^(?P<corner>\S+) sample \d+$")
+RUN_HEADER = re.compile(r"^\*\s*run at (?P<process>\w+), (?P<vdd>[-+\d.eE]+) V, (?P<celsius>[-+\d.eE]+) C\b")
+SEED_LINE = re.compile(r"^\.option\b.*\bseed\s*=\s*(?P<seed>\d+)", re.IGNORECASE)
+MISMATCH_LINE = re.compile(r"^\.param\s+mc_mm_switch\s*=\s*(?P<switch>\d+)", re.IGNORECASE)
+FIGURE_LINE = re.compile(r"^\s*(?P<name>[a-z_][a-z0-9_]*)\s*=\s*(?P<value>\S+)\s*$", re.IGNORECASE)
+EXTRACTED_LINE = re.compile(r"^\*\s*(?P<cell>\w+), extracted by\b")
+RUN_SUFFIX = re.compile(r"^(?:_temp_[-+\d.]+)?(?:_vdd_[\d.]+)?(?:_sample_(?P<sample>\d+))?$")
 
 
 @dataclass
 class Item:
+    kind: str
     figure: float
     unit: str
     kelvin: float
+    celsius: float
     source: str
 
 
 @dataclass
-class Record:
+class Run:
+    """One simulation of a signoff run folder: its conditions and printed figures."""
+    folder: Path
+    corner: str
+    process: str
+    vdd: float
+    celsius: float
+    sample: int | None
+    seed: int | None
+    netlist: str
+    figures: dict = field(default_factory=dict)
+
+
+@dataclass
+class NoiseRecord:
     path: Path
     title: str
     corner: str
@@ -48,66 +80,157 @@ class Record:
     columns: dict
 
 
-# signoff values
+@dataclass
+class Linearity:
+    path: Path
+    corner: str
+    slope: float
+    swing_mv: float
+    departure: list
 
-def read_values(run):
-    """Rows of <run>/spec/values.csv, grouped by row name, numbers left as text."""
-    path = Path(run) / VALUES_NAME
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
 
-    rows = {}
+# bolometer
+
+def resistance(celsius):
+    return BOLOMETER_OHMS * math.exp(TCR * (celsius - BOLOMETER_CELSIUS))
+
+
+def responsivity(celsius):
+    """Volts at the input per kelvin of bolometer temperature difference."""
+    return abs(BIAS_CURRENT * TCR) * resistance(celsius)
+
+
+def gain_error(delta_db):
+    return 10.0 ** (delta_db / 20.0) - 1.0
+
+
+def temperature_key(celsius):
+    return f"t{celsius:g}".replace("-", "m").replace(".", "p")
+
+
+# corners of the specification
+
+def read_corners(path=LIMITS):
+    """{corner: (process, vdd, celsius)} from the locked limits file."""
+    path = Path(path)
     try:
-        with path.open(newline="") as stream:
-            reader = csv.DictReader(stream)
-            header = reader.fieldnames or []
-            missing = [name for name in ("row", "where", "value", "unit") if name not in header]
-            if missing:
-                raise MeasureError(f"{path}: no {', '.join(missing)} column in the header")
-            for entry in reader:
-                rows.setdefault(entry["row"], []).append(
-                    (reader.line_num, entry["where"], entry["value"], entry["unit"]))
-    except (UnicodeDecodeError, csv.Error) as error:
-        raise MeasureError(f"{path}: cannot read ({error})") from None
-    return path, rows
-
-
-def figures(values, name, unit):
-    """[(where, number)] of one row name, each checked for its unit and parsed."""
-    path, rows = values
-    if name not in rows:
-        raise MeasureError(f"{path}: no {name} row")
-
-    found = []
-    for line, where, text, given in rows[name]:
-        if given != unit:
-            raise MeasureError(f"{path}:{line}: {name} at {where!r} is in {given!r}, not {unit}")
+        table = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    corners = {}
+    for corner in table.get("corner", []):
         try:
-            number = float(text)
-        except (TypeError, ValueError):
-            number = math.nan
-        if not math.isfinite(number):
-            raise MeasureError(f"{path}:{line}: {name} at {where!r} is {text!r}, not a number")
-        found.append((where, number))
-    return found
+            corners[corner["name"]] = (corner["process"], float(corner["vdd"]), float(corner["temp"]))
+        except (KeyError, TypeError, ValueError):
+            raise MeasureError(f"{path}: a corner lacks its name, process, vdd or temp") from None
+    if not corners:
+        raise MeasureError(f"{path}: no corners")
+    return corners
 
 
-def at_corner(values, name, unit, corner):
-    path = values[0]
-    matches = [number for where, number in figures(values, name, unit) if where == corner]
-    if len(matches) != 1:
-        count = "no" if not matches else f"{len(matches)}"
-        raise MeasureError(f"{path}: {count} {name} row at corner {corner}")
-    return matches[0]
+# signoff run folders
+
+def read_run(folder, corners, names):
+    """Conditions from the run's deck, and each named figure printed exactly once."""
+    corner = max((name for name in corners if folder.name.startswith(name)), key=len, default=None)
+    suffix = RUN_SUFFIX.match(folder.name[len(corner):]) if corner else None
+    if not suffix:
+        raise MeasureError(f"{folder}: the folder names no known corner")
+    sample = int(suffix["sample"]) if suffix["sample"] else None
+
+    deck = folder / "run.sp"
+    if not deck.is_file():
+        raise MeasureError(f"{deck}: no such file")
+    lines = deck.read_text(errors="replace").splitlines()
+    header = RUN_HEADER.match(lines[0]) if lines else None
+    if not header:
+        raise MeasureError(f"{deck}: the first line is not '* run at PROCESS, VDD V, TEMP C'")
+    seeds = [int(match["seed"]) for match in map(SEED_LINE.match, lines) if match]
+    switches = [int(match["switch"]) for match in map(MISMATCH_LINE.match, lines) if match]
+    if len(set(switches)) != 1:
+        raise MeasureError(f"{deck}: mismatch switch set {len(switches)} times, to {sorted(set(switches))}")
+    mismatch = switches[0] == 1
+    if mismatch != (sample is not None):
+        raise MeasureError(f"{deck}: mismatch switch {switches} does not fit the folder name")
+    if sample is not None and len(seeds) != 1:
+        raise MeasureError(f"{deck}: {len(seeds)} seed options, not one")
+
+    cells = folder / "cells.spice"
+    if not cells.is_file():
+        raise MeasureError(f"{cells}: no such file")
+    extracted = [match["cell"] for match in map(EXTRACTED_LINE.match, cells.read_text(errors="replace").splitlines())
+                 if match]
+    netlist = f"{', '.join(extracted)} extracted, the rest schematic" if extracted else "schematic"
+
+    found = {name: [] for name in names}
+    for log in ("run.log", "post.log"):
+        path = folder / log
+        if not path.is_file():
+            continue
+        for line in path.read_text(errors="replace").splitlines():
+            match = FIGURE_LINE.match(line)
+            if match and match["name"] in found:
+                found[match["name"]].append(match["value"])
+    figures = {}
+    for name, values in found.items():
+        if len(values) != 1:
+            count = "no" if not values else f"{len(values)}"
+            raise MeasureError(f"{folder}: {count} '{name} = ' lines in its logs")
+        try:
+            figures[name] = float(values[0])
+        except ValueError:
+            figures[name] = math.nan
+        if not math.isfinite(figures[name]):
+            raise MeasureError(f"{folder}: {name} = {values[0]!r} is not a number")
+
+    return Run(folder, corner, header["process"], float(header["vdd"]), float(header["celsius"]),
+               sample, seeds[0] if sample is not None else None, netlist, figures)
 
 
-# noise record
+def read_runs(run, bench, names, corners):
+    """Every simulation of one bench in a signoff run folder."""
+    spec = Path(run) / "spec" / bench
+    if not spec.is_dir():
+        raise MeasureError(f"{spec}: no such folder")
+    folders = sorted(path for path in spec.iterdir() if path.is_dir())
+    if not folders:
+        raise MeasureError(f"{spec}: no runs")
+    return [read_run(folder, corners, names) for folder in folders]
 
-def read_record(path):
-    """The model noise run's record: its title comment, corner and columns in V/rtHz.
 
-    Transistor cells may be empty and are kept as None. Model cells must hold numbers.
+def by_sample(runs, what):
+    """{sample: {point: run}} with every sample at every point and one seed for each sample.
+
+    A point is a corner and supply. Sample k must have drawn the same mismatch everywhere,
+    so its seed must agree across the points.
     """
+    samples = {}
+    for run in runs:
+        if run.sample is None:
+            continue
+        point = (run.corner, run.vdd)
+        if point in samples.setdefault(run.sample, {}):
+            raise MeasureError(f"{run.folder}: a second {what} run of sample {run.sample} at {point}")
+        samples[run.sample][point] = run
+    if not samples:
+        raise MeasureError(f"no {what} mismatch samples")
+
+    points = set().union(*(set(points) for points in samples.values()))
+    for sample, runs_of in samples.items():
+        missing = points - set(runs_of)
+        if missing:
+            raise MeasureError(f"{what} sample {sample} has no run at {sorted(missing)}")
+        seeds = {run.seed for run in runs_of.values()}
+        if len(seeds) != 1:
+            raise MeasureError(f"{what} sample {sample} ran with seeds {sorted(seeds)}")
+    return samples
+
+
+# records
+
+def comment_lines(path):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
@@ -115,7 +238,6 @@ def read_record(path):
         lines = path.read_text().splitlines()
     except UnicodeDecodeError:
         raise MeasureError(f"{path}: not a text file") from None
-
     comments = 0
     corners = []
     while comments < len(lines) and lines[comments].startswith("#"):
@@ -127,51 +249,142 @@ def read_record(path):
         raise MeasureError(f"{path}: no '# corner = NAME' line in the leading comments")
     if len(set(corners)) > 1:
         raise MeasureError(f"{path}: corner lines disagree ({', '.join(corners)})")
-    corner = corners[0]
-    if corner not in CORNER_CELSIUS:
-        raise MeasureError(f"{path}: unknown corner {corner!r}")
+    return path, lines, comments, corners[0]
+
+
+def parse_cell(path, number, name, text):
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise MeasureError(f"{path}:{number}: {name} is {text!r}, not a number")
+    return value
+
+
+def read_record(path):
+    """The model noise record: title, corner and columns in V/rtHz.
+
+    Transistor cells may be empty and are kept as None. Model cells must hold numbers.
+    """
+    path, lines, comments, corner = comment_lines(path)
     title = lines[0].lstrip("#").strip()
 
     reader = csv.reader(lines[comments:])
     header = [name.strip() for name in next(reader, [])]
-    if header != RECORD_COLUMNS:
-        raise MeasureError(f"{path}: header is {','.join(header)!r}, not {','.join(RECORD_COLUMNS)!r}")
+    if header != NOISE_COLUMNS:
+        raise MeasureError(f"{path}: header is {','.join(header)!r}, not {','.join(NOISE_COLUMNS)!r}")
 
     frequency = []
-    columns = {name: [] for name in RECORD_COLUMNS[1:]}
+    columns = {name: [] for name in NOISE_COLUMNS[1:]}
     for number, cells in enumerate(reader, comments + 2):
         if not cells:
             continue
-        if len(cells) != len(RECORD_COLUMNS):
-            raise MeasureError(f"{path}:{number}: {len(cells)} cells, not {len(RECORD_COLUMNS)}")
+        if len(cells) != len(NOISE_COLUMNS):
+            raise MeasureError(f"{path}:{number}: {len(cells)} cells, not {len(NOISE_COLUMNS)}")
         parsed = []
-        for name, text in zip(RECORD_COLUMNS, cells):
+        for name, text in zip(NOISE_COLUMNS, cells):
             text = text.strip()
             if not text and name.startswith("transistor"):
                 parsed.append(None)
                 continue
-            try:
-                value = float(text)
-            except ValueError:
-                value = math.nan
-            if not math.isfinite(value) or value < 0:
-                raise MeasureError(f"{path}:{number}: {name} is {text!r}, not a number of zero or more")
+            value = parse_cell(path, number, name, text)
+            if value < 0:
+                raise MeasureError(f"{path}:{number}: {name} is {text!r}, below zero")
             parsed.append(value)
 
-        if frequency and not parsed[0] > frequency[-1]:
-            raise MeasureError(f"{path}:{number}: frequency {parsed[0]:g} Hz does not rise")
         if not parsed[0] > 0:
             raise MeasureError(f"{path}:{number}: frequency {parsed[0]:g} Hz is not positive")
+        if frequency and not parsed[0] > frequency[-1]:
+            raise MeasureError(f"{path}:{number}: frequency {parsed[0]:g} Hz does not rise")
         frequency.append(parsed[0])
-        for name, value in zip(RECORD_COLUMNS[1:], parsed[1:]):
+        for name, value in zip(NOISE_COLUMNS[1:], parsed[1:]):
             columns[name].append(value)
 
     if len(frequency) < 2:
         raise MeasureError(f"{path}: fewer than two frequencies")
-    return Record(path, title, corner, frequency, columns)
+    return NoiseRecord(path, title, corner, frequency, columns)
 
 
-# integration
+def linear_swing(input_mv, output_mv, limit=LINEARITY_LIMIT):
+    """(slope, swing in mV, departure) of a DC transfer.
+
+    The slope is fitted over the middle tenth of the sweep. Each side ends where the output
+    first leaves the straight line by more than limit times the line's value, interpolated
+    between points; the swing is the smaller side, measured from the output at zero.
+    """
+    count = len(input_mv)
+    if count < 21 or any(b <= a for a, b in zip(input_mv, input_mv[1:])) or not input_mv[0] < 0 < input_mv[-1]:
+        raise MeasureError("the DC transfer must rise through zero in at least 21 points")
+    reach = max(-input_mv[0], input_mv[-1])
+    middle = [(x, y) for x, y in zip(input_mv, output_mv) if abs(x) <= 0.1 * reach]
+    if len(middle) < 3:
+        raise MeasureError("too few DC points near zero")
+    mean_x = statistics.fmean(x for x, _ in middle)
+    mean_y = statistics.fmean(y for _, y in middle)
+    slope = (sum((x - mean_x) * (y - mean_y) for x, y in middle)
+             / sum((x - mean_x) ** 2 for x, _ in middle))
+    if slope == 0:
+        raise MeasureError("the DC transfer has no slope at zero")
+
+    zero = next(index for index, x in enumerate(input_mv) if x >= 0)
+    low, high = input_mv[zero - 1], input_mv[zero]
+    rest = output_mv[zero - 1] + (output_mv[zero] - output_mv[zero - 1]) * (0 - low) / (high - low)
+    departure = [y - (rest + slope * x) for x, y in zip(input_mv, output_mv)]
+
+    sides = []
+    for order in (range(zero, count), range(zero - 1, -1, -1)):
+        previous = None
+        for index in order:
+            x = input_mv[index]
+            if abs(x) <= 0.1 * reach:
+                continue
+            share = abs(departure[index] / (slope * x))
+            out = abs(output_mv[index] - rest)
+            if share > limit:
+                if previous is None:
+                    sides.append(0.0)
+                else:
+                    fraction = (limit - previous[0]) / (share - previous[0])
+                    sides.append(previous[1] + fraction * (out - previous[1]))
+                break
+            previous = (share, out)
+        else:
+            raise MeasureError(f"the DC transfer stays within {100 * limit:g} % of its line to its end, "
+                               "so it does not show where the channel stops")
+    return slope, min(sides), departure
+
+
+def read_linearity(path):
+    """The DC transfer record of make linearity, judged on its transistor column."""
+    path, lines, comments, corner = comment_lines(path)
+    reader = csv.reader(lines[comments:])
+    header = [name.strip() for name in next(reader, [])]
+    if header != LINEARITY_COLUMNS:
+        raise MeasureError(f"{path}: header is {','.join(header)!r}, not {','.join(LINEARITY_COLUMNS)!r}")
+    inputs, outputs = [], []
+    for number, cells in enumerate(reader, comments + 2):
+        if not cells:
+            continue
+        if len(cells) != len(LINEARITY_COLUMNS):
+            raise MeasureError(f"{path}:{number}: {len(cells)} cells, not {len(LINEARITY_COLUMNS)}")
+        inputs.append(parse_cell(path, number, "input_mv", cells[0].strip()))
+        outputs.append(parse_cell(path, number, "transistor_out_mv", cells[3].strip()))
+    try:
+        slope, swing, departure = linear_swing(inputs, outputs)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    return Linearity(path, corner, slope, swing, list(zip(inputs, outputs, departure)))
+
+
+def departure_at(linearity, output_mv):
+    """Largest departure from the line, in mV at the output, within +-output_mv of zero."""
+    rest = min(linearity.departure, key=lambda point: abs(point[0]))[1]
+    inside = [abs(miss) for _, out, miss in linearity.departure if abs(out - rest) <= output_mv]
+    return max(inside, default=0.0)
+
+
+# noise
 
 def segment_power(low, high, at_low, at_high, start, stop):
     """Integral over [start, stop] of a power law through (low, at_low) and (high, at_high)."""
@@ -222,145 +435,507 @@ def record_rms(record, column, start, stop):
         raise MeasureError(f"{record.path}: {column}: {error}") from None
 
 
-def gain_error_k(delta_db, scene_k):
-    return scene_k * abs(10.0 ** (delta_db / 20.0) - 1.0)
+def noise_bandwidth(frequency, gain_db):
+    """Integral of |H(f)/H(f0)|^2 from zero to infinity, from a curve in dB.
+
+    Below the first point the response is taken as flat, and past the last the last segment's
+    power law is carried on, which must fall faster than 1/f.
+    """
+    if len(frequency) < 3 or frequency[0] <= 0 or any(b <= a for a, b in zip(frequency, frequency[1:])):
+        raise MeasureError("the ac curve needs three or more rising, positive frequencies")
+    power = [10.0 ** ((level - gain_db[0]) / 10.0) for level in gain_db]
+    total = frequency[0]
+    for index in range(len(frequency) - 1):
+        total += segment_power(frequency[index], frequency[index + 1], power[index], power[index + 1],
+                               frequency[index], frequency[index + 1])
+    slope = math.log(power[-1] / power[-2]) / math.log(frequency[-1] / frequency[-2])
+    if not slope < -1.5:
+        raise MeasureError(f"the ac curve falls as f^{slope:.2f} at its end, too slowly to close the integral")
+    return total + power[-1] * frequency[-1] / -(slope + 1.0)
+
+
+def read_curve(path):
+    """An ac_curve.txt of the ac bench: frequency and gain in dB, one pair a line."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    frequency, level = [], []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        if not line.strip():
+            continue
+        cells = line.split()
+        if len(cells) != 2:
+            raise MeasureError(f"{path}:{number}: {len(cells)} columns, not 2")
+        frequency.append(parse_cell(path, number, "frequency", cells[0]))
+        level.append(parse_cell(path, number, "gain", cells[1]))
+    try:
+        return frequency, level, noise_bandwidth(frequency, level)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
 
 
 # items
 
-def worst_gain(rows, scene_k):
-    """(delta in dB, kelvin, where) of the row with the largest error in kelvin.
+def offset_bounds(values):
+    """Mean minus and plus three sigma, as the offset row takes them."""
+    if len(values) < 2:
+        raise MeasureError("fewer than two offset samples")
+    mean = statistics.fmean(values)
+    sigma = statistics.stdev(values)
+    return mean - 3 * sigma, mean + 3 * sigma
 
-    We rank in kelvin, not in dB, because a gain high by x dB costs more than one low by x dB.
+
+def larger(bounds):
+    return max(bounds, key=abs)
+
+
+def offset_items(runs):
+    """Three-sigma input offset in mV at each offset corner."""
+    by_corner = {}
+    for run in runs:
+        if run.sample is not None:
+            by_corner.setdefault(run.corner, []).append(run)
+    if not by_corner:
+        raise MeasureError("no offset samples")
+    result = {}
+    for corner, samples in by_corner.items():
+        bound = larger(offset_bounds([run.figures["vos_mv"] for run in samples]))
+        result[corner] = (bound, samples[0].celsius, len(samples))
+    return result
+
+
+def offset_drift(runs):
+    """Offset drift per sample between the coldest and hottest offset corners, in uV/K.
+
+    The two corners must differ in temperature alone, and sample k must have the same seed in
+    both, so that each difference is one die's drift.
     """
-    worst = None
-    for where, delta in rows:
-        kelvin = gain_error_k(delta, scene_k)
-        if worst is None or kelvin > worst[1]:
-            worst = (delta, kelvin, where)
+    samples = by_sample(runs, "offset")
+    conditions = {}
+    for runs_of in samples.values():
+        for point, run in runs_of.items():
+            conditions[point] = (run.process, run.vdd, run.celsius)
+    cold = min(conditions, key=lambda point: conditions[point][2])
+    hot = max(conditions, key=lambda point: conditions[point][2])
+    if conditions[cold][:2] != conditions[hot][:2]:
+        raise MeasureError(f"offset corners {cold[0]} and {hot[0]} differ in more than temperature")
+    kelvin = conditions[hot][2] - conditions[cold][2]
+    if kelvin <= 0:
+        raise MeasureError("the offset samples span no temperature")
+
+    drifts = {sample: 1e3 * (runs_of[hot].figures["vos_mv"] - runs_of[cold].figures["vos_mv"]) / kelvin
+              for sample, runs_of in samples.items()}
+    return drifts, cold[0], hot[0], conditions[cold][2], conditions[hot][2]
+
+
+def gain_samples(runs, span_k):
+    """Worst gain error in kelvin on the span, one sample at one point of the box.
+
+    Returns {celsius: (delta_db, kelvin, run)}. Every sample is judged at every corner and
+    supply together, and ranked in kelvin, since a gain high by x dB costs more than one low
+    by x dB.
+    """
+    samples = by_sample(runs, "gain")
+    worst = {}
+    for runs_of in samples.values():
+        for run in runs_of.values():
+            delta = run.figures["gain_db"] - NOMINAL_GAIN_DB
+            kelvin = span_k * abs(gain_error(delta))
+            if run.celsius not in worst or kelvin > worst[run.celsius][1]:
+                worst[run.celsius] = (delta, kelvin, run)
     return worst
 
 
-def budget(run, noise, scene_k=SCENE_K):
-    """Every item of the budget, keyed by its printed name, in kelvin at the input."""
-    if not (math.isfinite(scene_k) and scene_k > 0):
-        raise MeasureError(f"scene of {scene_k} K is not a positive temperature")
-    values = read_values(run)
-    record = read_record(noise)
-    run_name = str(run)
+def drift_table(runs, process):
+    """{(celsius, vdd): gain_db} of the nominal runs at one process."""
+    table = {}
+    for run in runs:
+        if run.sample is not None or run.process != process:
+            continue
+        point = (run.celsius, run.vdd)
+        if point in table:
+            raise MeasureError(f"{run.folder}: a second gain run at {point}")
+        table[point] = run.figures["gain_db"]
+    return table
+
+
+def gain_drift(table, celsius, calibration=(CALIBRATION_CELSIUS, CALIBRATION_VDD)):
+    """(per kelvin in dB/K, per volt in dB/V, worst residual in dB and its supply) at one temperature.
+
+    The residual is the gain at that temperature and any run supply less the gain at the
+    calibration point.
+    """
+    if calibration not in table:
+        raise MeasureError(f"no gain run at the calibration point {calibration[0]:g} C, {calibration[1]:g} V")
+    supplies = sorted(vdd for temp, vdd in table if temp == celsius)
+    if len(supplies) < 2 or (celsius, calibration[1]) not in table:
+        raise MeasureError(f"no gain runs at {celsius:g} C at the calibration supply and both supply ends")
+    reference = table[calibration]
+    per_kelvin = ((table[(celsius, calibration[1])] - reference) / (celsius - calibration[0])
+                  if celsius != calibration[0] else 0.0)
+    per_volt = (table[(celsius, supplies[-1])] - table[(celsius, supplies[0])]) / (supplies[-1] - supplies[0])
+    residual, supply = max(((table[(celsius, vdd)] - reference, vdd) for vdd in supplies),
+                           key=lambda entry: abs(gain_error(entry[0])))
+    return per_kelvin, per_volt, residual, supply
+
+
+def find_nominal(groups, condition):
+    """The ac run without mismatch at a corner's own process, supply and temperature."""
+    for runs in groups:
+        for run in runs:
+            if run.sample is None and (run.process, run.vdd, run.celsius) == condition:
+                return run
+    raise MeasureError(f"no ac run without mismatch at {condition[0]}, {condition[1]:g} V, {condition[2]:g} C")
+
+
+def netlists(runs, folder):
+    kinds = {run.netlist for run in runs}
+    if len(kinds) != 1:
+        raise MeasureError(f"{folder}: runs of different netlists ({'; '.join(sorted(kinds))})")
+    return kinds.pop()
+
+
+def corner_process(corners, celsius, vdd):
+    for process, corner_vdd, corner_celsius in corners.values():
+        if corner_vdd == vdd and corner_celsius == celsius:
+            return process
+    raise MeasureError(f"no corner at {vdd:g} V and {celsius:g} C to calibrate at")
+
+
+@dataclass
+class Inputs:
+    gain: Path
+    drift: Path
+    offset: Path
+    linearity: Path
+    noise: list
+    span_k: float | None = None
+    die_span: tuple = DIE_SPAN
+    limits: Path = LIMITS
+
+
+@dataclass
+class Budget:
+    facts: dict
+    items: dict
+    runs: list
+    hot: float
+    keys: dict
+
+
+def budget(inputs):
+    """Every figure of the budget: facts (spans, drift rates) and items in kelvin."""
+    corners = read_corners(inputs.limits)
+    gain_runs = read_runs(inputs.gain, "ac", ["gain_db", "f3db_mhz"], corners)
+    drift_runs = read_runs(inputs.drift, "ac", ["gain_db", "f3db_mhz"], corners)
+    offset_runs = read_runs(inputs.offset, "offset", ["vos_mv"], corners)
+    linearity = read_linearity(inputs.linearity)
+    records = [read_record(path) for path in inputs.noise]
+    if not records:
+        raise MeasureError("no noise record")
+    for record in [linearity, *records]:
+        if record.corner not in corners:
+            raise MeasureError(f"{record.path}: unknown corner {record.corner!r}")
+    low, high = inputs.die_span
+    if not low < CALIBRATION_CELSIUS < high:
+        raise MeasureError(f"die span {low:g} to {high:g} C does not hold the calibration at "
+                           f"{CALIBRATION_CELSIUS:g} C")
+
+    facts = {}
     items = {}
 
-    # untrimmed offset
-    where, offset_mv = max(figures(values, "offset", "mV"), key=lambda row: abs(row[1]))
-    items["offset_mk"] = Item(offset_mv, "mV", abs(offset_mv) * 1e-3 / SENSITIVITY,
-                              f"{run_name}, offset at {where}")
+    # responsivity at every temperature that a run stands for
+    temperatures = sorted({run.celsius for run in gain_runs + offset_runs}
+                          | {corners[record.corner][2] for record in records})
+    for celsius in temperatures:
+        facts[f"responsivity_{temperature_key(celsius)}_mv_per_k"] = 1e3 * responsivity(celsius)
 
-    # channel and bias noise
-    bandwidth_mhz = at_corner(values, "bandwidth", "MHz", record.corner)
-    bands = {
-        "lf": (BAND_START, LOW_BAND_STOP),
-        "band": (BAND_START, math.pi / 2 * bandwidth_mhz * 1e6),
-    }
-    noise_items = {}
-    for label, (start, stop) in bands.items():
-        span = f"{start:g} to {stop:.4g} Hz"
-        for prefix, column in (("noise", "model_vn"), ("bias_noise", "model_bias_vn")):
-            rms = record_rms(record, column, start, stop)
-            noise_items[f"{prefix}_{label}_mk"] = Item(
-                rms * 1e6, "uV rms", rms / SENSITIVITY, f"{record.title}, {column}, {span}")
+    # linear range, less the worst three-sigma offset
+    offsets = offset_items(offset_runs)
+    worst_corner = max(offsets, key=lambda corner: abs(offsets[corner][0]))
+    worst_offset = abs(offsets[worst_corner][0])
+    swing_input = linearity.swing_mv / abs(linearity.slope)
+    input_range = swing_input - worst_offset
+    if input_range <= 0:
+        raise MeasureError(f"the three-sigma offset ({worst_offset:.3g} mV) fills the linear input range "
+                           f"({swing_input:.3g} mV)")
+    coldest = min(temperatures)
+    linear_span = 1e-3 * input_range / responsivity(coldest)
+    span = linear_span if inputs.span_k is None else inputs.span_k
+    if not (math.isfinite(span) and span > 0):
+        raise MeasureError(f"a span of {span} K is not a positive temperature difference")
+    if span > linear_span * (1 + 1e-9):
+        raise MeasureError(
+            f"a span of {span:g} K is beyond the linear range: {input_range:.3g} mV at the input, "
+            f"{linear_span:.3g} K at {coldest:g} C")
+    facts.update({
+        "swing_mv": linearity.swing_mv,
+        "slope": linearity.slope,
+        "worst_offset_mv": worst_offset,
+        "input_range_mv": input_range,
+        "linear_span_k": linear_span,
+        "span_k": span,
+    })
+    for celsius in temperatures:
+        facts[f"linear_span_{temperature_key(celsius)}_k"] = 1e-3 * input_range / responsivity(celsius)
 
-    # gain over the box
-    path = values[0]
-    rows = [(where, gain - NOMINAL_GAIN_DB) for where, gain in figures(values, "gain", "dB")]
-    rows += [(where, gain - NOMINAL_GAIN_DB)
-             for where, gain in figures(values, "gain_supply_ends", "dB")]
-    delta, kelvin, where = worst_gain(rows, scene_k)
-    gain_box = Item(delta, "dB", kelvin, f"{run_name}, gain at {where}")
+    # untrimmed offset at each corner, through its own responsivity
+    for corner, (bound, celsius, count) in offsets.items():
+        items[f"offset_{corner}"] = Item(
+            "offset", bound, "mV", 1e-3 * abs(bound) / responsivity(celsius), celsius,
+            f"{inputs.offset}, {corner}, 3 sigma of {count} samples")
 
-    # gain from mismatch
-    corner_gain = {}
-    for where, gain in figures(values, "gain", "dB"):
-        if where in corner_gain:
-            raise MeasureError(f"{path}: two gain rows at corner {where}")
-        corner_gain[where] = gain
-    rows = []
-    for where, gain in figures(values, "gain_mismatch", "dB"):
-        match = SAMPLE_WHERE.match(where)
-        if not match:
-            raise MeasureError(f"{path}: gain_mismatch at {where!r} names no 'CORNER sample N'")
-        if match["corner"] not in corner_gain:
-            raise MeasureError(f"{path}: no gain row at corner {match['corner']} for gain_mismatch")
-        rows.append((where, gain - corner_gain[match["corner"]]))
-    delta, kelvin, where = worst_gain(rows, scene_k)
-    gain_mismatch = Item(delta, "dB", kelvin, f"{run_name}, gain_mismatch at {where}")
+    # gain over the box and mismatch, per sample
+    for celsius, (delta, kelvin, run) in sorted(gain_samples(gain_runs, span).items()):
+        items[f"gain_{temperature_key(celsius)}"] = Item(
+            "gain", delta, "dB", kelvin, celsius, f"{inputs.gain}, {run.folder.name}")
 
-    # bolometer pair, two resistors in series
-    celsius = CORNER_CELSIUS[record.corner]
-    density = math.sqrt(4 * BOLTZMANN * (celsius + 273.15) * 2 * BOLOMETER_OHMS)
-    bolometer = {}
-    for label, (start, stop) in bands.items():
-        rms = density * math.sqrt(stop - start)
-        bolometer[f"bolometer_{label}_mk"] = Item(
-            rms * 1e6, "uV rms", rms / SENSITIVITY,
-            f"2 x {BOLOMETER_OHMS / 1e3:g} kohm at {celsius:g} C ({record.corner}), "
-            f"{start:g} to {stop:.4g} Hz")
+    # departure from the line at the span's end, at the linearity record's temperature
+    record_celsius = corners[linearity.corner][2]
+    span_output = abs(linearity.slope) * span * 1e3 * responsivity(record_celsius)
+    miss = departure_at(linearity, span_output)
+    items[f"linearity_{temperature_key(record_celsius)}"] = Item(
+        "linearity", miss, "mV out", 1e-3 * miss / abs(linearity.slope) / responsivity(record_celsius),
+        record_celsius, f"{linearity.path}, transistor_out_mv within {span_output:.0f} mV of zero")
 
-    items["noise_lf_mk"] = noise_items["noise_lf_mk"]
-    items["noise_band_mk"] = noise_items["noise_band_mk"]
-    items["gain_box_mk"] = gain_box
-    items["gain_mismatch_mk"] = gain_mismatch
-    items["bias_noise_lf_mk"] = noise_items["bias_noise_lf_mk"]
-    items["bias_noise_band_mk"] = noise_items["bias_noise_band_mk"]
+    # after a one-point calibration: gain drift at the calibration corner's process
+    process = corner_process(corners, CALIBRATION_CELSIUS, CALIBRATION_VDD)
+    table = drift_table(drift_runs, process)
+    drift_temperatures = sorted({coldest, low, high, max(temperatures)})
+    for celsius in drift_temperatures:
+        per_kelvin, per_volt, residual, supply = gain_drift(table, celsius)
+        key = temperature_key(celsius)
+        facts[f"gain_drift_{key}_mdb_per_k"] = 1e3 * per_kelvin
+        facts[f"gain_supply_{key}_db_per_v"] = per_volt
+        items[f"gain_drift_{key}"] = Item(
+            "gain_drift", residual, "dB", span * abs(gain_error(residual)), celsius,
+            f"{inputs.drift}, {process} at {celsius:g} C and {supply:g} V against "
+            f"{CALIBRATION_CELSIUS:g} C and {CALIBRATION_VDD:g} V")
 
-    # The bias noise is a share of model_vn already, so the channel total is model_vn alone.
-    for label in bands:
-        channel = items[f"noise_{label}_mk"]
-        items[f"noise_total_{label}_mk"] = Item(
-            channel.figure, channel.unit, channel.kelvin, f"noise_{label}_mk, bias share included")
+    # after a one-point calibration: offset drift of same-seed samples
+    drifts, cold, hot, cold_celsius, hot_celsius = offset_drift(offset_runs)
+    bound = larger(offset_bounds(list(drifts.values())))
+    worst_sample = max(drifts, key=lambda sample: abs(drifts[sample]))
+    facts.update({
+        "offset_drift_uv_per_k": bound,
+        "offset_drift_mean_uv_per_k": statistics.fmean(drifts.values()),
+        "offset_drift_sigma_uv_per_k": statistics.stdev(drifts.values()),
+        "offset_drift_worst_uv_per_k": drifts[worst_sample],
+        "offset_drift_worst_sample": worst_sample,
+        "offset_drift_samples": len(drifts),
+    })
+    for celsius in drift_temperatures:
+        residual = bound * abs(celsius - CALIBRATION_CELSIUS)
+        items[f"offset_drift_{temperature_key(celsius)}"] = Item(
+            "offset_drift", residual, "uV", 1e-6 * abs(residual) / responsivity(celsius), celsius,
+            f"{inputs.offset}, {cold} and {hot}, {len(drifts)} samples of one seed each")
 
-    items.update(bolometer)
-    return items
+    # noise at each record's corner, through the noise bandwidth of that corner's ac run
+    for record in records:
+        process, vdd, celsius = corners[record.corner]
+        ac = find_nominal([drift_runs, gain_runs], (process, vdd, celsius))
+        _, _, bandwidth = read_curve(ac.folder / "ac_curve.txt")
+        key = temperature_key(celsius)
+        facts[f"noise_bandwidth_{key}_mhz"] = bandwidth / 1e6
+        facts[f"f3db_{key}_mhz"] = ac.figures["f3db_mhz"]
+        facts[f"noise_bandwidth_{key}_ratio"] = bandwidth / (1e6 * ac.figures["f3db_mhz"])
+        bands = {"readout": (BAND_START, READOUT_STOP), "wide": (BAND_START, bandwidth)}
+        sensitivity = responsivity(celsius)
+        for label, (start, stop) in bands.items():
+            band_text = f"{start:g} to {stop:.4g} Hz"
+            source = f"{record.path}, {band_text}"
+            if label == "wide":
+                source += f", noise bandwidth of {ac.folder}"
+            for prefix, column in (("noise", "model_vn"), ("bias_noise", "model_bias_vn")):
+                rms = record_rms(record, column, start, stop)
+                items[f"{prefix}_{label}_{key}"] = Item(
+                    f"{prefix}_{label}", rms * 1e6, "uV rms", rms / sensitivity, celsius,
+                    f"{source}, {column}")
+            density = math.sqrt(4 * BOLTZMANN * (celsius + 273.15) * 2 * resistance(celsius))
+            rms = density * math.sqrt(stop - start)
+            items[f"bolometer_{label}_{key}"] = Item(
+                f"bolometer_{label}", rms * 1e6, "uV rms", rms / sensitivity, celsius,
+                f"2 x {resistance(celsius) / 1e3:.3g} kohm at {celsius:g} C, {band_text}")
+
+    runs = [
+        (inputs.gain, "ac", gain_runs, netlists(gain_runs, inputs.gain)),
+        (inputs.drift, "ac", drift_runs, netlists(drift_runs, inputs.drift)),
+        (inputs.offset, "offset", offset_runs, netlists(offset_runs, inputs.offset)),
+    ]
+    keys = {temperature_key(celsius): celsius for celsius in set(temperatures) | set(drift_temperatures)}
+    return Budget(facts, items, runs, max(temperatures), keys)
 
 
 # report
 
 LABELS = {
-    "offset_mk": "Untrimmed offset, 3 sigma",
-    "noise_lf_mk": "Channel noise, 0.1 to 10 Hz",
-    "noise_band_mk": "Channel noise, readout band",
-    "gain_box_mk": "Gain error over the corners and supply ends",
-    "gain_mismatch_mk": "Gain error from mismatch",
-    "bias_noise_lf_mk": "Bias sources' noise, 0.1 to 10 Hz",
-    "bias_noise_band_mk": "Bias sources' noise, readout band",
-    "noise_total_lf_mk": "Channel noise total, 0.1 to 10 Hz",
-    "noise_total_band_mk": "Channel noise total, readout band",
-    "bolometer_lf_mk": "Bolometers' own noise, 0.1 to 10 Hz",
-    "bolometer_band_mk": "Bolometers' own noise, readout band",
+    "offset": "Untrimmed offset, 3 sigma",
+    "gain": "Gain error, worst sample over corners and supply ends",
+    "linearity": "Departure from a straight line at the span's end",
+    "gain_drift": "Gain drift after calibration, worst supply end",
+    "offset_drift": "Offset drift after calibration, 3 sigma",
+    "noise_readout": "Channel noise, readout band",
+    "bias_noise_readout": "of which the bias sources",
+    "bolometer_readout": "Bolometers' own thermal noise, readout band",
+    "noise_wide": "Channel noise, to the noise bandwidth",
+    "bias_noise_wide": "of which the bias sources",
+    "bolometer_wide": "Bolometers' own thermal noise, to the noise bandwidth",
 }
+SECTIONS = [
+    ("Before calibration", ["offset", "gain", "linearity"]),
+    ("After a one-point calibration", ["offset_drift", "gain_drift"]),
+    ("Noise", ["noise_readout", "bias_noise_readout", "bolometer_readout",
+               "noise_wide", "bias_noise_wide", "bolometer_wide"]),
+]
 
 
-def markdown(items, run, noise, scene_k):
+def figure_text(item):
+    return f"{item.figure:.3g} {item.unit}"
+
+
+def kelvin_text(kelvin):
+    return f"{1e3 * kelvin:.3g} mK" if kelvin < 1 else f"{kelvin:.3g} K"
+
+
+def item_table(items, kinds):
+    rows = ["| Item | Figure | Die | Responsivity | Error | Source |", "|---|---|---|---|---|---|"]
+    chosen = [item for item in items if item.kind in kinds]
+    chosen.sort(key=lambda item: (kinds.index(item.kind), item.celsius))
+    for item in chosen:
+        rows.append(f"| {LABELS[item.kind]} | {figure_text(item)} | {item.celsius:g} C | "
+                    f"{1e3 * responsivity(item.celsius):.3g} mV/K | {kelvin_text(item.kelvin)} | {item.source} |")
+    return rows
+
+
+def markdown(result, inputs):
+    facts = result.facts
+    items = list(result.items.values())
+    hot = result.hot
+    temperatures = sorted({item.celsius for item in items} | {hot})
+    coldest = min(temperatures)
+    low, high = inputs.die_span
+    span_words = ("the whole linear span at the cold end" if inputs.span_k is None
+                  else f"a span of {inputs.span_k:g} K, given to the budget")
     lines = [
-        "# Error budget at the input",
+        "# Error budget at the bolometer",
         "",
-        f"Typed out by `make budget` (python -m rebar_measure.budget) from the sign-off run in {run} "
-        f"and the model noise record {noise}. Do not edit by hand.",
+        "Generated by `make budget` (python -m rebar_measure.budget) from the runs in the last section. "
+        "Do not edit by hand.",
         "",
-        f"Every figure is referred to the bolometer through {SENSITIVITY * 1e3:g} mV/K "
-        f"({BIAS_CURRENT * 1e6:g} uA times {TCR * 100:g} %/K times {BOLOMETER_OHMS / 1e3:g} kohm). "
-        f"The gain items are taken on a {scene_k:g} K scene.",
+        "Every item is an error of the bolometer temperature difference, in kelvin. The bolometers follow "
+        f"the die, R(T) = {BOLOMETER_OHMS / 1e3:g} kohm exp({TCR:g} (T - {BOLOMETER_CELSIUS:g} C)), so the "
+        f"responsivity at {BIAS_CURRENT * 1e6:g} uA is {BIAS_CURRENT * 1e6:g} uA times {abs(TCR) * 100:g} %/K "
+        "times R(T), and each item is referred through the responsivity at its own die temperature. "
+        f"Items at {hot:g} C are listed apart, because there a millivolt is "
+        f"{1e-3 / responsivity(hot):.2g} K.",
         "",
-        "| Item | Figure | mK | Source |",
+        "| Die | Bolometer | Responsivity | Linear span |",
         "|---|---|---|---|",
     ]
-    for name, item in items.items():
-        label = LABELS.get(name, name)
-        lines.append(f"| {label} | {item.figure:.4g} {item.unit} | {item.kelvin * 1e3:.4g} | {item.source} |")
+    for celsius in sorted(set(temperatures) | {low, high}):
+        span = 1e-3 * facts["input_range_mv"] / responsivity(celsius)
+        lines.append(f"| {celsius:g} C | {resistance(celsius) / 1e3:.3g} kohm | "
+                     f"{1e3 * responsivity(celsius):.3g} mV/K | {span:.3g} K |")
+
     lines += [
         "",
-        "The noise totals hold the channel noise alone, because the bias noise is part of it. "
-        "The bolometer noise is listed for comparison and is not added to the channel.",
+        "## Input range and span",
+        "",
+        f"The transistor channel's DC transfer ({inputs.linearity}) has a slope of {facts['slope']:.4g} at zero "
+        f"and leaves that straight line by {100 * LINEARITY_LIMIT:g} % at {facts['swing_mv']:.0f} mV of "
+        f"differential output. Less the worst three-sigma offset ({facts['worst_offset_mv']:.3g} mV), the input "
+        f"range is +-{facts['input_range_mv']:.1f} mV between the bolometer pins. At {coldest:g} C that is "
+        f"{facts['linear_span_k']:.3g} K, and the gain items below are taken on {span_words}, "
+        f"{facts['span_k']:.3g} K. A larger span is refused.",
     ]
+
+    for title, kinds in SECTIONS:
+        lines += ["", f"## {title}", ""]
+        if title.startswith("Before"):
+            lines += [
+                "Without calibration the offset and the gain error stand as they are. The gain error is "
+                "the worst of every mismatch sample at every corner and both supply ends at that "
+                "temperature, taken on the span.",
+                "",
+            ]
+        if title.startswith("After"):
+            rates = []
+            for name, value in facts.items():
+                if name.startswith("gain_drift_") and name.endswith("_mdb_per_k"):
+                    key = name[len("gain_drift_"):-len("_mdb_per_k")]
+                    rates.append((key, value, facts[f"gain_supply_{key}_db_per_v"]))
+            lines += [
+                f"The channel is calibrated once, at {CALIBRATION_CELSIUS:g} C and {CALIBRATION_VDD:g} V, for "
+                "offset and gain. What is left is the drift from there to the die temperature in use, "
+                f"which for a worn device we take as {low:g} to {high:g} C, and to any supply in the specified "
+                "range. The ends of the specified temperature range are listed as well.",
+                "",
+                "| Die | Gain drift from the calibration point | Gain against supply |",
+                "|---|---|---|",
+            ]
+            for key, per_kelvin, per_volt in rates:
+                lines.append(f"| {result.keys[key]:g} C | {per_kelvin:.3g} mdB/K | {per_volt:.3g} dB/V |")
+            lines += [
+                "",
+                f"The offset drift of each of {facts['offset_drift_samples']:.0f} mismatch samples is taken "
+                "between the two offset corners that differ in temperature alone, with the same seed at both. "
+                f"It is {facts['offset_drift_mean_uv_per_k']:.3g} uV/K on average with a sigma of "
+                f"{facts['offset_drift_sigma_uv_per_k']:.3g} uV/K, the largest sample "
+                f"(sample {facts['offset_drift_worst_sample']:.0f}) drifts "
+                f"{facts['offset_drift_worst_uv_per_k']:.3g} uV/K, and the budget takes the three-sigma bound "
+                f"of {facts['offset_drift_uv_per_k']:.3g} uV/K. The drift is taken as linear between "
+                "the two ends, although the share of the bias sources' mismatch follows the bolometer.",
+                "",
+            ]
+        if title == "Noise":
+            ratios = [(name, value) for name, value in facts.items()
+                      if name.startswith("noise_bandwidth_") and name.endswith("_mhz")]
+            for name, value in ratios:
+                key = name[len("noise_bandwidth_"):-len("_mhz")]
+                lines.append(
+                    f"At {result.keys[key]:g} C the noise bandwidth of the "
+                    f"recorded ac curve is {value:.3g} MHz, {facts[f'noise_bandwidth_{key}_ratio']:.3g} times "
+                    f"its -3 dB frequency of {facts[f'f3db_{key}_mhz']:.3g} MHz.")
+            lines += [
+                "",
+                f"The readout band is {BAND_START:g} to {READOUT_STOP:g} Hz: body temperature changes over seconds "
+                "to minutes, so a reading averaged over 0.1 s loses nothing, and anything slower than 10 s is "
+                "drift, which the calibration items carry. The noise is the Verilog-A model's, set at the "
+                "record's corner from block runs, and the bias sources' share is part of the channel noise. "
+                "The bolometers' own noise is listed for comparison and is not part of the channel.",
+                "",
+            ]
+        cool = [item for item in items if item.celsius != hot]
+        lines += item_table(cool, kinds)
+
+    lines += ["", f"## Hot end, {hot:g} C", ""]
+    hot_items = [item for item in items if item.celsius == hot]
+    lines += item_table(hot_items, [kind for _, kinds in SECTIONS for kind in kinds])
+
+    lines += [
+        "",
+        "## Runs",
+        "",
+        "The run folders are written by `make budget-runs`, the DC transfer by `make linearity` and the noise "
+        "records by `make noise-spectrum`, each with the circuit of the same worktree.",
+        "",
+        "| Run | Bench | Simulations | Netlist |",
+        "|---|---|---|---|",
+    ]
+    for folder, bench, runs, netlist in result.runs:
+        samples = len({run.sample for run in runs if run.sample is not None})
+        points = sorted({(run.corner, run.vdd, run.celsius) for run in runs})
+        corners = sorted({point[0] for point in points})
+        supplies = sorted({point[1] for point in points})
+        temps = sorted({point[2] for point in points})
+        mismatch = f", {samples} mismatch samples at each point" if samples else ""
+        lines.append(f"| {folder} | {bench} | {len(runs)} runs: {', '.join(corners)}, "
+                     f"{', '.join(f'{vdd:g}' for vdd in supplies)} V, "
+                     f"{', '.join(f'{temp:g}' for temp in temps)} C{mismatch} | {netlist} |")
+    lines.append(f"| {inputs.linearity} | linearity | DC transfer of the model and the transistor channel | "
+                 "transistor column from the channel with the extracted core |")
+    for path in inputs.noise:
+        lines.append(f"| {path} | noise_spectrum | input noise of the model from 0.1 Hz | Verilog-A model |")
     return "\n".join(lines) + "\n"
 
 
@@ -368,23 +943,33 @@ def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m rebar_measure.budget",
         description="Print the channel's error budget in mK at the bolometer.")
-    parser.add_argument("--run", required=True, help="signoff run folder, e.g. build/signoff/rebar")
-    parser.add_argument("--noise", required=True, help="noise record of the model noise run (CSV)")
-    parser.add_argument("--scene-k", type=float, default=SCENE_K,
-                        help=f"scene temperature span for the gain items in K (default {SCENE_K:g})")
-    parser.add_argument("--markdown", help="also write the budget as a markdown table to this file")
+    parser.add_argument("--gain", required=True, type=Path,
+                        help="signoff run of the ac bench at every corner and both supply ends, with mismatch")
+    parser.add_argument("--drift", required=True, type=Path,
+                        help="signoff run of the ac bench at tt over temperature and supply")
+    parser.add_argument("--offset", required=True, type=Path, help="signoff run of the offset bench")
+    parser.add_argument("--linearity", required=True, type=Path, help="DC transfer record of make linearity")
+    parser.add_argument("--noise", required=True, type=Path, action="append",
+                        help="noise record of make noise-spectrum, once for each corner")
+    parser.add_argument("--span-k", type=float,
+                        help="signal span in K (default: the linear span at the cold end)")
+    parser.add_argument("--markdown", type=Path, help="also write the budget as markdown to this file")
     options = parser.parse_args(argv)
+    inputs = Inputs(options.gain, options.drift, options.offset, options.linearity, options.noise,
+                    options.span_k)
 
     try:
-        items = budget(options.run, options.noise, options.scene_k)
+        result = budget(inputs)
         if options.markdown:
-            Path(options.markdown).write_text(markdown(items, options.run, options.noise, options.scene_k))
+            options.markdown.write_text(markdown(result, inputs))
     except (MeasureError, OSError) as error:
         print(f"budget: {error}", file=sys.stderr)
         return 1
 
-    for name, item in items.items():
-        print(f"{name} = {item.kelvin * 1e3:.6g}")
+    for name, value in result.facts.items():
+        print(f"{name} = {value:.6g}")
+    for name, item in result.items.items():
+        print(f"{name}_mk = {1e3 * item.kelvin:.6g}")
     return 0
 
 

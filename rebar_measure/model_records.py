@@ -14,8 +14,10 @@ from .raw import read_traces
 
 SINE = 10e3
 
-# differential output swing of the DC transfer, and the THD points in mVpp
+# differential output of the line-error figure, the DC transfer's reach past the channel's
+# clipping (the budget takes its linear range from the record), and the THD points in mVpp
 SWING = 0.3
+RECORD_SWING = 1.2
 MODEL_POINTS = [50, 100, 200, 300, 400, 500, 600]
 TRANSISTOR_POINTS = [200, 400, 600]
 
@@ -83,9 +85,9 @@ def linearity(settings):
     folder, tokens, values, card = characterise(settings)
     gain = total_gain(values)
 
-    # DC transfer over the output swing and a margin
-    span = 1.1 * SWING / (2 * gain)
-    sweep = {**tokens, "SPAN": f"{span:.6g}", "STEP": f"{span / 110:.6g}"}
+    # DC transfer out past the clipping
+    span = RECORD_SWING / (2 * gain)
+    sweep = {**tokens, "SPAN": f"{span:.6g}", "STEP": f"{span / 400:.6g}"}
     transfer = {}
     for kind in ("model", "transistor"):
         work, _ = simulate(folder, f"dc_{kind}", channel_deck("model/linearity_dc.sp", kind, sweep, card))

@@ -58,6 +58,8 @@ def plot_linearity(transfer, distortion, corner):
     line = output - error
     left.plot(output, error, label="model")
     left.plot(transistor, transistor - line, "--", label="transistors")
+    # past the clipping the transistors' error runs off the frame
+    left.set_ylim(-60, 60)
     left.set_xlabel("Differential output (mV)")
     left.set_ylabel("Error from a straight line (mV)")
     left.grid(True, linewidth=0.3)
@@ -75,7 +77,7 @@ def plot_linearity(transfer, distortion, corner):
     right.legend(fontsize=7)
     figure.suptitle(f"Linearity at {corner}", fontsize=9)
     figure.tight_layout()
-    figure.savefig(IMAGES / "linearity.png")
+    figure.savefig(IMAGES / f"linearity_{corner}.png")
 
 
 def plot_noise(spectrum, corner):
@@ -93,7 +95,7 @@ def plot_noise(spectrum, corner):
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()
-    figure.savefig(IMAGES / "noise_spectrum.png")
+    figure.savefig(IMAGES / f"noise_spectrum_{corner}.png")
 
 
 def main():

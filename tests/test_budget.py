@@ -1,4 +1,3 @@
-import csv
 import math
 
 import pytest
@@ -6,283 +5,539 @@ import pytest
 from rebar_measure import MeasureError
 from rebar_measure import budget
 
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
-THREE_SIGMA = "3sigma of 30 samples"
-
-# a small run: every gain within 0.2 dB, offsets near 1 mV, bandwidth 1 MHz at tt
-ROWS = (
-    [("gain", "tt", "26.1", "dB"), ("gain", "ss_cold", "25.9", "dB")]
-    + [("gain", corner, "26.0", "dB") for corner in CORNERS[2:]]
-    + [("bandwidth", "tt", "1.0", "MHz"), ("bandwidth", "ss_hot", "2.0", "MHz")]
-    + [("bandwidth", corner, "3.0", "MHz") for corner in ("ss_cold", "ff_cold", "ff_hot")]
-    + [("offset", f"tt, {THREE_SIGMA}", "-1.0", "mV"), ("offset", f"tt, {THREE_SIGMA}", "1.2", "mV"),
-       ("offset", f"ss_hot, {THREE_SIGMA}", "-1.1", "mV"), ("offset", f"ss_hot, {THREE_SIGMA}", "1.0", "mV")]
-    + [("gain_mismatch", "tt sample 1", "26.15", "dB"), ("gain_mismatch", "tt sample 2", "26.05", "dB")]
-    + [("gain_supply_ends", "tt vdd=1.71", "25.9", "dB"), ("gain_supply_ends", "tt vdd=1.89", "26.2", "dB")]
-)
-
-# flat record: 10 nV/rtHz from the channel, 5 nV/rtHz of it from the bias sources
-FREQUENCIES = [0.1, 1.0, 10.0, 1e2, 1e3, 1e4, 1e5, 1e6, 1e7]
-FLAT = [(f, 10e-9, 5e-9, 12e-9 if f in (10.0, 1e3) else None, 6e-9 if f in (10.0, 1e3) else None)
-        for f in FREQUENCIES]
-TITLE = "# noise run of the channel model, rebar_model.cir"
+CORNERS = {"tt": ("tt", 1.8, 27.0), "ss_cold": ("ss", 1.71, -20.0), "ss_hot": ("ss", 1.71, 85.0),
+           "ff_cold": ("ff", 1.89, -20.0), "ff_hot": ("ff", 1.89, 85.0)}
+SUPPLY_ENDS = (1.71, 1.89)
+DRIFT_TEMPERATURES = (-20.0, 15.0, 27.0, 45.0, 85.0)
 
 # hand values
-FLAT_LF_K = 7.866e-6  # 10e-9 * sqrt(9.9) / 4e-3
-GAIN_HIGH_K = 0.5925  # 10 * (10^(0.5/20) - 1)
-GAIN_LOW_K = 0.55939  # 10 * (1 - 10^(-0.5/20))
-BAND_TT_K = 3.13329e-3  # 10e-9 * sqrt(pi/2 * 1e6 - 0.1) / 4e-3
-BAND_SS_HOT_K = 4.43113e-3  # 10e-9 * sqrt(pi/2 * 2e6 - 0.1) / 4e-3
-BOLOMETER_LF_K = 1.43223e-5  # sqrt(4 * 1.380649e-23 * 300.15 * 20e3) * sqrt(9.9) / 4e-3
+RESPONSIVITY_HOT = 1.253946e-3  # 4e-3 * exp(-0.02 * 58)
+RESPONSIVITY_COLD = 10.23992e-3  # 4e-3 * exp(0.02 * 47)
+RESPONSIVITY_45 = 2.790682e-3  # 4e-3 * exp(-0.02 * 18)
 
 
-def write_run(folder, rows=ROWS):
-    spec = folder / "run" / "spec"
-    spec.mkdir(parents=True, exist_ok=True)
-    with (spec / "values.csv").open("w", newline="") as stream:
-        writer = csv.writer(stream)
-        writer.writerow(["row", "where", "value", "unit", "netlist"])
-        for row in rows:
-            writer.writerow([*row, "schematic"])
-    return folder / "run"
+# run folders as signoff leaves them
+
+def write_run(root, bench, corner, vdd=None, celsius=None, sample=None, seed=None, figures=None,
+              log="run.log", curve=None):
+    process, own_vdd, own_celsius = CORNERS[corner]
+    vdd = own_vdd if vdd is None else vdd
+    celsius = own_celsius if celsius is None else celsius
+    name = corner
+    if celsius != own_celsius:
+        name += f"_temp_{celsius:.1f}"
+    if vdd != own_vdd or bench == "ac":
+        name += f"_vdd_{vdd:g}"
+    if sample is not None:
+        name += f"_sample_{sample}"
+    folder = root / "spec" / bench / name
+    folder.mkdir(parents=True)
+    switch = 0 if sample is None else 1
+    (folder / "run.sp").write_text(
+        f"* run at {process}, {vdd:g} V, {celsius:g} C\n.param MC_MM_SWITCH={switch}\n"
+        f".option seed={sample if seed is None else seed} reltol=1e-4\n.param MC_MM_SWITCH={switch}\n")
+    (folder / "cells.spice").write_text(f"* The cells of bench {bench}\n* rebar_gain_core, extracted by Magic\n"
+                                        "* rebar_bias\n")
+    (folder / log).write_text("".join(f"{name} = {value}\n" for name, value in (figures or {}).items()))
+    if curve is not None:
+        (folder / "ac_curve.txt").write_text("".join(f" {f:.10e}  {level:.10e} \n" for f, level in curve))
+    return folder
 
 
-def write_record(path, points=FLAT, corner="tt", comments=None):
+def flat_curve(f3db=1e6):
+    """One real pole: its noise bandwidth is pi/2 times f3db."""
+    frequency = [100 * 10 ** (index / 20) for index in range(121)]
+    return [(f, 26 - 10 * math.log10(1 + (f / f3db) ** 2)) for f in frequency]
+
+
+def two_pole_curve(f0, quality, frequency=None):
+    frequency = frequency or [100 * 10 ** (index / 20) for index in range(121)]
+    return [(f, 26 - 10 * math.log10((1 - (f / f0) ** 2) ** 2 + (f / (quality * f0)) ** 2)) for f in frequency]
+
+
+def gain_figures(gain, f3db=1.0):
+    return {"gain_db": gain, "f3db_mhz": f3db}
+
+
+def write_gain_run(root, samples=None, corners=("tt", "ss_cold", "ss_hot")):
+    """Gain at every corner and supply end, with mismatch samples; all 26 dB unless given.
+
+    samples: {(corner, vdd): [gain of sample 1, gain of sample 2, ...]}
+    """
+    samples = samples or {}
+    for corner in corners:
+        for vdd in SUPPLY_ENDS:
+            write_run(root, "ac", corner, vdd=vdd, figures=gain_figures(26.0), log="post.log",
+                      curve=flat_curve())
+            for number, gain in enumerate(samples.get((corner, vdd), [26.0, 26.0]), 1):
+                write_run(root, "ac", corner, vdd=vdd, sample=number, figures=gain_figures(gain), log="post.log")
+    return root
+
+
+def write_drift_run(root, gains=None, curve=None):
+    """Gain at tt over temperature and supply, 26 dB unless given as {(celsius, vdd): gain}."""
+    gains = gains or {}
+    for celsius in DRIFT_TEMPERATURES:
+        for vdd in (1.71, 1.8, 1.89):
+            at_calibration = (celsius, vdd) == (27.0, 1.8)
+            write_run(root, "ac", "tt", vdd=vdd, celsius=celsius,
+                      figures=gain_figures(gains.get((celsius, vdd), 26.0), 1.0),
+                      log="post.log", curve=(curve or flat_curve()) if at_calibration else None)
+    return root
+
+
+def write_offset_run(root, offsets=None):
+    """Offset samples in mV at tt, ss_cold and ss_hot: {corner: [sample 1, sample 2, ...]}."""
+    offsets = offsets or {"tt": [0.0, 1.0, 2.0], "ss_cold": [0.0, 1.0, 2.0], "ss_hot": [0.0, 1.0, 2.0]}
+    for corner, values in offsets.items():
+        for number, value in enumerate(values, 1):
+            write_run(root, "offset", corner, sample=number, figures={"vos_mv": value})
+    return root
+
+
+def write_linearity(path, positive=600.0, negative=600.0, corner="tt", comments=None):
+    """DC transfer of slope 20, clipped at +positive and -negative mV out."""
     if comments is None:
-        comments = [TITLE, f"# corner = {corner}"]
-    lines = comments + [",".join(budget.RECORD_COLUMNS)]
+        comments = ["# linearity record of the channel model", f"# corner = {corner}"]
+    lines = comments + [",".join(budget.LINEARITY_COLUMNS)]
+    for index in range(-80, 81):
+        x = 0.5 * index
+        y = min(max(20 * x, -negative), positive)
+        lines.append(f"{x:.5f},{20 * x:.4f},0.0,{y:.4f}")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+NOISE_TITLE = "# noise_spectrum record of the channel model"
+
+
+def write_noise(path, corner="tt", comments=None, points=None):
+    """Flat 10 nV/rtHz from the channel, 5 of it from the bias sources, 0.1 Hz to 10 MHz."""
+    if comments is None:
+        comments = [NOISE_TITLE, f"# corner = {corner}"]
+    if points is None:
+        points = [(0.1 * 10 ** decade, 10e-9, 5e-9, None, None) for decade in range(9)]
+    lines = comments + [",".join(budget.NOISE_COLUMNS)]
     for point in points:
         lines.append(",".join("" if cell is None else repr(cell) for cell in point))
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
-def replaced(name, new_rows, rows=ROWS):
-    return [row for row in rows if row[0] != name] + new_rows
+@pytest.fixture
+def good(tmp_path):
+    return budget.Inputs(
+        gain=write_gain_run(tmp_path / "gain"),
+        drift=write_drift_run(tmp_path / "drift"),
+        offset=write_offset_run(tmp_path / "offset"),
+        linearity=write_linearity(tmp_path / "linearity.csv"),
+        noise=[write_noise(tmp_path / "noise.csv")],
+    )
 
 
-def run_budget(tmp_path, rows=ROWS, points=FLAT, corner="tt", scene_k=budget.SCENE_K):
-    return budget.budget(write_run(tmp_path, rows), write_record(tmp_path / "noise.csv", points, corner),
-                         scene_k)
+# responsivity
+
+def test_responsivity_at_27_c_is_four_mv_per_kelvin():
+    assert budget.responsivity(27.0) == pytest.approx(4e-3, rel=1e-12)
 
 
-def test_sensitivity_is_four_mv_per_kelvin():
-    assert budget.SENSITIVITY == pytest.approx(4e-3, rel=1e-12)
+def test_responsivity_at_85_c():
+    assert budget.resistance(85.0) == pytest.approx(3134.9, rel=1e-4)
+    assert budget.responsivity(85.0) == pytest.approx(RESPONSIVITY_HOT, rel=1e-5)
 
 
-@pytest.mark.parametrize("values", [("-4.0", "3.9"), ("3.9", "-4.0")])
-def test_four_mv_offset_is_one_kelvin(tmp_path, values):
-    rows = replaced("offset", [("offset", f"tt, {THREE_SIGMA}", value, "mV") for value in values]
-                    + [("offset", f"ss_hot, {THREE_SIGMA}", "-1.5", "mV")])
-    item = run_budget(tmp_path, rows)["offset_mk"]
-
-    assert item.kelvin * 1e3 == 1000.0
-    assert item.figure == -4.0
+def test_responsivity_at_minus_20_c():
+    assert budget.resistance(-20.0) == pytest.approx(25599.8, rel=1e-4)
+    assert budget.responsivity(-20.0) == pytest.approx(RESPONSIVITY_COLD, rel=1e-5)
 
 
-def test_flat_noise_over_low_band():
-    rms = budget.integrated_rms([0.1, 1.0, 10.0], [10e-9] * 3, 0.1, 10.0)
+def test_offset_is_referred_at_its_own_temperature(good):
+    # samples 0, 1 and 2 mV: mean 1, sigma 1, so the bound is +4 mV at every corner
+    items = budget.budget(good).items
 
-    assert rms / budget.SENSITIVITY == pytest.approx(FLAT_LF_K, rel=1e-3)
-
-
-def test_one_over_f_noise():
-    # vn^2 = K/f integrates to K ln(stop/start), here through five points
-    power = 1e-16
-    frequency = [0.1, 0.3, 1.0, 3.0, 10.0]
-    density = [math.sqrt(power / f) for f in frequency]
-
-    assert budget.integrated_rms(frequency, density, 0.1, 10.0) == pytest.approx(
-        math.sqrt(power * math.log(100)), rel=1e-9)
-    assert budget.integrated_rms(frequency, density, 0.2, 5.0) == pytest.approx(
-        math.sqrt(power * math.log(25)), rel=1e-9)
+    assert items["offset_tt"].kelvin == pytest.approx(4e-3 / 4e-3, rel=1e-6)
+    assert items["offset_ss_hot"].kelvin == pytest.approx(4e-3 / RESPONSIVITY_HOT, rel=1e-5)
+    assert items["offset_ss_cold"].kelvin == pytest.approx(4e-3 / RESPONSIVITY_COLD, rel=1e-5)
+    assert items["offset_ss_hot"].figure == pytest.approx(4.0)
 
 
-def test_rising_noise():
-    # vn^2 = K f^2 integrates to K (stop^3 - start^3) / 3
-    power = 1e-18
-    frequency = [0.1, 1.0, 10.0]
-    density = [math.sqrt(power) * f for f in frequency]
+@pytest.mark.parametrize("values, bound", [([0.0, -1.0, -2.0], -4.0), ([-2.0, 0.0, 1.0], -4.9159)])
+def test_offset_bound_keeps_the_larger_side(good, values, bound):
+    write_offset_run_over(good, {"tt": values, "ss_cold": [0.0, 0.1, 0.2], "ss_hot": [0.0, 0.1, 0.2]})
+    item = budget.budget(good).items["offset_tt"]
 
-    assert budget.integrated_rms(frequency, density, 0.1, 10.0) == pytest.approx(
-        math.sqrt(power * (10.0**3 - 0.1**3) / 3), rel=1e-9)
-
-
-def test_noise_items_from_record(tmp_path):
-    items = run_budget(tmp_path)
-
-    assert items["noise_lf_mk"].kelvin == pytest.approx(FLAT_LF_K, rel=1e-3)
-    assert items["bias_noise_lf_mk"].kelvin == pytest.approx(FLAT_LF_K / 2, rel=1e-3)
-    assert items["noise_band_mk"].kelvin == pytest.approx(BAND_TT_K, rel=1e-4)
-    assert items["bias_noise_band_mk"].kelvin == pytest.approx(BAND_TT_K / 2, rel=1e-4)
+    assert item.figure == pytest.approx(bound, rel=1e-4)
+    assert item.kelvin == pytest.approx(abs(bound) / 4.0, rel=1e-4)
 
 
-def test_noise_totals_hold_the_channel_alone(tmp_path):
-    items = run_budget(tmp_path)
-
-    assert items["noise_total_lf_mk"].kelvin == items["noise_lf_mk"].kelvin
-    assert items["noise_total_band_mk"].kelvin == items["noise_band_mk"].kelvin
+def write_offset_run_over(inputs, offsets):
+    folder = inputs.offset.parent / "offset_again"
+    inputs.offset = write_offset_run(folder, offsets)
 
 
-@pytest.mark.parametrize("corner, expected", [("tt", BAND_TT_K), ("ss_hot", BAND_SS_HOT_K)])
-def test_readout_band_at_record_corner(tmp_path, corner, expected):
-    items = run_budget(tmp_path, corner=corner)
+# linear range and span
 
-    assert items["noise_band_mk"].kelvin == pytest.approx(expected, rel=1e-4)
+@pytest.mark.parametrize("positive, negative", [(600.0, 500.0), (500.0, 600.0)])
+def test_linear_swing_takes_the_smaller_side(tmp_path, positive, negative):
+    record = budget.read_linearity(write_linearity(tmp_path / "linearity.csv", positive, negative))
 
-
-@pytest.mark.parametrize("delta, expected", [("26.5", GAIN_HIGH_K), ("25.5", GAIN_LOW_K)])
-@pytest.mark.parametrize("first", [True, False])
-def test_gain_box(tmp_path, delta, expected, first):
-    worst = [("gain_supply_ends", "ff_hot vdd=1.71", delta, "dB")]
-    others = [row for row in ROWS if row[0] == "gain_supply_ends"]
-    ends = worst + others if first else others + worst
-    item = run_budget(tmp_path, replaced("gain_supply_ends", ends))["gain_box_mk"]
-
-    assert item.kelvin == pytest.approx(expected, rel=1e-4)
-    assert "ff_hot vdd=1.71" in item.source
+    assert record.slope == pytest.approx(20.0, rel=1e-9)
+    assert record.swing_mv == pytest.approx(500.0, rel=1e-6)
 
 
-def test_gain_box_ranks_in_kelvin(tmp_path):
-    # +0.49 dB costs 0.5803 K, more than -0.5 dB at 0.5594 K
-    ends = [("gain_supply_ends", "tt vdd=1.71", "25.5", "dB"),
-            ("gain_supply_ends", "tt vdd=1.89", "26.49", "dB")]
-    item = run_budget(tmp_path, replaced("gain_supply_ends", ends))["gain_box_mk"]
+def test_linear_swing_ends_at_the_limit():
+    # y = 20 x (1 - (x/20)^4) leaves its line by 5 % at x = 20 * 0.05^0.25 = 9.457 mV
+    inputs = [0.25 * index for index in range(-60, 61)]
+    outputs = [20 * x * (1 - (x / 20) ** 4) for x in inputs]
+    slope, swing, _ = budget.linear_swing(inputs, outputs)
 
-    assert item.kelvin == pytest.approx(0.58035, rel=1e-4)
-
-
-def test_gain_box_scales_with_scene(tmp_path):
-    ends = [("gain_supply_ends", "tt vdd=1.71", "26.5", "dB")]
-    item = run_budget(tmp_path, replaced("gain_supply_ends", ends), scene_k=20.0)["gain_box_mk"]
-
-    assert item.kelvin == pytest.approx(2 * GAIN_HIGH_K, rel=1e-4)
+    assert slope == pytest.approx(20.0, rel=1e-4)
+    assert swing == pytest.approx(20 * 20 * 0.05 ** 0.25 * 0.95, rel=2e-3)
 
 
-@pytest.mark.parametrize("samples", [("25.5", "25.2"), ("25.2", "25.5")])
-def test_gain_mismatch_against_own_corner(tmp_path, samples):
-    # ss_hot sits at 25 dB, so 25.5 dB is +0.5 dB there and -0.5 dB against 26 dB
-    rows = [row for row in ROWS if not (row[0] == "gain" and row[1] == "ss_hot")]
-    rows.append(("gain", "ss_hot", "25.0", "dB"))
-    rows += [("gain_mismatch", f"ss_hot sample {number}", value, "dB")
-             for number, value in enumerate(samples, 1)]
-    item = run_budget(tmp_path, rows)["gain_mismatch_mk"]
-
-    assert item.kelvin == pytest.approx(GAIN_HIGH_K, rel=1e-4)
-    assert item.figure == pytest.approx(0.5)
+def test_linear_swing_needs_the_end_of_the_range():
+    inputs = [0.5 * index for index in range(-40, 41)]
+    with pytest.raises(MeasureError, match="does not show where"):
+        budget.linear_swing(inputs, [20 * x for x in inputs])
 
 
-def test_bolometer_noise(tmp_path):
-    items = run_budget(tmp_path)
+def test_linear_span_is_the_cold_end(good):
+    # 600 mV / 20 = 30 mV, less the 4 mV offset, through 10.24 mV/K
+    facts = budget.budget(good).facts
 
-    assert items["bolometer_lf_mk"].kelvin == pytest.approx(BOLOMETER_LF_K, rel=1e-4)
-    band = BOLOMETER_LF_K * math.sqrt((math.pi / 2 * 1e6 - 0.1) / 9.9)
-    assert items["bolometer_band_mk"].kelvin == pytest.approx(band, rel=1e-4)
-
-
-def test_bolometer_noise_at_cold_corner(tmp_path):
-    items = run_budget(tmp_path, corner="ss_cold")
-
-    cold = BOLOMETER_LF_K * math.sqrt(253.15 / 300.15)
-    assert items["bolometer_lf_mk"].kelvin == pytest.approx(cold, rel=1e-4)
+    assert facts["input_range_mv"] == pytest.approx(26.0, rel=1e-6)
+    assert facts["linear_span_k"] == pytest.approx(26e-3 / RESPONSIVITY_COLD, rel=1e-5)
+    assert facts["span_k"] == facts["linear_span_k"]
+    assert facts["linear_span_t85_k"] == pytest.approx(26e-3 / RESPONSIVITY_HOT, rel=1e-5)
 
 
-def test_command_line(tmp_path, run_post):
-    run = write_run(tmp_path)
-    record = write_record(tmp_path / "noise.csv")
+def test_span_beyond_the_linear_range_is_refused(good):
+    good.span_k = 2.55  # the linear span is 2.539 K
+    with pytest.raises(MeasureError, match="beyond the linear range"):
+        budget.budget(good)
+
+
+def test_span_inside_the_linear_range_is_taken(good):
+    good.span_k = 2.5
+    assert budget.budget(good).facts["span_k"] == 2.5
+
+
+# noise bandwidth
+
+def test_noise_bandwidth_of_two_real_poles():
+    # |H|^2 = 1 / ((1 + (f/f1)^2) (1 + (f/f2)^2)) integrates to pi/2 f1 f2 / (f1 + f2)
+    frequency = [100 * 10 ** (index / 20) for index in range(121)]
+    curve = [26 - 10 * math.log10((1 + (f / 1e6) ** 2) * (1 + (f / 4e6) ** 2)) for f in frequency]
+
+    assert budget.noise_bandwidth(frequency, curve) == pytest.approx(math.pi / 2 * 0.8e6, rel=2e-3)
+
+
+def test_noise_bandwidth_of_a_peaking_pair():
+    # a pole pair of quality 1 peaks by 1.25 dB and integrates to pi/2 f0 Q
+    frequency, curve = zip(*two_pole_curve(2e6, 1.0))
+
+    assert budget.noise_bandwidth(list(frequency), list(curve)) == pytest.approx(math.pi * 1e6, rel=5e-3)
+
+
+def test_noise_bandwidth_carries_on_past_the_curve():
+    # one pole at 1 MHz, recorded to 10 MHz: pi/2 MHz in all, atan(10) MHz of it inside the curve
+    frequency = [1e3 * 10 ** (index / 20) for index in range(81)]
+    curve = [26 - 10 * math.log10(1 + (f / 1e6) ** 2) for f in frequency]
+
+    assert budget.noise_bandwidth(frequency, curve) == pytest.approx(math.pi / 2 * 1e6, rel=2e-3)
+
+
+def test_noise_bandwidth_needs_a_falling_end():
+    frequency = [10 ** (index / 10) for index in range(20, 60)]
+    with pytest.raises(MeasureError, match="too slowly"):
+        budget.noise_bandwidth(frequency, [26 - 10 * math.log10(1 + f / 1e4) for f in frequency])
+
+
+def test_wide_noise_runs_to_the_noise_bandwidth(good):
+    # a Butterworth pair at 1 MHz has a noise bandwidth of pi/(2 sqrt 2) MHz, not pi/2 MHz
+    good.drift = write_drift_run(good.drift.parent / "drift_again", curve=two_pole_curve(1e6, 1 / math.sqrt(2)))
+    result = budget.budget(good)
+    bandwidth = math.pi / (2 * math.sqrt(2)) * 1e6
+
+    assert result.facts["noise_bandwidth_t27_mhz"] == pytest.approx(bandwidth / 1e6, rel=5e-3)
+    assert result.items["noise_wide_t27"].kelvin == pytest.approx(
+        10e-9 * math.sqrt(bandwidth) / 4e-3, rel=5e-3)
+    assert result.items["bias_noise_wide_t27"].kelvin == pytest.approx(
+        5e-9 * math.sqrt(bandwidth) / 4e-3, rel=5e-3)
+
+
+def test_readout_band_noise(good):
+    items = budget.budget(good).items
+
+    assert items["noise_readout_t27"].kelvin == pytest.approx(10e-9 * math.sqrt(9.9) / 4e-3, rel=1e-6)
+    bolometer = math.sqrt(4 * 1.380649e-23 * 300.15 * 20e3 * 9.9) / 4e-3
+    assert items["bolometer_readout_t27"].kelvin == pytest.approx(bolometer, rel=1e-6)
+
+
+def test_noise_record_at_the_hot_corner(good, tmp_path):
+    # the ss_hot record takes its bandwidth from the ss_hot run at 1.71 V
+    good.noise = [write_noise(tmp_path / "hot.csv", corner="ss_hot")]
+    items = budget.budget(good).items
+
+    assert items["noise_readout_t85"].kelvin == pytest.approx(
+        10e-9 * math.sqrt(9.9) / RESPONSIVITY_HOT, rel=1e-5)
+    hot = math.sqrt(4 * 1.380649e-23 * 358.15 * 2 * 3134.9 * 9.9) / RESPONSIVITY_HOT
+    assert items["bolometer_readout_t85"].kelvin == pytest.approx(hot, rel=1e-4)
+
+
+# gain per sample over the box
+
+def gain_kelvin(delta_db, span):
+    return span * abs(10 ** (delta_db / 20) - 1)
+
+
+@pytest.mark.parametrize("first, second", [((26.2, 25.9), (26.0, 26.4)), ((26.0, 26.4), (26.2, 25.9))])
+def test_gain_item_is_the_worst_sample_at_one_point(good, first, second):
+    # the worst is one sample at one supply end, +0.4 dB; box and mismatch are not added
+    samples = {("tt", 1.71): [first[0], second[0]], ("tt", 1.89): [first[1], second[1]]}
+    good.gain = write_gain_run(good.gain.parent / "gain_again", samples)
+    result = budget.budget(good)
+    item = result.items["gain_t27"]
+
+    assert item.figure == pytest.approx(0.4)
+    assert item.kelvin == pytest.approx(gain_kelvin(0.4, result.facts["span_k"]), rel=1e-9)
+    assert "tt_vdd_1.89_sample_" in item.source
+
+
+@pytest.mark.parametrize("order", [(26.49, 25.5), (25.5, 26.49)])
+def test_gain_item_ranks_in_kelvin(good, order):
+    # +0.49 dB is 5.80 % high, -0.5 dB is 5.59 % low
+    samples = {("ss_cold", 1.71): list(order)}
+    good.gain = write_gain_run(good.gain.parent / "gain_again", samples)
+    result = budget.budget(good)
+    item = result.items["gain_tm20"]
+
+    assert item.figure == pytest.approx(0.49)
+    assert item.kelvin == pytest.approx(0.058034 * result.facts["span_k"], rel=1e-4)
+
+
+def test_gain_items_stay_at_their_temperature(good):
+    samples = {("ss_hot", 1.89): [25.0, 26.0]}
+    good.gain = write_gain_run(good.gain.parent / "gain_again", samples)
+    items = budget.budget(good).items
+
+    assert items["gain_t85"].figure == pytest.approx(-1.0)
+    assert items["gain_tm20"].figure == 0.0 and items["gain_t27"].figure == 0.0
+
+
+def test_gain_samples_need_one_seed_each(good):
+    write_run(good.gain, "ac", "ff_hot", vdd=1.71, sample=1, seed=1, figures=gain_figures(26.0), log="post.log")
+    write_run(good.gain, "ac", "ff_hot", vdd=1.71, sample=2, seed=7, figures=gain_figures(26.0), log="post.log")
+    with pytest.raises(MeasureError, match="sample 2"):
+        budget.budget(good)
+
+
+# gain drift after calibration
+
+@pytest.mark.parametrize("low, high", [(25.9, 26.099), (26.099, 25.9)])
+def test_gain_drift_at_45_c(good, low, high):
+    # 45 C at 1.71 and 1.89 V against 26 dB at 27 C and 1.8 V: +0.099 dB is 1.146 % high and
+    # -0.1 dB 1.145 % low, so the high end wins in kelvin
+    gains = {(45.0, 1.71): low, (45.0, 1.8): 25.964, (45.0, 1.89): high}
+    good.drift = write_drift_run(good.drift.parent / "drift_again", gains)
+    result = budget.budget(good)
+
+    assert result.facts["gain_drift_t45_mdb_per_k"] == pytest.approx(-2.0, rel=1e-6)
+    assert result.facts["gain_supply_t45_db_per_v"] == pytest.approx((high - low) / 0.18, rel=1e-6)
+    assert result.items["gain_drift_t45"].figure == pytest.approx(0.099)
+    assert result.items["gain_drift_t45"].kelvin == pytest.approx(
+        gain_kelvin(0.099, result.facts["span_k"]), rel=1e-9)
+
+
+def test_gain_drift_needs_the_die_span_ends(good):
+    good.die_span = (10.0, 45.0)
+    with pytest.raises(MeasureError, match="10 C"):
+        budget.budget(good)
+
+
+# offset drift from same-seed samples
+
+def drift_offsets(drifts, cold=(1.0, -0.5, 0.25)):
+    """Cold and hot samples whose drifts over 105 K are the given uV/K."""
+    hot = [value + 105e-3 * drift for value, drift in zip(cold, drifts)]
+    return {"tt": [0.0, 1.0, 2.0], "ss_cold": list(cold), "ss_hot": hot}
+
+
+@pytest.mark.parametrize("drifts", [(1.0, 2.0, 6.0), (6.0, 1.0, 2.0)])
+def test_offset_drift_from_same_seed_samples(good, drifts):
+    # drifts 1, 2 and 6 uV/K: mean 3, sigma sqrt 7, bound 3 + 3 sqrt 7 = 10.94 uV/K
+    write_offset_run_over(good, drift_offsets(drifts))
+    result = budget.budget(good)
+    bound = 3 + 3 * math.sqrt(7)
+
+    assert result.facts["offset_drift_uv_per_k"] == pytest.approx(bound, rel=1e-6)
+    assert result.facts["offset_drift_worst_uv_per_k"] == pytest.approx(6.0, rel=1e-6)
+    assert result.facts["offset_drift_worst_sample"] == drifts.index(6.0) + 1
+    assert result.items["offset_drift_t45"].kelvin == pytest.approx(
+        bound * 18e-6 / RESPONSIVITY_45, rel=1e-5)
+    assert result.items["offset_drift_t85"].kelvin == pytest.approx(
+        bound * 58e-6 / RESPONSIVITY_HOT, rel=1e-5)
+
+
+def test_offset_drift_keeps_its_sign(good):
+    # hot below cold: the drift is negative, and its bound is the negative side
+    write_offset_run_over(good, drift_offsets((-1.0, -2.0, -6.0)))
+    result = budget.budget(good)
+
+    assert result.facts["offset_drift_uv_per_k"] == pytest.approx(-(3 + 3 * math.sqrt(7)), rel=1e-6)
+    assert result.items["offset_drift_t15"].kelvin == pytest.approx(
+        (3 + 3 * math.sqrt(7)) * 12e-6 / budget.responsivity(15.0), rel=1e-6)
+
+
+def test_offset_drift_needs_the_same_seed(good):
+    write_offset_run_over(good, drift_offsets((1.0, 2.0, 6.0)))
+    deck = good.offset / "spec" / "offset" / "ss_hot_sample_2" / "run.sp"
+    deck.write_text(deck.read_text().replace("seed=2", "seed=5"))
+    with pytest.raises(MeasureError, match="sample 2 ran with seeds"):
+        budget.budget(good)
+
+
+def test_offset_drift_needs_every_sample_at_both_ends(good):
+    offsets = drift_offsets((1.0, 2.0, 6.0))
+    offsets["ss_hot"] = offsets["ss_hot"][:2]
+    write_offset_run_over(good, offsets)
+    with pytest.raises(MeasureError, match="sample 3 has no run"):
+        budget.budget(good)
+
+
+# report and command line
+
+def test_markdown_names_its_runs(good):
+    result = budget.budget(good)
+    text = budget.markdown(result, good)
+
+    assert "Generated by `make budget`" in text
+    assert "## Hot end, 85 C" in text
+    assert str(good.gain) in text and str(good.offset) in text and str(good.linearity) in text
+    assert "rebar_gain_core extracted, the rest schematic" in text
+    assert "Verilog-A model" in text
+
+
+def arguments(inputs):
+    words = ["--gain", str(inputs.gain), "--drift", str(inputs.drift), "--offset", str(inputs.offset),
+             "--linearity", str(inputs.linearity)]
+    for path in inputs.noise:
+        words += ["--noise", str(path)]
+    return words
+
+
+def test_command_line(good, run_post, tmp_path):
     table = tmp_path / "budget.md"
-    result = run_post("budget", None, "--run", str(run), "--noise", str(record),
-                      "--markdown", str(table))
+    result = run_post("budget", None, *arguments(good), "--markdown", str(table))
 
     assert result.returncode == 0, result.stderr
-    assert list(result.figures) == [
-        "offset_mk", "noise_lf_mk", "noise_band_mk", "gain_box_mk", "gain_mismatch_mk",
-        "bias_noise_lf_mk", "bias_noise_band_mk", "noise_total_lf_mk", "noise_total_band_mk",
-        "bolometer_lf_mk", "bolometer_band_mk"]
-    assert result.figures["offset_mk"] == pytest.approx(300.0, rel=1e-5)
-    assert result.figures["noise_lf_mk"] == pytest.approx(FLAT_LF_K * 1e3, rel=1e-3)
-
-    text = table.read_text()
-    assert "| Untrimmed offset, 3 sigma | 1.2 mV | 300 |" in text
-    assert str(run) in text
-    assert TITLE.lstrip("# ") in text
+    assert result.figures["offset_ss_hot_mk"] == pytest.approx(1e3 * 4e-3 / RESPONSIVITY_HOT, rel=1e-5)
+    assert result.figures["span_k"] == pytest.approx(26e-3 / RESPONSIVITY_COLD, rel=1e-5)
+    assert table.read_text().startswith("# Error budget at the bolometer")
 
 
-# each case breaks the good run or record in one way
-def no_values(run, record):
-    (run / "spec" / "values.csv").unlink()
+# each case breaks the good inputs in one way
+
+def no_offset_run(inputs):
+    inputs.offset = inputs.offset.parent / "absent"
 
 
-def no_bandwidth(run, record):
-    write_run(run.parent, [row for row in ROWS if row[0] != "bandwidth"])
+def garbled_offset(inputs):
+    log = inputs.offset / "spec" / "offset" / "ss_hot_sample_2" / "run.log"
+    log.write_text("vos_mv = 1.2x\n")
 
 
-def garbled_gain(run, record):
-    write_run(run.parent, replaced("gain", [("gain", "tt", "26.0x", "dB")]))
+def offset_printed_twice(inputs):
+    log = inputs.offset / "spec" / "offset" / "tt_sample_1" / "run.log"
+    log.write_text("vos_mv = 0.1\nvos_mv = 0.2\n")
 
 
-def offset_in_volts(run, record):
-    write_run(run.parent, replaced("offset", [("offset", f"tt, {THREE_SIGMA}", "0.001", "V")]))
+def no_gain_figure(inputs):
+    (inputs.gain / "spec" / "ac" / "tt_vdd_1.71_sample_1" / "post.log").write_text("f3db_mhz = 1.0\n")
 
 
-def no_corner_line(run, record):
-    write_record(record, comments=[TITLE])
+def no_deck_header(inputs):
+    deck = inputs.gain / "spec" / "ac" / "tt_vdd_1.89_sample_2" / "run.sp"
+    deck.write_text("\n".join(deck.read_text().splitlines()[1:]) + "\n")
 
 
-def short_of_ten_hz(run, record):
-    write_record(record, [point for point in FLAT if point[0] < 10.0] + [(5.0, 10e-9, 5e-9, None, None)])
+def no_cells(inputs):
+    (inputs.drift / "spec" / "ac" / "tt_temp_85.0_vdd_1.71" / "cells.spice").unlink()
 
 
-def falling_frequency(run, record):
-    points = list(FLAT)
-    points[2], points[3] = points[3], points[2]
-    write_record(record, points)
+def no_curve(inputs):
+    (inputs.drift / "spec" / "ac" / "tt_vdd_1.8" / "ac_curve.txt").unlink()
 
 
-def empty_model_cell(run, record):
-    points = list(FLAT)
-    points[4] = (1e3, None, 5e-9, None, None)
-    write_record(record, points)
+def garbled_curve(inputs):
+    path = inputs.drift / "spec" / "ac" / "tt_vdd_1.8" / "ac_curve.txt"
+    lines = path.read_text().splitlines()
+    lines[40] = " 1.0e+04  nan"
+    path.write_text("\n".join(lines) + "\n")
+
+
+def no_calibration_run(inputs):
+    folder = inputs.drift / "spec" / "ac" / "tt_vdd_1.8"
+    for path in folder.iterdir():
+        path.unlink()
+    folder.rmdir()
+
+
+def garbled_linearity(inputs):
+    text = inputs.linearity.read_text().replace("20.0000,0.0,20.0000", "20.0000,0.0,2O.0000")
+    inputs.linearity.write_text(text)
+
+
+def no_linearity_corner(inputs):
+    write_linearity(inputs.linearity, comments=["# linearity record"])
+
+
+def no_noise_record(inputs):
+    inputs.noise = [inputs.noise[0].parent / "absent.csv"]
+
+
+def unknown_noise_corner(inputs):
+    write_noise(inputs.noise[0], corner="tt_warm")
+
+
+def empty_model_cell(inputs):
+    points = [(0.1 * 10 ** decade, 10e-9, 5e-9, None, None) for decade in range(9)]
+    points[2] = (10.0, None, 5e-9, None, None)
+    write_noise(inputs.noise[0], points=points)
+
+
+def unknown_corner_folder(inputs):
+    write_run(inputs.offset, "offset", "tt", sample=4, figures={"vos_mv": 0.5})
+    (inputs.offset / "spec" / "offset" / "tt_sample_4").rename(inputs.offset / "spec" / "offset" / "hot_sample_4")
 
 
 FAILURES = {
-    no_values: "values.csv",
-    no_bandwidth: "bandwidth",
-    garbled_gain: "26.0x",
-    offset_in_volts: "offset",
-    no_corner_line: "corner",
-    short_of_ten_hz: "outside the record",
-    falling_frequency: "does not rise",
+    no_offset_run: "no such folder",
+    garbled_offset: "1.2x",
+    offset_printed_twice: "2 'vos_mv = ' lines",
+    no_gain_figure: "no 'gain_db = ' lines",
+    no_deck_header: "run at",
+    no_cells: "cells.spice",
+    no_curve: "ac_curve.txt",
+    garbled_curve: "nan",
+    no_calibration_run: "calibration point",
+    garbled_linearity: "2O.0000",
+    no_linearity_corner: "corner",
+    no_noise_record: "absent.csv",
+    unknown_noise_corner: "tt_warm",
     empty_model_cell: "model_vn",
+    unknown_corner_folder: "no known corner",
 }
 
 
 @pytest.mark.parametrize("breaks", list(FAILURES), ids=lambda case: case.__name__)
-def test_bad_input_fails(tmp_path, run_post, breaks):
-    run = write_run(tmp_path)
-    record = write_record(tmp_path / "noise.csv")
-    breaks(run, record)
+def test_bad_input_fails(good, run_post, breaks):
+    breaks(good)
 
     with pytest.raises(MeasureError, match=FAILURES[breaks]):
-        budget.budget(run, record)
+        budget.budget(good)
 
-    result = run_post("budget", None, "--run", str(run), "--noise", str(record))
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert FAILURES[breaks] in result.stderr
-
-
-def test_values_errors_name_file_and_row(tmp_path):
-    run = write_run(tmp_path, replaced("gain", [("gain", "tt", "26.0x", "dB")]))
-
-    with pytest.raises(MeasureError, match=r"values\.csv:\d+: gain at 'tt'"):
-        budget.budget(run, write_record(tmp_path / "noise.csv"))
-
-
-def test_missing_record_fails(tmp_path, run_post):
-    run = write_run(tmp_path)
-    result = run_post("budget", None, "--run", str(run), "--noise", str(tmp_path / "absent.csv"))
-
+    result = run_post("budget", None, *arguments(good))
     assert result.returncode == 1
     assert result.stdout == ""
-    assert "absent.csv" in result.stderr
+    assert FAILURES[breaks] in result.stderr
