@@ -225,6 +225,11 @@ def device_power(table, blocks):
 
 # block runs
 
+def input_offset(gp, gn, gain):
+    """The model's vos, which it adds at its input, from the stage's output offset gp - gn."""
+    return (gp - gn) / gain
+
+
 def gain_stage(folder, tokens):
     template = (BLOCK_DECKS / "gain_stage.sp").read_text()
     work, log = simulate(folder, "gain_stage", fill(template, tokens))
@@ -238,7 +243,7 @@ def gain_stage(folder, tokens):
     amplifier = np.sqrt(power["amplifier"]) / referred[:, 1]
     bias = np.sqrt(power["bias"]) / referred[:, 1]
 
-    offset = -(figures["gp_v"] - figures["gn_v"]) / figures["gain_1k"]
+    offset = input_offset(figures["gp_v"], figures["gn_v"], figures["gain_1k"])
     inductance, capacitance = load_reactance(figures["rstage_ohm"], figures["ystage_re"],
                                              figures["ystage_im"], STAGE_PROBE)
 

@@ -61,3 +61,16 @@ def staged(tmp_path):
         return folder
 
     return stage
+
+
+@pytest.fixture(scope="session")
+def osdi(tmp_path_factory):
+    """The channel model compiled once for the session."""
+    # a missing compiler or simulator must fail the test, never skip it
+    assert shutil.which("openvaf"), "openvaf is not on PATH"
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    folder = tmp_path_factory.mktemp("model")
+    result = subprocess.run(["openvaf", str(ROOT / "model" / "rebar.va"), "-o", str(folder / "rebar.osdi")],
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return folder / "rebar.osdi"

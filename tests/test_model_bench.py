@@ -167,6 +167,48 @@ def test_parameters_fail_on_unequal_grids():
         model_bench.parameters(stage, buffer)
 
 
+# block offset
+
+@pytest.mark.parametrize("gp, gn, gain, vos", [(0.61, 0.60, 20.0, 0.5e-3), (0.60, 0.61, 20.0, -0.5e-3),
+                                               (0.61, 0.60, -20.0, -0.5e-3)])
+def test_input_offset_keeps_the_sign_of_the_stage(gp, gn, gain, vos):
+    assert model_bench.input_offset(gp, gn, gain) == pytest.approx(vos, rel=1e-9)
+
+
+@pytest.mark.parametrize("gp, gn", [(0.61, 0.60), (0.60, 0.61)])
+def test_model_repeats_the_block_offset(osdi, tmp_path, gp, gn):
+    # the model set from a stage at gp - gn = +-10 mV must sit at follow * (gp - gn) with its
+    # pins balanced
+    card = {"idd": 450e-6, "riref": 120e3, "ibolo": 20e-6, "cin": 0.0, "gain": 20.0, "cubic": 0.0,
+            "vos": model_bench.input_offset(gp, gn, 20.0), "rstage": 14e3, "lstage": 0.0,
+            "cstage": 1e-12, "follow": 0.98, "vocm": 1.27, "rout": 1.0}
+    deck = "\n".join([
+        "model offset",
+        model_bench.model_card(card).rstrip("\n"),
+        f".include {ROOT / 'model' / 'rebar_channel.spice'}",
+        "Vsup vdd 0 1.8",
+        "Iref 0 iref 10u",
+        "Ract bolo_act 0 10k",
+        "Rblind bolo_blind 0 10k",
+        "Xchan vdd 0 iref bolo_act bolo_blind outp outn rebar_channel",
+        ".control",
+        f"pre_osdi {osdi}",
+        "set num_threads=1",
+        "op",
+        "let out_mv = 1000*(v(outp)-v(outn))",
+        "let pins_mv = 1000*(v(bolo_act)-v(bolo_blind))",
+        'echo "out_mv = $&out_mv"',
+        'echo "pins_mv = $&pins_mv"',
+        ".endc",
+        ".end",
+    ]) + "\n"
+    work, log = model_bench.simulate(tmp_path, "offset", deck)
+    figures = model_bench.read_figures(log, ["out_mv", "pins_mv"])
+
+    assert figures["pins_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["out_mv"] == pytest.approx(0.98 * 1000 * (gp - gn), rel=1e-6)
+
+
 # channel decks
 
 def test_transistor_deck_takes_the_header_and_wiring():

@@ -1,5 +1,4 @@
 import math
-import shutil
 import subprocess
 
 import numpy as np
@@ -17,18 +16,6 @@ CARD = {
     "vn_white": 6e-9, "kf_flicker": 1.8e-13, "af_flicker": 0.9,
     "vb_white": 9e-9, "kb_flicker": 4e-15, "ab_flicker": 1.1,
 }
-
-
-@pytest.fixture(scope="module")
-def osdi(tmp_path_factory):
-    # a missing compiler or simulator must fail the test, never skip it
-    assert shutil.which("openvaf"), "openvaf is not on PATH"
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    folder = tmp_path_factory.mktemp("model")
-    result = subprocess.run(["openvaf", str(ROOT / "model" / "rebar.va"), "-o", str(folder / "rebar.osdi")],
-                            capture_output=True, text=True, timeout=120)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return folder / "rebar.osdi"
 
 
 def run(osdi, folder, control, card=CARD, stimulus="Vsa sa 0 dc 0 ac 0.5\nVsb sb 0 dc 0 ac -0.5"):
