@@ -95,24 +95,26 @@ noise-spectrum: venv model
 ocm: venv model
 	signoff sim $(CONFIG) idle --corner tt --at vdd=1.71,1.8,1.89 --at temp=-20,27,85 $(SIGNOFF_JOBS) --out build/ocm
 
-# runs of the error budget, outside CI: gain with mismatch at every corner and both supply
-# ends, gain at tt over temperature and supply, offset samples of the offset row
+# runs of the error budget, outside CI
 BUDGET_RUNS := build/budget
 BUDGET_TEMPS := -20,15,27,45,85
 NOISE_CORNERS := tt ss_cold ss_hot
 
+# signoff sim exits non-zero when a row is missed, which is expected off the specified points,
+# so the exit status is ignored here. make budget reads every figure and fails on any run that
+# left none.
 budget-runs: venv model
-	signoff sim $(CONFIG) ac --at vdd=1.71,1.89 $(SIGNOFF_JOBS) --out $(BUDGET_RUNS)/gain
-	signoff sim $(CONFIG) ac --corner tt --at temp=$(BUDGET_TEMPS) --at vdd=1.71,1.8,1.89 --samples 0 \
+	-signoff sim $(CONFIG) ac --at vdd=1.71,1.89 $(SIGNOFF_JOBS) --out $(BUDGET_RUNS)/gain
+	-signoff sim $(CONFIG) ac --corner tt --at temp=$(BUDGET_TEMPS) --at vdd=1.71,1.8,1.89 --samples 0 \
 	    $(SIGNOFF_JOBS) --out $(BUDGET_RUNS)/drift
-	signoff sim $(CONFIG) offset $(SIGNOFF_JOBS) --out $(BUDGET_RUNS)/offset
+	-signoff sim $(CONFIG) offset $(SIGNOFF_JOBS) --out $(BUDGET_RUNS)/offset
 
 # error budget in kelvin from the budget runs and the committed records
 budget: venv
 	$(PYTHON) -m rebar_measure.budget --gain $(BUDGET_RUNS)/gain --drift $(BUDGET_RUNS)/drift \
 	    --offset $(BUDGET_RUNS)/offset --linearity doc/records/linearity_dc_tt.csv \
 	    $(foreach corner,$(NOISE_CORNERS),--noise doc/records/noise_spectrum_$(corner).csv) \
-	    --markdown doc/error_budget.md
+	    --markdown doc/error_budget.md --datasheet doc/datasheet.md
 
 clean:
 	rm -rf build

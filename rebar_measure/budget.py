@@ -74,7 +74,7 @@ class Run:
 @dataclass
 class NoiseRecord:
     path: Path
-    title: str
+    notes: list
     corner: str
     frequency: list
     columns: dict
@@ -83,6 +83,7 @@ class NoiseRecord:
 @dataclass
 class Linearity:
     path: Path
+    notes: list
     corner: str
     slope: float
     swing_mv: float
@@ -252,6 +253,11 @@ def comment_lines(path):
     return path, lines, comments, corners[0]
 
 
+def notes(comments):
+    """A record's leading comments, less its corner line."""
+    return [line.lstrip("#").strip() for line in comments if not CORNER_LINE.match(line)]
+
+
 def parse_cell(path, number, name, text):
     try:
         value = float(text)
@@ -263,12 +269,11 @@ def parse_cell(path, number, name, text):
 
 
 def read_record(path):
-    """The model noise record: title, corner and columns in V/rtHz.
+    """The model noise record: its notes, corner and columns in V/rtHz.
 
     Transistor cells may be empty and are kept as None. Model cells must hold numbers.
     """
     path, lines, comments, corner = comment_lines(path)
-    title = lines[0].lstrip("#").strip()
 
     reader = csv.reader(lines[comments:])
     header = [name.strip() for name in next(reader, [])]
@@ -303,7 +308,7 @@ def read_record(path):
 
     if len(frequency) < 2:
         raise MeasureError(f"{path}: fewer than two frequencies")
-    return NoiseRecord(path, title, corner, frequency, columns)
+    return NoiseRecord(path, notes(lines[:comments]), corner, frequency, columns)
 
 
 def linear_swing(input_mv, output_mv, limit=LINEARITY_LIMIT):
@@ -374,14 +379,12 @@ def read_linearity(path):
         slope, swing, departure = linear_swing(inputs, outputs)
     except MeasureError as error:
         raise MeasureError(f"{path}: {error}") from None
-    return Linearity(path, corner, slope, swing, list(zip(inputs, outputs, departure)))
+    return Linearity(path, notes(lines[:comments]), corner, slope, swing, list(zip(inputs, outputs, departure)))
 
 
-def departure_at(linearity, output_mv):
-    """Largest departure from the line, in mV at the output, within +-output_mv of zero."""
-    rest = min(linearity.departure, key=lambda point: abs(point[0]))[1]
-    inside = [abs(miss) for _, out, miss in linearity.departure if abs(out - rest) <= output_mv]
-    return max(inside, default=0.0)
+def departure_at(linearity, input_mv):
+    """Largest departure from the line, in mV at the output, within +-input_mv of zero."""
+    return max((abs(miss) for x, _, miss in linearity.departure if abs(x) <= input_mv), default=0.0)
 
 
 # noise
@@ -619,6 +622,8 @@ class Budget:
     facts: dict
     items: dict
     runs: list
+    linearity: Linearity
+    records: list
     hot: float
     keys: dict
 
@@ -690,18 +695,19 @@ def budget(inputs):
         items[f"gain_{temperature_key(celsius)}"] = Item(
             "gain", delta, "dB", kelvin, celsius, f"{inputs.gain}, {run.folder.name}")
 
-    # departure from the line at the span's end, at the linearity record's temperature
-    record_celsius = corners[linearity.corner][2]
-    span_output = abs(linearity.slope) * span * 1e3 * responsivity(record_celsius)
-    miss = departure_at(linearity, span_output)
-    items[f"linearity_{temperature_key(record_celsius)}"] = Item(
-        "linearity", miss, "mV out", 1e-3 * miss / abs(linearity.slope) / responsivity(record_celsius),
-        record_celsius, f"{linearity.path}, transistor_out_mv within {span_output:.0f} mV of zero")
+    # departure from the line within the span at each temperature, all from the one record
+    for celsius in temperatures:
+        span_input = span * 1e3 * responsivity(celsius)
+        miss = departure_at(linearity, span_input)
+        items[f"linearity_{temperature_key(celsius)}"] = Item(
+            "linearity", miss, "mV out", 1e-3 * miss / abs(linearity.slope) / responsivity(celsius),
+            celsius, f"{linearity.path} ({linearity.corner}), transistor_out_mv within {span_input:.3g} mV "
+            "of zero at the input")
 
     # after a one-point calibration: gain drift at the calibration corner's process
     process = corner_process(corners, CALIBRATION_CELSIUS, CALIBRATION_VDD)
     table = drift_table(drift_runs, process)
-    drift_temperatures = sorted({coldest, low, high, max(temperatures)})
+    drift_temperatures = sorted({coldest, low, CALIBRATION_CELSIUS, high, max(temperatures)})
     for celsius in drift_temperatures:
         per_kelvin, per_volt, residual, supply = gain_drift(table, celsius)
         key = temperature_key(celsius)
@@ -725,6 +731,8 @@ def budget(inputs):
         "offset_drift_samples": len(drifts),
     })
     for celsius in drift_temperatures:
+        if celsius == CALIBRATION_CELSIUS:
+            continue
         residual = bound * abs(celsius - CALIBRATION_CELSIUS)
         items[f"offset_drift_{temperature_key(celsius)}"] = Item(
             "offset_drift", residual, "uV", 1e-6 * abs(residual) / responsivity(celsius), celsius,
@@ -763,7 +771,7 @@ def budget(inputs):
         (inputs.offset, "offset", offset_runs, netlists(offset_runs, inputs.offset)),
     ]
     keys = {temperature_key(celsius): celsius for celsius in set(temperatures) | set(drift_temperatures)}
-    return Budget(facts, items, runs, max(temperatures), keys)
+    return Budget(facts, items, runs, linearity, records, max(temperatures), keys)
 
 
 # report
@@ -874,7 +882,9 @@ def markdown(result, inputs):
                 "|---|---|---|",
             ]
             for key, per_kelvin, per_volt in rates:
-                lines.append(f"| {result.keys[key]:g} C | {per_kelvin:.3g} mdB/K | {per_volt:.3g} dB/V |")
+                celsius = result.keys[key]
+                drift = "calibration point" if celsius == CALIBRATION_CELSIUS else f"{per_kelvin:.3g} mdB/K"
+                lines.append(f"| {celsius:g} C | {drift} | {per_volt:.3g} dB/V |")
             lines += [
                 "",
                 f"The offset drift of each of {facts['offset_drift_samples']:.0f} mismatch samples is taken "
@@ -932,11 +942,98 @@ def markdown(result, inputs):
         lines.append(f"| {folder} | {bench} | {len(runs)} runs: {', '.join(corners)}, "
                      f"{', '.join(f'{vdd:g}' for vdd in supplies)} V, "
                      f"{', '.join(f'{temp:g}' for temp in temps)} C{mismatch} | {netlist} |")
-    lines.append(f"| {inputs.linearity} | linearity | DC transfer of the model and the transistor channel | "
-                 "transistor column from the channel with the extracted core |")
-    for path in inputs.noise:
-        lines.append(f"| {path} | noise_spectrum | input noise of the model from 0.1 Hz | Verilog-A model |")
+    for record, bench in [(result.linearity, "linearity")] + [(record, "noise_spectrum") for record in result.records]:
+        lines.append(f"| {record.path} | {bench} | {record.notes[0] if record.notes else ''} | "
+                     f"{' '.join(record.notes[1:])} |")
     return "\n".join(lines) + "\n"
+
+
+DATASHEET_START = "<!-- budget summary: generated by make budget (python -m rebar_measure.budget), do not edit -->"
+DATASHEET_END = "<!-- end of budget summary -->"
+SUMMARY_ROWS = [
+    ("offset", "Untrimmed offset, 3 sigma"),
+    ("gain", "Gain error, worst sample, corners and supply ends"),
+    ("linearity", "Departure from a straight line"),
+    ("offset_drift", "Offset drift after calibration"),
+    ("gain_drift", "Gain drift after calibration"),
+    ("noise_readout", "Noise, readout band"),
+    ("noise_wide", "Noise, to the noise bandwidth"),
+]
+
+
+def summary_table(result, temperatures):
+    by_kind = {}
+    for item in result.items.values():
+        by_kind.setdefault(item.kind, {})[item.celsius] = item
+    rows = ["| Item | " + " | ".join(f"{celsius:g} C" for celsius in temperatures) + " |",
+            "|---|" + "---|" * len(temperatures),
+            "| Responsivity | " + " | ".join(f"{1e3 * responsivity(celsius):.3g} mV/K"
+                                            for celsius in temperatures) + " |",
+            "| Linear span | " + " | ".join(f"{1e-3 * result.facts['input_range_mv'] / responsivity(celsius):.3g} K"
+                                           for celsius in temperatures) + " |"]
+    for kind, label in SUMMARY_ROWS:
+        cells = []
+        for celsius in temperatures:
+            if celsius in by_kind.get(kind, {}):
+                cells.append(kelvin_text(by_kind[kind][celsius].kelvin))
+            elif kind == "offset_drift" and celsius == CALIBRATION_CELSIUS:
+                cells.append("calibrated")
+            else:
+                cells.append("not run")
+        rows.append(f"| {label} | " + " | ".join(cells) + " |")
+    return rows
+
+
+def datasheet_summary(result, inputs):
+    facts = result.facts
+    hot = result.hot
+    temperatures = sorted({item.celsius for item in result.items.values()} - {hot})
+    low, high = inputs.die_span
+    lines = [
+        DATASHEET_START,
+        "",
+        f"The input range is +-{facts['input_range_mv']:.1f} mV between the bolometer pins: the channel "
+        f"leaves its straight line by {100 * LINEARITY_LIMIT:g} % at {facts['swing_mv']:.0f} mV of "
+        f"differential output, less the worst three-sigma offset of {facts['worst_offset_mv']:.3g} mV. "
+        f"The budget's span is {facts['span_k']:.3g} K, the bolometer temperature difference that "
+        f"still fits at {min(temperatures):g} C. After a one-point calibration at {CALIBRATION_CELSIUS:g} C "
+        f"and {CALIBRATION_VDD:g} V, the gain moves {facts['gain_drift_' + temperature_key(low) + '_mdb_per_k']:.3g} "
+        f"mdB/K between {CALIBRATION_CELSIUS:g} and {low:g} C, "
+        f"{facts['gain_drift_' + temperature_key(high) + '_mdb_per_k']:.3g} mdB/K between "
+        f"{CALIBRATION_CELSIUS:g} and {high:g} C and "
+        f"{facts['gain_supply_' + temperature_key(CALIBRATION_CELSIUS) + '_db_per_v']:.3g} dB/V "
+        f"with the supply at {CALIBRATION_CELSIUS:g} C, and the offset drifts "
+        f"{facts['offset_drift_uv_per_k']:.3g} uV/K (three sigma). Errors are in kelvin of bolometer "
+        "temperature difference.",
+        "",
+    ]
+    bandwidths = sorted((celsius, facts[f"noise_bandwidth_{key}_mhz"], facts[f"noise_bandwidth_{key}_ratio"])
+                        for key, celsius in result.keys.items() if f"noise_bandwidth_{key}_mhz" in facts)
+    lines += [
+        "The noise bandwidth of the recorded ac curve is "
+        + ", ".join(f"{bandwidth:.3g} MHz at {celsius:g} C" for celsius, bandwidth, _ in bandwidths)
+        + " (" + ", ".join(f"{ratio:.3g}" for _, _, ratio in bandwidths) + " times the -3 dB frequency).",
+        "",
+    ]
+    lines += summary_table(result, temperatures)
+    lines += [
+        "",
+        f"At the hot end, {hot:g} C, a millivolt at the input is {1e-3 / responsivity(hot):.2g} K:",
+        "",
+    ]
+    lines += summary_table(result, [hot])
+    lines += ["", DATASHEET_END]
+    return lines
+
+
+def replace_summary(path, lines):
+    path = Path(path)
+    text = path.read_text()
+    if text.count(DATASHEET_START) != 1 or text.count(DATASHEET_END) != 1:
+        raise MeasureError(f"{path}: the budget summary's two marker lines are not there once each")
+    head, rest = text.split(DATASHEET_START)
+    _, tail = rest.split(DATASHEET_END)
+    path.write_text(head + "\n".join(lines) + tail)
 
 
 def main(argv=None):
@@ -954,6 +1051,7 @@ def main(argv=None):
     parser.add_argument("--span-k", type=float,
                         help="signal span in K (default: the linear span at the cold end)")
     parser.add_argument("--markdown", type=Path, help="also write the budget as markdown to this file")
+    parser.add_argument("--datasheet", type=Path, help="also replace the budget summary in this datasheet")
     options = parser.parse_args(argv)
     inputs = Inputs(options.gain, options.drift, options.offset, options.linearity, options.noise,
                     options.span_k)
@@ -962,6 +1060,8 @@ def main(argv=None):
         result = budget(inputs)
         if options.markdown:
             options.markdown.write_text(markdown(result, inputs))
+        if options.datasheet:
+            replace_summary(options.datasheet, datasheet_summary(result, inputs))
     except (MeasureError, OSError) as error:
         print(f"budget: {error}", file=sys.stderr)
         return 1

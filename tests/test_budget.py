@@ -201,6 +201,25 @@ def test_linear_swing_needs_the_end_of_the_range():
         budget.linear_swing(inputs, [20 * x for x in inputs])
 
 
+def test_departure_within_the_span(good):
+    # y = 20 x (1 - (x/20)^8) leaves its line by 5 % at 13.75 mV, so the input range is near
+    # 9.06 mV; at -20 C the last point inside is 9 mV, which departs 180 * 0.45^8 mV, and at
+    # 27 C the span stays under 3.6 mV, where it departs less than a microvolt
+    lines = ["# linearity record", "# corner = tt", ",".join(budget.LINEARITY_COLUMNS)]
+    for index in range(-60, 61):
+        x = 0.5 * index
+        lines.append(f"{x:.5f},{20 * x:.4f},0.0,{20 * x * (1 - (x / 20) ** 8):.6f}")
+    good.linearity.write_text("\n".join(lines) + "\n")
+    result = budget.budget(good)
+    items = result.items
+
+    assert result.facts["input_range_mv"] == pytest.approx(20 * 0.05 ** 0.125 * 0.95 - 4, rel=2e-3)
+    assert items["linearity_tm20"].figure == pytest.approx(180 * 0.45 ** 8, rel=1e-4)
+    assert items["linearity_tm20"].kelvin == pytest.approx(180 * 0.45 ** 8 * 1e-3 / 20 / RESPONSIVITY_COLD,
+                                                           rel=1e-4)
+    assert items["linearity_t27"].figure < 1e-3
+
+
 def test_linear_span_is_the_cold_end(good):
     # 600 mV / 20 = 30 mV, less the 4 mV offset, through 10.24 mV/K
     facts = budget.budget(good).facts
@@ -541,3 +560,25 @@ def test_bad_input_fails(good, run_post, breaks):
     assert result.returncode == 1
     assert result.stdout == ""
     assert FAILURES[breaks] in result.stderr
+
+
+def test_datasheet_summary_replaces_its_block(good, tmp_path):
+    sheet = tmp_path / "datasheet.md"
+    sheet.write_text(f"# Sheet\n\nbefore\n\n{budget.DATASHEET_START}\nold text\n{budget.DATASHEET_END}\n\nafter\n")
+    result = budget.budget(good)
+    budget.replace_summary(sheet, budget.datasheet_summary(result, good))
+    text = sheet.read_text()
+
+    assert "old text" not in text
+    assert text.startswith("# Sheet\n\nbefore\n\n") and text.endswith("\n\nafter\n")
+    assert "The input range is +-26.0 mV" in text
+    assert "At the hot end, 85 C, a millivolt at the input is 0.8 K" in text
+
+
+@pytest.mark.parametrize("text", ["no markers\n", f"{budget.DATASHEET_START}\nonly the start\n"])
+def test_datasheet_without_its_markers_fails(good, tmp_path, text):
+    sheet = tmp_path / "datasheet.md"
+    sheet.write_text(text)
+    with pytest.raises(MeasureError, match="marker"):
+        budget.replace_summary(sheet, ["summary"])
+    assert sheet.read_text() == text

@@ -4,7 +4,8 @@ REBAR amplifies the voltage difference of an active and a blind bolometer, each 
 biased at 20 uA by the channel itself, by a fixed 26 dB. The gain has no feedback network and no
 trim. It is set by device and current ratios of one PMOS type in a folded cascode with composite
 loads, whose current a common-mode servo holds at a share of the tail current. With a bolometer
-TCR of -2 %/K, one kelvin gives 4 mV at the input and about -80 mV at the output.
+TCR of -2 %/K, one kelvin gives 4 mV at the input and about -80 mV at the output at 27 C. The
+bolometers follow the die, so that figure is 10.2 mV/K at -20 C and 1.25 mV/K at 85 C.
 
 Unless another run is named, every figure comes from `signoff run signoff/rebar.toml` of
 2026-12-25 (build/signoff/rebar), whose last line read SIGNOFF PASS. In that run the gain-stage
@@ -18,7 +19,7 @@ Figures of the Verilog-A model say so. Where a range is given it spans the five 
 | Supply vdd | 1.71 to 1.89 V |
 | Temperature | -20 to 85 C |
 | Reference iref | 10 uA pushed into the pin (the pin sits at 1.11 to 1.32 V) |
-| Bolometers | 10 kohm each, from bolo_act and bolo_blind to vss |
+| Bolometers | 10 kohm each at 27 C, -2 %/K, from bolo_act and bolo_blind to vss |
 | Load | 2 pF on each of outp and outn |
 
 Corners: tt (1.8 V, 27 C), ss_cold (1.71 V, -20 C), ss_hot (1.71 V, 85 C), ff_cold (1.89 V,
@@ -105,29 +106,71 @@ with the core extracted 25.81 to 26.27 dB.
 
 ## Error budget in kelvin
 
-The channel's figures referred to the bolometer at 4 mV/K, typed out by `make budget` into
-doc/error_budget.md from the sign-off run and the model's noise record at tt
-(doc/records/noise_spectrum_tt.csv, made by `make noise-spectrum`). The gain items take a 10 K
-scene. Noise is in rms kelvin; the readout band runs from 0.1 Hz to pi/2 times the tt
-bandwidth (5.5 MHz).
+The bolometers sit on the die, so their resistance, and with it the channel's responsivity,
+follows the die temperature: 20 uA times 2 %/K times R(T) gives 10.2 mV/K at -20 C, 4 mV/K at
+27 C and 1.25 mV/K at 85 C. `make budget` refers every error to the bolometer temperature
+difference through the responsivity at its own die temperature. It writes the whole budget,
+with the run behind each figure, into doc/error_budget.md and the summary below into this
+datasheet.
 
-| Item | Figure | Kelvin |
-|---|---|---|
-| Untrimmed offset, 3 sigma | 1.71 mV at ss_hot | 429 mK |
-| Gain error over the corners and supply ends | -0.36 dB at ff_hot, 1.71 V | 409 mK |
-| Gain error from mismatch | -0.15 dB at ss_cold | 174 mK |
-| Channel noise, 0.1 to 10 Hz | 0.93 uV rms (model) | 0.23 mK |
-| Channel noise, readout band | 25.8 uV rms (model) | 6.5 mK |
-| of which the bias sources, 0.1 to 10 Hz | 0.14 uV rms (model) | 0.035 mK |
-| of which the bias sources, readout band | 21.4 uV rms (model) | 5.3 mK |
-| Bolometers' own thermal noise, 0.1 to 10 Hz | 57 nV rms | 0.014 mK |
-| Bolometers' own thermal noise, readout band | 42.7 uV rms | 10.7 mK |
+The signal span is the temperature difference that the channel passes linearly. The linear
+range is read from the transistor channel's DC transfer at tt (`make linearity`, core
+extracted). It ends where the output leaves the straight line through its slope at zero by 5 %,
+which is inside the specification's 0.5 dB gain window, and the departure within the range is a
+budget item of its own. The worst three-sigma offset is taken off that range. The responsivity is
+largest at the cold end, so the span that fits at -20 C is the budget's span, and the budget
+refuses a larger one.
 
-Offset and gain dominate, and both are static, so a one-point calibration against the blind
-bolometer removes the offset and a two-point one the gain. In a 10 Hz readout the channel's 1/f
-noise is about 16 times the bolometers' thermal noise. Across the full band the white floor
-sits below the bolometers' own noise, and most of it is the bias sources'. The model's spectrum
-below 1 Hz extends its 1/f fit, since the transistor .noise starts at 1 Hz.
+Offset and gain are not static. We assume that every part is calibrated once, at 27 C and 1.8 V,
+and that a worn device keeps its die between 15 and 45 C. The budget carries what the calibration
+leaves: the gain's drift from ac runs at tt over temperature (-20, 15, 27, 45 and 85 C) and supply
+(1.71, 1.8 and 1.89 V), and the offset's drift from the 30 mismatch samples of the offset row at
+ss_cold and ss_hot, where each sample has the same seed at both corners. The untrimmed gain error
+is taken per sample, over the five corners at both supply ends with 30 samples each, so the
+corner spread and the mismatch are never added as two terms.
+
+The readout band is 0.1 to 10 Hz, since body temperature changes over seconds, so a reading
+averaged for 0.1 s loses nothing, and anything slower than 10 s is drift, which the
+calibration items carry. The wide band runs to the noise bandwidth of the ac bench's recorded
+curve at the same corner. The noise figures are the Verilog-A model's (`make noise-spectrum` at
+tt, ss_cold and ss_hot), compared with the transistor .noise in the section on the Verilog-A
+model. The other figures come from `make budget-runs`: the ac and offset benches on the channel with
+the gain-stage core extracted and the other blocks in schematic. These runs use the bench
+bolometers that follow the die, which the sign-off run at the top of this datasheet predates.
+
+<!-- budget summary: generated by make budget (python -m rebar_measure.budget), do not edit -->
+
+The input range is +-32.0 mV between the bolometer pins: the channel leaves its straight line by 5 % at 686 mV of differential output, less the worst three-sigma offset of 2.18 mV. The budget's span is 3.13 K, the bolometer temperature difference that still fits at -20 C. After a one-point calibration at 27 C and 1.8 V, the gain moves -0.442 mdB/K between 27 and 15 C, -4.64 mdB/K between 27 and 45 C and 0.757 dB/V with the supply at 27 C, and the offset drifts -14 uV/K (three sigma). Errors are in kelvin of bolometer temperature difference.
+
+The noise bandwidth of the recorded ac curve is 2.77 MHz at -20 C, 4.12 MHz at 27 C, 3.83 MHz at 85 C (1.02, 1.18, 1.2 times the -3 dB frequency).
+
+| Item | -20 C | 15 C | 27 C | 45 C |
+|---|---|---|---|---|
+| Responsivity | 10.2 mV/K | 5.08 mV/K | 4 mV/K | 2.79 mV/K |
+| Linear span | 3.13 K | 6.3 K | 8.01 K | 11.5 K |
+| Untrimmed offset, 3 sigma | 213 mK | not run | 414 mK | not run |
+| Gain error, worst sample, corners and supply ends | 263 mK | not run | 69.3 mK | not run |
+| Departure from a straight line | 95.3 mK | not run | 18.3 mK | not run |
+| Offset drift after calibration | 64.1 mK | 33 mK | calibrated | 90.1 mK |
+| Gain drift after calibration | 117 mK | 26.6 mK | 24.7 mK | 59.1 mK |
+| Noise, readout band | 0.0889 mK | not run | 0.232 mK | not run |
+| Noise, to the noise bandwidth | 3.45 mK | not run | 5.6 mK | not run |
+
+At the hot end, 85 C, a millivolt at the input is 0.8 K:
+
+| Item | 85 C |
+|---|---|
+| Responsivity | 1.25 mV/K |
+| Linear span | 25.6 K |
+| Untrimmed offset, 3 sigma | 1.35 K |
+| Gain error, worst sample, corners and supply ends | 578 mK |
+| Departure from a straight line | 1.4 mK |
+| Offset drift after calibration | 646 mK |
+| Gain drift after calibration | 498 mK |
+| Noise, readout band | 0.781 mK |
+| Noise, to the noise bandwidth | 12.4 mK |
+
+<!-- end of budget summary -->
 
 ## Output common mode
 
@@ -182,15 +225,19 @@ Its output stage is set with the 2 pF load, so other loads move its pole only th
 The cards come from the model bench of the sign-off run. The follower's second-order term
 cancels in the difference and shows only in the common mode.
 
-`make linearity` runs the model's DC transfer over ±300 mV differential out and its THD from 50
-to 600 mVpp at tt, with the transistor channel (core extracted) at 200, 400 and 600 mVpp. The model's THD is
--69.99, -57.92 and -50.84 dB at those three points, and the transistors' -69.89, -58.02 and
--51.28 dB. At 300 mV out the model departs 3.5 mV from a straight line, the transistors 3.0 mV.
+`make linearity` runs the DC transfer of the model and of the transistor channel (core
+extracted) out to +-1.2 V of differential output, past the point where the transistor channel
+stops (693 mV at tt), and the model's THD from 50 to 600 mVpp at tt with the transistor channel
+at 200, 400 and 600 mVpp. The model's THD is -69.99, -57.92 and -50.84 dB at those three points,
+and the transistors' -69.89, -58.02 and -51.28 dB. Within 300 mV of zero the model departs
+3.2 mV from the straight line through its slope at zero, the transistors 2.7 mV. The model has
+no clipping, so the budget takes the linear range from the transistor column alone.
 `make noise-spectrum` runs the model's input noise from 0.1 Hz to 10 MHz at tt with the
 transistor .noise (core extracted) from 1 Hz at half-decade points. The two agree within 0.9 % from 1 Hz to
 1 MHz and within 2.3 % at 3.2 MHz. At 10 MHz, past the channel's poles, the model reads 8 % low.
-At 1 Hz the model reads 428.6 nV/rtHz against 432.4 for the transistors. Both records
-are in doc/records.
+At 1 Hz the model reads 428.6 nV/rtHz against 432.4 for the transistors. The same command at
+ss_cold and ss_hot (`make noise-spectrum CORNER=ss_hot`) gives the records that the budget uses
+at -20 and 85 C. The records are in doc/records.
 
 ## Supply current at tt
 
@@ -213,9 +260,9 @@ layout/rebar_gain_core.py. The other blocks have no layout yet.
 
 ![Gain from the bolometer sources at the five corners (sign-off run, extracted)](img/ac_gain.png)
 
-![Input noise at tt, model and transistors, bias sources apart (make noise-spectrum)](img/noise_spectrum.png)
+![Input noise at tt, model and transistors, bias sources apart (make noise-spectrum)](img/noise_spectrum_tt.png)
 
-![Linearity at tt, model and transistors (make linearity)](img/linearity.png)
+![Linearity at tt, model and transistors (make linearity)](img/linearity_tt.png)
 
 ![Output for a -2 % step of the active bolometer at tt (sign-off run, extracted)](img/step_tt.png)
 
@@ -225,3 +272,8 @@ The gain's sigma over mismatch is 0.052 to 0.065 dB, above the 0.05 dB that the 
 budget allots, although every sample lies inside the gain window. The stretch rows (gain within
 0.2 dB, 15 nV/rtHz at 1 kHz) are not met. The iref pin rises above 1.2 V at tt and at the slow
 corners.
+
+The gain stage was centred for bolometers of 10 kohm at every temperature. The budget runs,
+made with bolometers that follow the die (3.13 kohm and 63 mV of input common mode at 85 C),
+put the gain below its window at 85 C, which shows as the gain items at the hot end of the
+budget summary.

@@ -26,7 +26,8 @@ Without calibration the offset and the gain error stand as they are. The gain er
 | Untrimmed offset, 3 sigma | 1.66 mV | 27 C | 4 mV/K | 414 mK | build/budget/offset, tt, 3 sigma of 30 samples |
 | Gain error, worst sample over corners and supply ends | -0.762 dB | -20 C | 10.2 mV/K | 263 mK | build/budget/gain, ss_cold_vdd_1.71_sample_14 |
 | Gain error, worst sample over corners and supply ends | 0.19 dB | 27 C | 4 mV/K | 69.3 mK | build/budget/gain, tt_vdd_1.89_sample_4 |
-| Departure from a straight line at the span's end | 1.53 mV out | 27 C | 4 mV/K | 19.1 mK | doc/records/linearity_dc_tt.csv, transistor_out_mv within 251 mV of zero |
+| Departure from a straight line at the span's end | 19.6 mV out | -20 C | 10.2 mV/K | 95.3 mK | doc/records/linearity_dc_tt.csv (tt), transistor_out_mv within 32 mV of zero at the input |
+| Departure from a straight line at the span's end | 1.47 mV out | 27 C | 4 mV/K | 18.3 mK | doc/records/linearity_dc_tt.csv (tt), transistor_out_mv within 12.5 mV of zero at the input |
 
 ## After a one-point calibration
 
@@ -36,6 +37,7 @@ The channel is calibrated once, at 27 C and 1.8 V, for offset and gain. What is 
 |---|---|---|
 | -20 C | 4.12 mdB/K | 1.31 dB/V |
 | 15 C | -0.442 mdB/K | 0.763 dB/V |
+| 27 C | calibration point | 0.757 dB/V |
 | 45 C | -4.64 mdB/K | 0.884 dB/V |
 | 85 C | -20 mdB/K | 3.46 dB/V |
 
@@ -48,6 +50,7 @@ The offset drift of each of 30 mismatch samples is taken between the two offset 
 | Offset drift after calibration, 3 sigma | -252 uV | 45 C | 2.79 mV/K | 90.1 mK | build/budget/offset, ss_cold and ss_hot, 30 samples of one seed each |
 | Gain drift after calibration, worst supply end | -0.331 dB | -20 C | 10.2 mV/K | 117 mK | build/budget/drift, tt at -20 C and 1.71 V against 27 C and 1.8 V |
 | Gain drift after calibration, worst supply end | 0.0734 dB | 15 C | 5.08 mV/K | 26.6 mK | build/budget/drift, tt at 15 C and 1.89 V against 27 C and 1.8 V |
+| Gain drift after calibration, worst supply end | -0.0689 dB | 27 C | 4 mV/K | 24.7 mK | build/budget/drift, tt at 27 C and 1.71 V against 27 C and 1.8 V |
 | Gain drift after calibration, worst supply end | -0.166 dB | 45 C | 2.79 mV/K | 59.1 mK | build/budget/drift, tt at 45 C and 1.71 V against 27 C and 1.8 V |
 
 ## Noise
@@ -79,6 +82,7 @@ The readout band is 0.1 to 10 Hz: body temperature changes over seconds to minut
 |---|---|---|---|---|---|
 | Untrimmed offset, 3 sigma | -1.69 mV | 85 C | 1.25 mV/K | 1.35 K | build/budget/offset, ss_hot, 3 sigma of 30 samples |
 | Gain error, worst sample over corners and supply ends | -1.77 dB | 85 C | 1.25 mV/K | 578 mK | build/budget/gain, ff_hot_vdd_1.71_sample_14 |
+| Departure from a straight line at the span's end | 0.0352 mV out | 85 C | 1.25 mV/K | 1.4 mK | doc/records/linearity_dc_tt.csv (tt), transistor_out_mv within 3.92 mV of zero at the input |
 | Offset drift after calibration, 3 sigma | -811 uV | 85 C | 1.25 mV/K | 646 mK | build/budget/offset, ss_cold and ss_hot, 30 samples of one seed each |
 | Gain drift after calibration, worst supply end | -1.51 dB | 85 C | 1.25 mV/K | 498 mK | build/budget/drift, tt at 85 C and 1.71 V against 27 C and 1.8 V |
 | Channel noise, readout band | 0.979 uV rms | 85 C | 1.25 mV/K | 0.781 mK | doc/records/noise_spectrum_ss_hot.csv, 0.1 to 10 Hz, model_vn |
@@ -97,7 +101,7 @@ The run folders are written by `make budget-runs`, the DC transfer by `make line
 | build/budget/gain | ac | 310 runs: ff_cold, ff_hot, ss_cold, ss_hot, tt, 1.71, 1.89 V, -20, 27, 85 C, 30 mismatch samples at each point | rebar_gain_core extracted, the rest schematic |
 | build/budget/drift | ac | 15 runs: tt, 1.71, 1.8, 1.89 V, -20, 15, 27, 45, 85 C | rebar_gain_core extracted, the rest schematic |
 | build/budget/offset | offset | 90 runs: ss_cold, ss_hot, tt, 1.71, 1.8 V, -20, 27, 85 C, 30 mismatch samples at each point | rebar_gain_core extracted, the rest schematic |
-| doc/records/linearity_dc_tt.csv | linearity | DC transfer of the model and the transistor channel | transistor column from the channel with the extracted core |
-| doc/records/noise_spectrum_tt.csv | noise_spectrum | input noise of the model from 0.1 Hz | Verilog-A model |
-| doc/records/noise_spectrum_ss_cold.csv | noise_spectrum | input noise of the model from 0.1 Hz | Verilog-A model |
-| doc/records/noise_spectrum_ss_hot.csv | noise_spectrum | input noise of the model from 0.1 Hz | Verilog-A model |
+| doc/records/linearity_dc_tt.csv | linearity | linearity record of the REBAR channel model, written by rebar_measure.model_records under make linearity: signoff sim signoff/rebar.toml linearity --corner tt | model parameters from the gain-stage and follower runs of that command; transistor figures from the channel with the extracted core |
+| doc/records/noise_spectrum_tt.csv | noise_spectrum | noise_spectrum record of the REBAR channel model, written by rebar_measure.model_records under make noise-spectrum: signoff sim signoff/rebar.toml noise_spectrum --corner tt | model parameters from the gain-stage and follower runs of that command; transistor figures from the channel with the extracted core |
+| doc/records/noise_spectrum_ss_cold.csv | noise_spectrum | noise_spectrum record of the REBAR channel model, written by rebar_measure.model_records under make noise-spectrum: signoff sim signoff/rebar.toml noise_spectrum --corner ss_cold | model parameters from the gain-stage and follower runs of that command; transistor figures from the channel with the extracted core |
+| doc/records/noise_spectrum_ss_hot.csv | noise_spectrum | noise_spectrum record of the REBAR channel model, written by rebar_measure.model_records under make noise-spectrum: signoff sim signoff/rebar.toml noise_spectrum --corner ss_hot | model parameters from the gain-stage and follower runs of that command; transistor figures from the channel with the extracted core |
