@@ -230,6 +230,16 @@ def test_linear_span_is_the_cold_end(good):
     assert facts["linear_span_t85_k"] == pytest.approx(26e-3 / RESPONSIVITY_HOT, rel=1e-5)
 
 
+@pytest.mark.parametrize("cold, hot", [([0.0, 1.0, 2.0], [0.0, 0.5, 1.0]), ([0.0, 0.5, 1.0], [0.0, 1.0, 2.0])])
+def test_input_range_takes_the_worst_offset(good, cold, hot):
+    # bounds of +4 and +2 mV: the range is 30 - 4 mV whichever corner holds the larger
+    write_offset_run_over(good, {"tt": [0.0, 0.25, 0.5], "ss_cold": cold, "ss_hot": hot})
+    facts = budget.budget(good).facts
+
+    assert facts["worst_offset_mv"] == pytest.approx(4.0, rel=1e-9)
+    assert facts["input_range_mv"] == pytest.approx(26.0, rel=1e-6)
+
+
 def test_span_beyond_the_linear_range_is_refused(good):
     good.span_k = 2.55  # the linear span is 2.539 K
     with pytest.raises(MeasureError, match="beyond the linear range"):
