@@ -94,16 +94,18 @@ XMAa xa cm sa sa sky130_fd_pr__pfet_01v8_lvt W=80 L=4 nf=4 ad=23.2 as=23.2 pd=16
 XMAb vy lsr sa sa sky130_fd_pr__pfet_01v8_lvt W=80 L=4 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32
 XMAm xa xa vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMAo vy xa vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCC vy vss sky130_fd_pr__cap_mim_m3_1 W=60 L=60
-* 7.2 pF, the servo's dominant pole, far enough under the 4 MHz output pole that a common-mode step
-* overshoots by 6 % at most. 2.9 pF gave 28 % at ff_hot.
+XCC vy vss sky130_fd_pr__cap_mim_m3_1 W=70 L=70
+* 9.8 pF, the servo's dominant pole, far enough under the 4 MHz output pole that a common-mode step
+* overshoots by about 9 % at most with the 22 kohm injectors. 7.2 pF gave 16.5 % at ff_hot.
 
 * injectors, class A near 5 uA each
 XMJn foldn vy sjn vss sky130_fd_pr__nfet_01v8 W=32 L=4 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16
 * wide for a low Vdsat under the folding node at ff_hot, long for flicker
-XRJn sjn vss vss sky130_fd_pr__res_high_po W=1 L=92
-* 30 kohm, so that 9 uA at high resistance still fits under the folding node at ff_hot with 63 mV in
+XRJn sjn vss vss sky130_fd_pr__res_high_po W=1 L=66
+* 22 kohm. A large differential output draws more common-mode current from the square-law loads,
+* which the injectors supply, so their room under the folding node sets the linear output range
+* (30 kohm stopped it near 470 mV at tt).
 XMJp foldp vy sjp vss sky130_fd_pr__nfet_01v8 W=32 L=4 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16
-XRJp sjp vss vss sky130_fd_pr__res_high_po W=1 L=92
+XRJp sjp vss vss sky130_fd_pr__res_high_po W=1 L=66
 
 .ends rebar_gain_bias

@@ -6,15 +6,15 @@ Every item is an error of the bolometer temperature difference, in kelvin. The b
 
 | Die | Bolometer | Responsivity | Linear span |
 |---|---|---|---|
-| -20 C | 25.6 kohm | 10.2 mV/K | 3.13 K |
-| 15 C | 12.7 kohm | 5.08 mV/K | 6.3 K |
-| 27 C | 10 kohm | 4 mV/K | 8.01 K |
-| 45 C | 6.98 kohm | 2.79 mV/K | 11.5 K |
-| 85 C | 3.13 kohm | 1.25 mV/K | 25.6 K |
+| -20 C | 25.6 kohm | 10.2 mV/K | 2 K |
+| 15 C | 12.7 kohm | 5.08 mV/K | 4.02 K |
+| 27 C | 10 kohm | 4 mV/K | 5.11 K |
+| 45 C | 6.98 kohm | 2.79 mV/K | 7.33 K |
+| 85 C | 3.13 kohm | 1.25 mV/K | 16.3 K |
 
 ## Input range and span
 
-The transistor channel's DC transfer (doc/records/linearity_dc_tt.csv) has a slope of 20.04 at zero and leaves that straight line by 5 % at 686 mV of differential output. Less the worst three-sigma offset (2.18 mV), the input range is +-32.0 mV between the bolometer pins. At -20 C that is 3.13 K, and the gain items below are taken on the whole linear span at the cold end, 3.13 K. A larger span is refused.
+The transistor channel's DC transfer (doc/records/linearity_dc_tt.csv) has a slope of 20.27 at zero and leaves that straight line by 5 % at 467 mV of differential output. Less the worst three-sigma offset (2.61 mV), the input range is +-20.4 mV between the bolometer pins. At -20 C that is 2 K, and the gain items below are taken on the whole linear span at the cold end, 2 K. A larger span is refused.
 
 ## Before calibration
 
@@ -22,12 +22,12 @@ Without calibration the offset and the gain error stand as they are. The gain er
 
 | Item | Figure | Die | Responsivity | Error | Source |
 |---|---|---|---|---|---|
-| Untrimmed offset, 3 sigma | 2.18 mV | -20 C | 10.2 mV/K | 213 mK | build/budget/offset, ss_cold, 3 sigma of 30 samples |
-| Untrimmed offset, 3 sigma | 1.66 mV | 27 C | 4 mV/K | 414 mK | build/budget/offset, tt, 3 sigma of 30 samples |
-| Gain error, worst sample over corners and supply ends | -0.762 dB | -20 C | 10.2 mV/K | 263 mK | build/budget/gain, ss_cold_vdd_1.71_sample_14 |
-| Gain error, worst sample over corners and supply ends | 0.19 dB | 27 C | 4 mV/K | 69.3 mK | build/budget/gain, tt_vdd_1.89_sample_4 |
-| Departure from a straight line at the span's end | 19.6 mV out | -20 C | 10.2 mV/K | 95.3 mK | doc/records/linearity_dc_tt.csv (tt), transistor_out_mv within 32 mV of zero at the input |
-| Departure from a straight line at the span's end | 1.47 mV out | 27 C | 4 mV/K | 18.3 mK | doc/records/linearity_dc_tt.csv (tt), transistor_out_mv within 12.5 mV of zero at the input |
+| Untrimmed offset, 3 sigma | -2.61 mV | -20 C | 10.2 mV/K | 255 mK | build/budget/offset, ss_cold, 3 sigma of 30 samples |
+| Untrimmed offset, 3 sigma | -1.87 mV | 27 C | 4 mV/K | 467 mK | build/budget/offset, tt, 3 sigma of 30 samples |
+| Gain error, worst sample over corners and supply ends | -0.291 dB | -20 C | 10.2 mV/K | 65.7 mK | build/budget/gain, ff_cold_vdd_1.71_sample_7 |
+| Gain error, worst sample over corners and supply ends | 0.319 dB | 27 C | 4 mV/K | 74.7 mK | build/budget/gain, tt_vdd_1.89_sample_4 |
+| Departure from a straight line at the span's end | 11 mV out | -20 C | 10.2 mV/K | 52.9 mK | doc/records/linearity_dc_tt.csv (tt), transistor_out_mv within 20.4 mV of zero at the input |
+| Departure from a straight line at the span's end | 0.347 mV out | 27 C | 4 mV/K | 4.28 mK | doc/records/linearity_dc_tt.csv (tt), transistor_out_mv within 7.99 mV of zero at the input |
 
 ## After a one-point calibration
 
@@ -35,62 +35,62 @@ The channel is calibrated once, at 27 C and 1.8 V, for offset and gain. What is 
 
 | Die | Gain drift from the calibration point | Gain against supply |
 |---|---|---|
-| -20 C | 4.12 mdB/K | 1.31 dB/V |
-| 15 C | -0.442 mdB/K | 0.763 dB/V |
-| 27 C | calibration point | 0.757 dB/V |
-| 45 C | -4.64 mdB/K | 0.884 dB/V |
-| 85 C | -20 mdB/K | 3.46 dB/V |
+| -20 C | 4.64 mdB/K | 1.04 dB/V |
+| 15 C | 1.26 mdB/K | 0.783 dB/V |
+| 27 C | calibration point | 0.738 dB/V |
+| 45 C | -0.511 mdB/K | 0.703 dB/V |
+| 85 C | -3.1 mdB/K | 0.877 dB/V |
 
-The offset drift of each of 30 mismatch samples is taken between the two offset corners that differ in temperature alone, with the same seed at both. It is -0.563 uV/K on average with a sigma of 4.47 uV/K, the largest sample (sample 3) drifts -10.5 uV/K, and the budget takes the three-sigma bound of -14 uV/K. The drift is taken as linear between the two ends, although the share of the bias sources' mismatch follows the bolometer.
+The offset drift of each of 30 mismatch samples is taken between the two offset corners that differ in temperature alone, with the same seed at both. It is 0.173 uV/K on average with a sigma of 5.1 uV/K, the largest sample (sample 1) drifts 15.2 uV/K, and the budget takes the three-sigma bound of 15.5 uV/K. The drift is taken as linear between the two ends, although the share of the bias sources' mismatch follows the bolometer.
 
 | Item | Figure | Die | Responsivity | Error | Source |
 |---|---|---|---|---|---|
-| Offset drift after calibration, 3 sigma | -657 uV | -20 C | 10.2 mV/K | 64.1 mK | build/budget/offset, ss_cold and ss_hot, 30 samples of one seed each |
-| Offset drift after calibration, 3 sigma | -168 uV | 15 C | 5.08 mV/K | 33 mK | build/budget/offset, ss_cold and ss_hot, 30 samples of one seed each |
-| Offset drift after calibration, 3 sigma | -252 uV | 45 C | 2.79 mV/K | 90.1 mK | build/budget/offset, ss_cold and ss_hot, 30 samples of one seed each |
-| Gain drift after calibration, worst supply end | -0.331 dB | -20 C | 10.2 mV/K | 117 mK | build/budget/drift, tt at -20 C and 1.71 V against 27 C and 1.8 V |
-| Gain drift after calibration, worst supply end | 0.0734 dB | 15 C | 5.08 mV/K | 26.6 mK | build/budget/drift, tt at 15 C and 1.89 V against 27 C and 1.8 V |
-| Gain drift after calibration, worst supply end | -0.0689 dB | 27 C | 4 mV/K | 24.7 mK | build/budget/drift, tt at 27 C and 1.71 V against 27 C and 1.8 V |
-| Gain drift after calibration, worst supply end | -0.166 dB | 45 C | 2.79 mV/K | 59.1 mK | build/budget/drift, tt at 45 C and 1.71 V against 27 C and 1.8 V |
+| Offset drift after calibration, 3 sigma | 727 uV | -20 C | 10.2 mV/K | 71 mK | build/budget/offset, ss_cold and ss_hot, 30 samples of one seed each |
+| Offset drift after calibration, 3 sigma | 186 uV | 15 C | 5.08 mV/K | 36.5 mK | build/budget/offset, ss_cold and ss_hot, 30 samples of one seed each |
+| Offset drift after calibration, 3 sigma | 278 uV | 45 C | 2.79 mV/K | 99.8 mK | build/budget/offset, ss_cold and ss_hot, 30 samples of one seed each |
+| Gain drift after calibration, worst supply end | -0.314 dB | -20 C | 10.2 mV/K | 70.9 mK | build/budget/drift, tt at -20 C and 1.71 V against 27 C and 1.8 V |
+| Gain drift after calibration, worst supply end | -0.0864 dB | 15 C | 5.08 mV/K | 19.8 mK | build/budget/drift, tt at 15 C and 1.71 V against 27 C and 1.8 V |
+| Gain drift after calibration, worst supply end | -0.0671 dB | 27 C | 4 mV/K | 15.4 mK | build/budget/drift, tt at 27 C and 1.71 V against 27 C and 1.8 V |
+| Gain drift after calibration, worst supply end | -0.0733 dB | 45 C | 2.79 mV/K | 16.8 mK | build/budget/drift, tt at 45 C and 1.71 V against 27 C and 1.8 V |
 
 ## Noise
 
-At 27 C the noise bandwidth of the recorded ac curve is 4.12 MHz, 1.18 times its -3 dB frequency of 3.51 MHz.
-At -20 C the noise bandwidth of the recorded ac curve is 2.77 MHz, 1.02 times its -3 dB frequency of 2.73 MHz.
-At 85 C the noise bandwidth of the recorded ac curve is 3.83 MHz, 1.2 times its -3 dB frequency of 3.18 MHz.
+At 27 C the noise bandwidth of the recorded ac curve is 4.13 MHz, 1.18 times its -3 dB frequency of 3.5 MHz.
+At -20 C the noise bandwidth of the recorded ac curve is 2.72 MHz, 1.01 times its -3 dB frequency of 2.68 MHz.
+At 85 C the noise bandwidth of the recorded ac curve is 3.85 MHz, 1.21 times its -3 dB frequency of 3.18 MHz.
 
 The readout band is 0.1 to 10 Hz: body temperature changes over seconds to minutes, so a reading averaged over 0.1 s loses nothing, and anything slower than 10 s is drift, which the calibration items carry. The noise is the Verilog-A model's, set at the record's corner from block runs, and the bias sources' share is part of the channel noise. The bolometers' own noise is listed for comparison and is not part of the channel.
 
 | Item | Figure | Die | Responsivity | Error | Source |
 |---|---|---|---|---|---|
-| Channel noise, readout band | 0.911 uV rms | -20 C | 10.2 mV/K | 0.0889 mK | doc/records/noise_spectrum_ss_cold.csv, 0.1 to 10 Hz, model_vn |
-| Channel noise, readout band | 0.927 uV rms | 27 C | 4 mV/K | 0.232 mK | doc/records/noise_spectrum_tt.csv, 0.1 to 10 Hz, model_vn |
+| Channel noise, readout band | 0.976 uV rms | -20 C | 10.2 mV/K | 0.0953 mK | doc/records/noise_spectrum_ss_cold.csv, 0.1 to 10 Hz, model_vn |
+| Channel noise, readout band | 1.03 uV rms | 27 C | 4 mV/K | 0.257 mK | doc/records/noise_spectrum_tt.csv, 0.1 to 10 Hz, model_vn |
 | of which the bias sources | 0.308 uV rms | -20 C | 10.2 mV/K | 0.0301 mK | doc/records/noise_spectrum_ss_cold.csv, 0.1 to 10 Hz, model_bias_vn |
 | of which the bias sources | 0.141 uV rms | 27 C | 4 mV/K | 0.0354 mK | doc/records/noise_spectrum_tt.csv, 0.1 to 10 Hz, model_bias_vn |
 | Bolometers' own thermal noise, readout band | 0.0842 uV rms | -20 C | 10.2 mV/K | 0.00822 mK | 2 x 25.6 kohm at -20 C, 0.1 to 10 Hz |
 | Bolometers' own thermal noise, readout band | 0.0573 uV rms | 27 C | 4 mV/K | 0.0143 mK | 2 x 10 kohm at 27 C, 0.1 to 10 Hz |
-| Channel noise, to the noise bandwidth | 35.3 uV rms | -20 C | 10.2 mV/K | 3.45 mK | doc/records/noise_spectrum_ss_cold.csv, 0.1 to 2.769e+06 Hz, noise bandwidth of build/budget/gain/spec/ac/ss_cold_vdd_1.71, model_vn |
-| Channel noise, to the noise bandwidth | 22.4 uV rms | 27 C | 4 mV/K | 5.6 mK | doc/records/noise_spectrum_tt.csv, 0.1 to 4.122e+06 Hz, noise bandwidth of build/budget/drift/spec/ac/tt_temp_27.0_vdd_1.8, model_vn |
-| of which the bias sources | 34.1 uV rms | -20 C | 10.2 mV/K | 3.33 mK | doc/records/noise_spectrum_ss_cold.csv, 0.1 to 2.769e+06 Hz, noise bandwidth of build/budget/gain/spec/ac/ss_cold_vdd_1.71, model_bias_vn |
-| of which the bias sources | 18.5 uV rms | 27 C | 4 mV/K | 4.63 mK | doc/records/noise_spectrum_tt.csv, 0.1 to 4.122e+06 Hz, noise bandwidth of build/budget/drift/spec/ac/tt_temp_27.0_vdd_1.8, model_bias_vn |
-| Bolometers' own thermal noise, to the noise bandwidth | 44.5 uV rms | -20 C | 10.2 mV/K | 4.35 mK | 2 x 25.6 kohm at -20 C, 0.1 to 2.769e+06 Hz |
-| Bolometers' own thermal noise, to the noise bandwidth | 37 uV rms | 27 C | 4 mV/K | 9.24 mK | 2 x 10 kohm at 27 C, 0.1 to 4.122e+06 Hz |
+| Channel noise, to the noise bandwidth | 35 uV rms | -20 C | 10.2 mV/K | 3.42 mK | doc/records/noise_spectrum_ss_cold.csv, 0.1 to 2.716e+06 Hz, noise bandwidth of build/budget/gain/spec/ac/ss_cold_vdd_1.71, model_vn |
+| Channel noise, to the noise bandwidth | 22.7 uV rms | 27 C | 4 mV/K | 5.67 mK | doc/records/noise_spectrum_tt.csv, 0.1 to 4.125e+06 Hz, noise bandwidth of build/budget/drift/spec/ac/tt_temp_27.0_vdd_1.8, model_vn |
+| of which the bias sources | 33.8 uV rms | -20 C | 10.2 mV/K | 3.3 mK | doc/records/noise_spectrum_ss_cold.csv, 0.1 to 2.716e+06 Hz, noise bandwidth of build/budget/gain/spec/ac/ss_cold_vdd_1.71, model_bias_vn |
+| of which the bias sources | 18.5 uV rms | 27 C | 4 mV/K | 4.63 mK | doc/records/noise_spectrum_tt.csv, 0.1 to 4.125e+06 Hz, noise bandwidth of build/budget/drift/spec/ac/tt_temp_27.0_vdd_1.8, model_bias_vn |
+| Bolometers' own thermal noise, to the noise bandwidth | 44.1 uV rms | -20 C | 10.2 mV/K | 4.31 mK | 2 x 25.6 kohm at -20 C, 0.1 to 2.716e+06 Hz |
+| Bolometers' own thermal noise, to the noise bandwidth | 37 uV rms | 27 C | 4 mV/K | 9.25 mK | 2 x 10 kohm at 27 C, 0.1 to 4.125e+06 Hz |
 
 ## Hot end, 85 C
 
 | Item | Figure | Die | Responsivity | Error | Source |
 |---|---|---|---|---|---|
-| Untrimmed offset, 3 sigma | -1.69 mV | 85 C | 1.25 mV/K | 1.35 K | build/budget/offset, ss_hot, 3 sigma of 30 samples |
-| Gain error, worst sample over corners and supply ends | -1.77 dB | 85 C | 1.25 mV/K | 578 mK | build/budget/gain, ff_hot_vdd_1.71_sample_14 |
-| Departure from a straight line at the span's end | 0.0352 mV out | 85 C | 1.25 mV/K | 1.4 mK | doc/records/linearity_dc_tt.csv (tt), transistor_out_mv within 3.92 mV of zero at the input |
-| Offset drift after calibration, 3 sigma | -811 uV | 85 C | 1.25 mV/K | 646 mK | build/budget/offset, ss_cold and ss_hot, 30 samples of one seed each |
-| Gain drift after calibration, worst supply end | -1.51 dB | 85 C | 1.25 mV/K | 498 mK | build/budget/drift, tt at 85 C and 1.71 V against 27 C and 1.8 V |
-| Channel noise, readout band | 0.979 uV rms | 85 C | 1.25 mV/K | 0.781 mK | doc/records/noise_spectrum_ss_hot.csv, 0.1 to 10 Hz, model_vn |
+| Untrimmed offset, 3 sigma | -1.72 mV | 85 C | 1.25 mV/K | 1.37 K | build/budget/offset, ss_hot, 3 sigma of 30 samples |
+| Gain error, worst sample over corners and supply ends | -0.421 dB | 85 C | 1.25 mV/K | 94.6 mK | build/budget/gain, ff_hot_vdd_1.71_sample_7 |
+| Departure from a straight line at the span's end | 0.0372 mV out | 85 C | 1.25 mV/K | 1.46 mK | doc/records/linearity_dc_tt.csv (tt), transistor_out_mv within 2.5 mV of zero at the input |
+| Offset drift after calibration, 3 sigma | 897 uV | 85 C | 1.25 mV/K | 715 mK | build/budget/offset, ss_cold and ss_hot, 30 samples of one seed each |
+| Gain drift after calibration, worst supply end | -0.261 dB | 85 C | 1.25 mV/K | 59.1 mK | build/budget/drift, tt at 85 C and 1.71 V against 27 C and 1.8 V |
+| Channel noise, readout band | 1.04 uV rms | 85 C | 1.25 mV/K | 0.83 mK | doc/records/noise_spectrum_ss_hot.csv, 0.1 to 10 Hz, model_vn |
 | of which the bias sources | 0.0398 uV rms | 85 C | 1.25 mV/K | 0.0317 mK | doc/records/noise_spectrum_ss_hot.csv, 0.1 to 10 Hz, model_bias_vn |
 | Bolometers' own thermal noise, readout band | 0.035 uV rms | 85 C | 1.25 mV/K | 0.0279 mK | 2 x 3.13 kohm at 85 C, 0.1 to 10 Hz |
-| Channel noise, to the noise bandwidth | 15.6 uV rms | 85 C | 1.25 mV/K | 12.4 mK | doc/records/noise_spectrum_ss_hot.csv, 0.1 to 3.831e+06 Hz, noise bandwidth of build/budget/gain/spec/ac/ss_hot_vdd_1.71, model_vn |
-| of which the bias sources | 5.67 uV rms | 85 C | 1.25 mV/K | 4.53 mK | doc/records/noise_spectrum_ss_hot.csv, 0.1 to 3.831e+06 Hz, noise bandwidth of build/budget/gain/spec/ac/ss_hot_vdd_1.71, model_bias_vn |
-| Bolometers' own thermal noise, to the noise bandwidth | 21.8 uV rms | 85 C | 1.25 mV/K | 17.4 mK | 2 x 3.13 kohm at 85 C, 0.1 to 3.831e+06 Hz |
+| Channel noise, to the noise bandwidth | 15.4 uV rms | 85 C | 1.25 mV/K | 12.3 mK | doc/records/noise_spectrum_ss_hot.csv, 0.1 to 3.85e+06 Hz, noise bandwidth of build/budget/gain/spec/ac/ss_hot_vdd_1.71, model_vn |
+| of which the bias sources | 5.69 uV rms | 85 C | 1.25 mV/K | 4.54 mK | doc/records/noise_spectrum_ss_hot.csv, 0.1 to 3.85e+06 Hz, noise bandwidth of build/budget/gain/spec/ac/ss_hot_vdd_1.71, model_bias_vn |
+| Bolometers' own thermal noise, to the noise bandwidth | 21.9 uV rms | 85 C | 1.25 mV/K | 17.4 mK | 2 x 3.13 kohm at 85 C, 0.1 to 3.85e+06 Hz |
 
 ## Runs
 
