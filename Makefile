@@ -10,7 +10,7 @@ JOBS ?=
 SIGNOFF_JOBS := $(if $(JOBS),-j $(JOBS))
 
 .PHONY: venv sim test pytest signoff model op bench layout crossings gain-table headroom plots \
-	linearity noise-spectrum ocm budget budget-runs clean
+	linearity noise-spectrum ocm budget budget-runs results clean
 
 sim: venv model
 	signoff sim $(CONFIG) step --corner $(CORNER) --schematic $(SIGNOFF_JOBS)
@@ -70,6 +70,10 @@ crossings: venv
 gain-table: venv model
 	signoff sim $(CONFIG) gain_terms --schematic --at vdd=1.71,1.8,1.89 $(SIGNOFF_JOBS) --out build/gain_terms
 	$(PYTHON) scripts/gain_table.py build/gain_terms
+
+# results table of the last sign-off run, typed into README.md and doc/datasheet.md
+results: venv
+	$(PYTHON) scripts/results_table.py --run build/signoff/rebar --config $(CONFIG)
 
 # datasheet plots from the last sign-off run; matplotlib only for this
 plots: venv

@@ -125,13 +125,14 @@ def rows(config, values, statuses):
         found = values.get(name)
         if not found:
             raise TableError(f"row {name}: no values in the run")
-        if name not in statuses:
+        # stretch rows gate nothing, so the report lists them as notes, not items
+        if name not in statuses and not spec.get("stretch"):
             raise TableError(f"row {name}: not in the report")
         worst_where, worst, _ = min(found, key=lambda entry: margin(entry[1], spec))
         typical = [value for where, value, _ in found if where == "tt"]
         least = min(value for _, value, _ in found)
         greatest = max(value for _, value, _ in found)
-        met = statuses[name] == "pass" and margin(worst, spec) >= 0
+        met = statuses.get(name, "pass") == "pass" and margin(worst, spec) >= 0
         status = ("met" if met else "missed") + (" (stretch)" if spec.get("stretch") else "")
         table.append([
             name,

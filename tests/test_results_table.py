@@ -35,6 +35,13 @@ name = "noise"
 figure = "plain.vn"
 max = 12
 unit = "nV/rtHz"
+
+[[spec]]
+name = "noise_low"
+figure = "plain.vn"
+max = 10
+unit = "nV/rtHz"
+stretch = true
 """
 
 
@@ -61,26 +68,27 @@ def table(run, config):
 
 
 GOOD = [("gain", "tt", 26.1, "dB"), ("gain", "ff_hot", 25.6, "dB"), ("gain", "ss_cold", 26.45, "dB"),
-        ("noise", "tt", 11.5, "nV/rtHz"), ("noise", "ss_hot", 8.3, "nV/rtHz")]
+        ("noise", "tt", 11.5, "nV/rtHz"), ("noise", "ss_hot", 8.3, "nV/rtHz"),
+        ("noise_low", "tt", 11.5, "nV/rtHz"), ("noise_low", "ss_hot", 8.3, "nV/rtHz")]
 
 
 def test_worst_is_the_value_nearest_a_limit_in_either_order(tmp_path):
     for order in (GOOD, list(reversed(GOOD))):
         run, config = make_run(tmp_path / str(id(order)), order)
-        gain, noise = table(run, config)
+        gain, noise, _ = table(run, config)
         assert gain[3] == "26.45 dB" and gain[4] == "ss_cold"
         assert noise[3] == "11.5 nV/rtHz" and noise[4] == "tt"
 
 
 def test_typical_range_limit_and_status(tmp_path):
     run, config = make_run(tmp_path, GOOD)
-    gain, noise = table(run, config)
+    gain, noise, _ = table(run, config)
     assert gain[1] == "25.5 to 26.5 dB" and gain[2] == "26.1" and gain[5] == "25.6 to 26.45"
     assert noise[1] == "at most 12 nV/rtHz" and gain[7] == "met"
 
 
 def test_a_value_outside_reads_missed(tmp_path):
-    values = GOOD[:-1] + [("noise", "ss_hot", 12.4, "nV/rtHz")]
+    values = GOOD[:4] + [("noise", "ss_hot", 12.4, "nV/rtHz")] + GOOD[5:]
     run, config = make_run(tmp_path, values, {"gain": "pass", "noise": "fail"}, "FAIL")
     noise = table(run, config)[1]
     assert noise[3] == "12.4 nV/rtHz" and noise[7] == "missed"
@@ -88,8 +96,14 @@ def test_a_value_outside_reads_missed(tmp_path):
 
 def test_bolometer_column_follows_the_deck(tmp_path):
     run, config = make_run(tmp_path, GOOD)
-    gain, noise = table(run, config)
+    gain, noise, _ = table(run, config)
     assert gain[6] == "-2 %/K" and noise[6] == "fixed"
+
+
+def test_stretch_row_reads_missed_without_a_report_item(tmp_path):
+    run, config = make_run(tmp_path, GOOD)
+    stretch = table(run, config)[2]
+    assert stretch[3] == "11.5 nV/rtHz" and stretch[7] == "missed (stretch)"
 
 
 def test_missing_values_fail(tmp_path):
@@ -100,7 +114,7 @@ def test_missing_values_fail(tmp_path):
 
 
 def test_garbled_value_fails(tmp_path):
-    run, config = make_run(tmp_path, GOOD[:-1] + [("noise", "ss_hot", "n/a", "nV/rtHz")])
+    run, config = make_run(tmp_path, GOOD[:4] + [("noise", "ss_hot", "n/a", "nV/rtHz")] + GOOD[5:])
     with pytest.raises(TableError, match="not a number"):
         table(run, config)
 

@@ -1,16 +1,17 @@
 # REBAR readout channel, datasheet
 
-REBAR amplifies the voltage difference of an active and a blind bolometer, each 10 kohm and
+REBAR amplifies the voltage difference of an active and a blind bolometer, each 10 kohm at 27 C
 biased at 20 uA by the channel itself, by a fixed 26 dB. The gain has no feedback network and no
 trim. It is set by device and current ratios of one PMOS type in a folded cascode with composite
 loads, whose current a common-mode servo holds at a share of the tail current. With a bolometer
 TCR of -2 %/K, one kelvin gives 4 mV at the input and about -80 mV at the output at 27 C. The
 bolometers follow the die, so that figure is 10.2 mV/K at -20 C and 1.25 mV/K at 85 C.
 
-Unless another run is named, every figure comes from `signoff run signoff/rebar.toml` of
-2026-12-25 (build/signoff/rebar), whose last line read SIGNOFF PASS. In that run the gain-stage
-core is extracted from its layout and the other blocks are schematic with estimated wire loads.
-Figures of the Verilog-A model say so. Where a range is given it spans the five corners.
+Unless another run is named, every figure comes from `signoff run signoff/rebar.toml`
+(build/signoff/rebar), whose last line read SIGNOFF PASS. In that run the gain-stage core is
+extracted from its layout and the other blocks are schematic with estimated wire loads, and every
+bench uses bolometers that follow the die (bench/bolometer.inc). Figures of the Verilog-A model
+say so. Where a range is given it spans the five corners.
 
 ## Operating conditions
 
@@ -18,13 +19,17 @@ Figures of the Verilog-A model say so. Where a range is given it spans the five 
 |---|---|
 | Supply vdd | 1.71 to 1.89 V |
 | Temperature | -20 to 85 C |
-| Reference iref | 10 uA pushed into the pin (the pin sits at 1.11 to 1.32 V) |
+| Reference iref | 10 uA pushed into the pin (the pin sits at 1.01 to 1.20 V) |
 | Bolometers | 10 kohm each at 27 C, -2 %/K, from bolo_act and bolo_blind to vss |
+| Input common mode | 63 mV at 85 C to 512 mV at -20 C (20 uA into the bolometers) |
+| Differential input range | +-25.4 mV between the pins at tt (budget summary below) |
 | Load | 2 pF on each of outp and outn |
 
 Corners: tt (1.8 V, 27 C), ss_cold (1.71 V, -20 C), ss_hot (1.71 V, 85 C), ff_cold (1.89 V,
 -20 C), ff_hot (1.89 V, 85 C). The slow corners take the high resistor and capacitor values of
-the kit, the fast corners the low ones.
+the kit, the fast corners the low ones. The runs covered the bolometers' nominal value only; a
+spread of the parts' own resistance widens the input common-mode range beyond 63 to 512 mV, and
+the channel has not been run there.
 
 ## Pins
 
@@ -33,76 +38,72 @@ the kit, the fast corners the low ones.
 | vdd, vss | supply | vss is also the return of both bolometers |
 | iref | input | 10 uA bias reference |
 | bolo_act, bolo_blind | analog | 20 uA out, and the amplifier inputs |
-| outp, outn | output | outp - outn = G (v(bolo_act) - v(bolo_blind)), common mode 1.12 to 1.41 V |
+| outp, outn | output | outp - outn = G (v(bolo_act) - v(bolo_blind)), common mode 1.13 to 1.39 V |
 
 ## Electrical characteristics
 
-| Parameter | Conditions | tt | Range | Limit |
-|---|---|---|---|---|
-| Differential gain | 1 kHz, pin to pin | 26.05 dB | 25.81 to 26.27 dB | 25.5 to 26.5 dB |
-| Gain at the supply ends | 1.71 and 1.89 V at every corner | 25.98, 26.11 dB | 25.64 to 26.30 dB | 25.5 to 26.5 dB |
-| Gain with mismatch | 30 samples a corner | sigma 0.059 dB | 25.68 to 26.34 dB, sigma 0.052 to 0.065 dB | 25.5 to 26.5 dB |
-| -3 dB bandwidth | from the 10 kohm sources | 3.51 MHz | 2.93 to 4.08 MHz | at least 1 MHz |
-| Input noise, 1 kHz | bolometers noiseless | 23.6 nV/rtHz | 24.6 at ss_hot | at most 30 |
-| Input noise, 100 kHz | bolometers noiseless | 11.27 nV/rtHz | 11.92 at ss_hot | at most 12 |
-| Input offset | 3 sigma about the mean, 30 samples | | within 1.71 mV (ss_hot) | within 4.5 mV |
-| THD | 10 kHz, 400 mVpp differential out | -58.0 dB | -62.7 to -54.2 dB, both supply ends | at most -46 dB |
-| Step error | -2 % step of the active bolometer | 0.46 % | 0.46 to 2.99 % | 2 % at tt, 8 % |
-| Bolometer current | each source | 19.97 uA | 19.91 to 20.04 uA | 19.8 to 20.2 uA |
-| Supply current | bolometer current excluded | 490.6 uA | | at most 520 uA |
-| Follower phase margin | 2 pF, worse of the two | 106.2 deg | 102.9 to 109.8 deg | at least 45 deg |
-| Start-up | 10 us supply ramp, outputs within 1 mV | 1.7 us | 0.3 to 3.6 us | at most 50 us |
+The table is the sign-off's, typed out by `make results` from the last sign-off run. The
+project's own rows follow the specification's: gain with mismatch at the corners and at both
+supply ends, gain and THD at both supply ends, the bolometer currents, the composite's and the
+servo's overshoot, and the model's agreement with the transistors.
 
-At tt the gain falls from 26.19 dB at -20 C to 25.81 dB at 85 C (ac bench at 1.8 V,
-`--at temp=-20,27,85`). doc/gain_table.rst splits the gain at every corner and both supply ends
-into its terms.
+<!-- results table: generated by make results (scripts/results_table.py), do not edit -->
 
-The input noise at 100 kHz and ss_hot splits into 9.25 nV/rtHz from the two bolometer sources,
-7.36 from the gain stage (0.73 of it from the load servo) and 0.95 from each follower. The
-sources' share is the noise that a bolometer bias costs in any readout, so the kelvin budget
-below counts it apart.
+From `signoff run signoff/rebar.toml` (run folder build/signoff/rebar), with rebar_gain_core extracted from its layout and the other leaves in schematic. Its verdict was PASS. The worst figure is the one nearest its limit. Bolometers reads -2 %/K where the bench used the bolometer model that follows the die.
 
-With the reference missing, the channel draws 0.03 to 0.59 uA and stays off. When the reference
-arrives 30 us after the supply ramp, the outputs settle within 3.3 to 4.9 us at their normal
-level.
+| Row | Limit | tt | Worst | Where | Range | Bolometers | Status |
+|---|---|---|---|---|---|---|---|
+| gain | 25.5 to 26.5 dB | 26.14 | 26.14 dB | tt | 25.89 to 26.14 | -2 %/K | met |
+| gain_tight | 25.8 to 26.2 dB | 26.14 | 26.14 dB | tt | 25.89 to 26.14 | -2 %/K | met (stretch) |
+| bandwidth | at least 1 MHz | 3.503 | 2.683 MHz | ss_cold | 2.683 to 3.697 | -2 %/K | met |
+| noise_1k | at most 30 nV/rtHz | 26.21 | 26.21 nV/rtHz | tt | 25.24 to 26.21 | -2 %/K | met |
+| noise_100k | at most 12 nV/rtHz | 11.49 | 11.49 nV/rtHz | tt | 8.313 to 11.49 | -2 %/K | met |
+| noise_1k_low | at most 15 nV/rtHz | 26.21 | 26.21 nV/rtHz | tt | 25.24 to 26.21 | -2 %/K | missed (stretch) |
+| offset | -4.5 to 4.5 mV, 3 sigma |  | -2.608 mV | ss_cold, 3sigma of 30 samples | -2.608 to 2.275 | -2 %/K | met |
+| thd | at most -46 dB | -57.59 | -53.79 dB | ff_cold | -61.82 to -53.79 | -2 %/K | met |
+| step_typical | at most 2 % | 1.563 | 1.563 % | tt |  | -2 %/K | met |
+| step | at most 8 % | 1.563 | 1.563 % | tt | 0.473 to 1.563 | -2 %/K | met |
+| supply_current | at most 520 uA | 513.4 | 513.4 uA | tt |  | -2 %/K | met |
+| follower_pm | at least 45 deg | 106.6 | 103.4 deg | ff_hot | 103.4 to 110.1 | -2 %/K | met |
+| startup | at most 50 us | 0.7975 | 3.924 us | ss_cold | 0.6192 to 3.924 | -2 %/K | met |
+| model_gain | -0.2 to 0.2 dB | 4.5e-05 | 9e-05 dB | ff_cold | 4.5e-05 to 9e-05 | -2 %/K | met |
+| gain_mismatch | 25.5 to 26.5 dB |  | 26.25 dB | tt sample 4 | 25.79 to 26.25 | -2 %/K | met |
+| gain_mismatch_supply_ends | 25.5 to 26.5 dB |  | 25.57 dB | ff_hot vdd=1.71 sample 7 | 25.57 to 26.31 | -2 %/K | met |
+| bolometer_current_active | 19.8 to 20.2 uA | 19.95 | 19.84 uA | ss_cold | 19.84 to 20.08 | -2 %/K | met |
+| bolometer_current_blind | 19.8 to 20.2 uA | 19.95 | 19.84 uA | ss_cold | 19.84 to 20.08 | -2 %/K | met |
+| composite_ring | at most 23 % | 18.17 | 20.16 % | ff_cold | 15.54 to 20.16 | -2 %/K | met |
+| servo_ring | at most 23 % | 6.797 | 9.085 % | ff_hot | 4.803 to 9.085 | -2 %/K | met |
+| gain_supply_ends | 25.5 to 26.5 dB |  | 25.67 dB | ff_hot vdd=1.71 | 25.67 to 26.21 | -2 %/K | met |
+| thd_supply_ends | at most -46 dB |  | -53.79 dB | ff_cold vdd=1.89 | -61.82 to -53.79 | -2 %/K | met |
+| model_bandwidth | -10 to 10 % | -2.415 | -3.721 % | ff_cold | -3.721 to -1.404 | -2 %/K | met |
+| model_noise_1k | -5 to 5 % | -0.1747 | -0.1747 % | tt | -0.1747 to -0.09824 | -2 %/K | met |
+| model_noise_100k | -5 to 5 % | 0.1689 | 0.2861 % | ss_hot | 0.1689 to 0.2861 | -2 %/K | met |
+| model_hd3 | -2 to 2 dB | 0.09207 | 0.09207 dB | tt | 0.04204 to 0.09207 | -2 %/K | met |
 
-## Sign-off rows
+<!-- end of results table -->
 
-Every row of the sign-off, its worst corner and what was simulated. "Extracted" means the
-channel with the gain-stage core extracted from its layout and the other blocks in schematic.
-A model row compares the Verilog-A model with that channel at the same corner.
+At tt and 1.8 V the gain is 25.92, 26.14 and 25.96 dB at -20, 27 and 85 C (`make budget-runs`,
+build/budget/drift). doc/gain_table.rst splits the gain at every corner and both supply ends into
+its terms. The gain's sigma over 30 mismatch samples is 0.045 to 0.055 dB at the five corners.
 
-| Row | Limit | Worst figure | Corner | Netlist |
-|---|---|---|---|---|
-| gain | 25.5 to 26.5 dB | 26.27 dB | ff_cold | extracted |
-| gain_tight (stretch) | 25.8 to 26.2 dB | 26.27 dB, missed | ff_cold | extracted |
-| bandwidth | at least 1 MHz | 2.93 MHz | ss_hot | extracted |
-| noise_1k | at most 30 nV/rtHz | 24.6 nV/rtHz | ss_hot | extracted |
-| noise_100k | at most 12 nV/rtHz | 11.92 nV/rtHz | ss_hot | extracted |
-| noise_1k_low (stretch) | at most 15 nV/rtHz | 24.6 nV/rtHz, missed | ss_hot | extracted |
-| offset | within 4.5 mV, 3 sigma | 1.71 mV | ss_hot, 30 samples | extracted |
-| thd | at most -46 dB | -54.2 dB | ff_cold | extracted |
-| step_typical | at most 2 % | 0.46 % | tt | extracted |
-| step | at most 8 % | 2.99 % | ff_cold | extracted |
-| supply_current | at most 520 uA | 490.6 uA | tt | extracted |
-| follower_pm | at least 45 deg | 102.9 deg | ff_hot | extracted |
-| startup | at most 50 us | 3.6 us | ss_cold | extracted |
-| model_gain | within 0.2 dB | 0.0001 dB | ss_cold | model against extracted |
-| gain_mismatch | 25.5 to 26.5 dB, every sample | 26.34 dB | ff_cold, 30 samples | extracted |
-| gain_supply_ends | 25.5 to 26.5 dB at 1.71 and 1.89 V | 25.64 dB | ff_hot, 1.71 V | extracted |
-| thd_supply_ends | at most -46 dB at 1.71 and 1.89 V | -54.2 dB | ff_cold, 1.89 V | extracted |
-| bolometer_current_active | 19.8 to 20.2 uA | 19.91 uA | ss_cold | extracted |
-| bolometer_current_blind | 19.8 to 20.2 uA | 19.91 uA | ss_cold | extracted |
-| composite_ring | at most 23 % | 19.8 % | ff_cold | extracted |
-| servo_ring | at most 23 % | 6.0 % | ff_hot | extracted |
-| model_bandwidth | within 10 % | -4.4 % | ff_hot | model against extracted |
-| model_noise_1k | within 5 %, tt and ss_hot | -0.15 % | tt | model against extracted |
-| model_noise_100k | within 5 %, tt and ss_hot | 0.15 % | tt | model against extracted |
-| model_hd3 | within 2 dB, tt and ss_hot | 0.10 dB | tt | model against extracted |
+The input noise at 100 kHz splits into the two bolometer sources and the rest. At tt the sources
+give 9.13 nV/rtHz and the gain stage 6.84 (its load servo 0.82 of that, apart), each follower
+0.76, in all 11.49 nV/rtHz. At ss_hot the bolometers are 3.13 kohm, so the sources' share falls
+to 2.90 and the total to 8.31 nV/rtHz. The sources' share is the noise that a bolometer bias
+costs in any readout, so the kelvin budget below counts it apart.
+
+The offset's three sigma splits in the same way. The bias sources' mismatch, seen through the
+bolometer, gives 0.73 mV at tt, 1.82 mV at ss_cold (25.6 kohm) and 0.22 mV at ss_hot
+(3.13 kohm); the amplifier gives 1.48, 1.47 and 1.54 mV (offset bench, sources_mv and
+amplifier_mv, 30 samples).
+
+With the reference missing, the channel draws 0.04 to 0.64 uA and stays off. When the
+reference arrives 30 us after the supply ramp, the outputs settle at their normal level (startup
+bench, every corner).
 
 `signoff run signoff/rebar_gain_core.toml` judges the drawn core alone and read SIGNOFF PASS:
-KLayout and Magic DRC clean, LVS matched, 1995 fF of extracted wiring, and the channel's gain
-with the core extracted 25.81 to 26.27 dB.
+KLayout and Magic DRC clean, LVS matched (21 devices, 12 ports), the planted layout fault caught
+by LVS, and the channel's gain with the core extracted at the five corners.
 
 ## Error budget in kelvin
 
@@ -135,39 +136,39 @@ calibration items carry. The wide band runs to the noise bandwidth of the ac ben
 curve at the same corner. The noise figures are the Verilog-A model's (`make noise-spectrum` at
 tt, ss_cold and ss_hot), compared with the transistor .noise in the section on the Verilog-A
 model. The other figures come from `make budget-runs`: the ac and offset benches on the channel with
-the gain-stage core extracted and the other blocks in schematic. These runs use the bench
-bolometers that follow the die, which the sign-off run at the top of this datasheet predates.
+the gain-stage core extracted and the other blocks in schematic, with the bench bolometers that
+follow the die.
 
 <!-- budget summary: generated by make budget (python -m rebar_measure.budget), do not edit -->
 
-The input range is +-20.4 mV between the bolometer pins: the channel leaves its straight line by 5 % at 467 mV of differential output, less the worst three-sigma offset of 2.61 mV. The budget's span is 2 K, the bolometer temperature difference that still fits at -20 C. After a one-point calibration at 27 C and 1.8 V, the gain moves 1.26 mdB/K between 27 and 15 C, -0.511 mdB/K between 27 and 45 C and 0.738 dB/V with the supply at 27 C, and the offset drifts 15.5 uV/K (three sigma). Errors are in kelvin of bolometer temperature difference.
+The input range is +-25.4 mV between the bolometer pins: the channel leaves its straight line by 5 % at 567 mV of differential output, less the worst three-sigma offset of 2.61 mV. The budget's span is 2.48 K, the bolometer temperature difference that still fits at -20 C. After a one-point calibration at 27 C and 1.8 V, the gain moves 1.27 mdB/K between 27 and 15 C, -0.506 mdB/K between 27 and 45 C and 0.743 dB/V with the supply at 27 C, and the offset drifts 15.5 uV/K (three sigma). Errors are in kelvin of bolometer temperature difference.
 
-The noise bandwidth of the recorded ac curve is 2.72 MHz at -20 C, 4.13 MHz at 27 C, 3.85 MHz at 85 C (1.01, 1.18, 1.21 times the -3 dB frequency).
+The noise bandwidth of the recorded ac curve is 2.72 MHz at -20 C, 4.13 MHz at 27 C, 3.86 MHz at 85 C (1.01, 1.18, 1.21 times the -3 dB frequency).
 
 | Item | -20 C | 15 C | 27 C | 45 C |
 |---|---|---|---|---|
 | Responsivity | 10.2 mV/K | 5.08 mV/K | 4 mV/K | 2.79 mV/K |
-| Linear span | 2 K | 4.02 K | 5.11 K | 7.33 K |
+| Linear span | 2.48 K | 4.99 K | 6.34 K | 9.09 K |
 | Untrimmed offset, 3 sigma | 255 mK | not run | 467 mK | not run |
-| Gain error, worst sample, corners and supply ends | 65.7 mK | not run | 74.7 mK | not run |
-| Departure from a straight line | 52.9 mK | not run | 4.28 mK | not run |
+| Gain error, worst sample, corners and supply ends | 82.8 mK | not run | 90.6 mK | not run |
+| Departure from a straight line | 77.5 mK | not run | 9.05 mK | not run |
 | Offset drift after calibration | 71 mK | 36.5 mK | calibrated | 99.8 mK |
-| Gain drift after calibration | 70.9 mK | 19.8 mK | 15.4 mK | 16.8 mK |
-| Noise, readout band | 0.0953 mK | not run | 0.257 mK | not run |
-| Noise, to the noise bandwidth | 3.42 mK | not run | 5.67 mK | not run |
+| Gain drift after calibration | 88.1 mK | 24.7 mK | 19.3 mK | 21 mK |
+| Noise, readout band | 0.0954 mK | not run | 0.257 mK | not run |
+| Noise, to the noise bandwidth | 3.42 mK | not run | 5.68 mK | not run |
 
 At the hot end, 85 C, a millivolt at the input is 0.8 K:
 
 | Item | 85 C |
 |---|---|
 | Responsivity | 1.25 mV/K |
-| Linear span | 16.3 K |
+| Linear span | 20.2 K |
 | Untrimmed offset, 3 sigma | 1.37 K |
-| Gain error, worst sample, corners and supply ends | 94.6 mK |
-| Departure from a straight line | 1.46 mK |
-| Offset drift after calibration | 715 mK |
-| Gain drift after calibration | 59.1 mK |
-| Noise, readout band | 0.83 mK |
+| Gain error, worst sample, corners and supply ends | 118 mK |
+| Departure from a straight line | 1.5 mK |
+| Offset drift after calibration | 716 mK |
+| Gain drift after calibration | 73.4 mK |
+| Noise, readout band | 0.831 mK |
 | Noise, to the noise bandwidth | 12.3 mK |
 
 <!-- end of budget summary -->
@@ -179,19 +180,24 @@ gives the output common mode below. It follows the supply one to one and falls a
 
 | Temperature | 1.71 V | 1.80 V | 1.89 V |
 |---|---|---|---|
-| -20 C | 1.233 V | 1.323 V | 1.413 V |
-| 27 C | 1.179 V | 1.269 V | 1.358 V |
-| 85 C | 1.122 V | 1.212 V | 1.302 V |
+| -20 C | 1.232 V | 1.322 V | 1.412 V |
+| 27 C | 1.178 V | 1.268 V | 1.358 V |
+| 85 C | 1.121 V | 1.211 V | 1.301 V |
 
-Over the five corners of the sign-off run it spans 1.136 V (ss_hot) to 1.395 V (ff_cold).
+Over the five corners of the sign-off run it spans 1.134 V (ss_hot) to 1.394 V (ff_cold) (idle
+bench, ocm_v).
 
 ## Supply ends and crossings
 
-The rows gain_supply_ends and thd_supply_ends hold at both supply ends of every corner (15
-points each, table above). At the crossings that the corners skip (study/crossings.toml,
-schematic, `make crossings`, run once outside CI), the gain is 26.30 dB at ss, 1.89 V, -20 C,
-25.64 dB at ff, 1.71 V, 85 C, and 25.99 and 26.04 dB at tt with high and low passives, and every
-block's shortest bench passed.
+The rows gain_supply_ends, thd_supply_ends and gain_mismatch_supply_ends hold at both supply
+ends of every corner (table above). At the crossings that the corners skip (study/crossings.toml,
+schematic, `make crossings`, run once outside CI), the gain is 26.08 dB at ss, 1.89 V, -20 C,
+25.67 dB at ff, 1.71 V, 85 C, and 26.14 and 26.13 dB at tt with high and low passives. At ff,
+1.71 V, 85 C with high passives it is 25.21 dB, under the specification's 25.5 dB: there the
+pins sit at 63 mV, the high resistors raise the folding nodes, and MD keeps only about 100 mV over
+Vdsat. That case is listed in signoff/pending. The bandwidth (2.80 to 3.74 MHz), the bolometer
+currents (19.88 to 20.05 uA) and the followers' phase margin (104.3 to 110.1 deg) hold at every
+crossing.
 
 ## Verilog-A model
 
@@ -212,31 +218,32 @@ Its output stage is set with the 2 pF load, so other loads move its pole only th
 
 | Parameter | Meaning | tt | ss_hot |
 |---|---|---|---|
-| gain | gain stage, V/V | 20.39 | 19.85 |
-| cubic | third-order term, 1/V^2 | -50.2 | -28.0 |
-| rstage, lstage, cstage | stage output, each side | 13.9 kohm, 0.57 mH, 4.94 pF | 15.4 kohm, 0.71 mH, 5.36 pF |
+| gain | gain stage, V/V | 20.61 | 20.39 |
+| cubic | third-order term, 1/V^2 | -53.4 | -32.7 |
+| rstage, lstage, cstage | stage output, each side | 13.8 kohm, 0.61 mH, 4.93 pF | 15.3 kohm, 0.79 mH, 5.34 pF |
+| cbootstrap | follower input capacitance bootstrapped by its output | 1.91 pF | 1.82 pF |
 | follow | follower gain | 0.9839 | 0.9832 |
 | rout, cout | follower output | 2.53 kohm, 5.79 pF | 2.99 kohm, 6.21 pF |
-| cin | each bolometer pin | 2.85 pF | 2.95 pF |
-| vn_white, kf_flicker, af_flicker | amplifier noise | 6.04 nV/rtHz, 1.79e-13 V^2, 0.874 | 6.98 nV/rtHz, 1.93e-13 V^2, 0.874 |
-| vb_white, kb_flicker, ab_flicker | bias sources' noise | 9.12 nV/rtHz, 4.11e-15 V^2, 0.88 | 9.24 nV/rtHz, 3.22e-15 V^2, 0.88 |
-| vocm | output common mode | 1.269 V | 1.136 V |
-| idd | supply current | 490.6 uA | 488.2 uA |
+| cin | each bolometer pin | 2.91 pF | 2.97 pF |
+| vn_white, kf_flicker, af_flicker | amplifier noise | 6.24 nV/rtHz, 2.22e-13 V^2, 0.868 | 7.11 nV/rtHz, 2.32e-13 V^2, 0.868 |
+| vb_white, kb_flicker, ab_flicker | bias sources' noise | 9.12 nV/rtHz, 4.12e-15 V^2, 0.88 | 2.90 nV/rtHz, 3.21e-16 V^2, 0.88 |
+| vocm | output common mode | 1.268 V | 1.135 V |
+| idd | supply current | 513.4 uA | 510.6 uA |
 
 The cards come from the model bench of the sign-off run. The follower's second-order term
 cancels in the difference and shows only in the common mode.
 
 `make linearity` runs the DC transfer of the model and of the transistor channel (core
 extracted) out to +-1.2 V of differential output, past the point where the transistor channel
-stops (693 mV at tt), and the model's THD from 50 to 600 mVpp at tt with the transistor channel
-at 200, 400 and 600 mVpp. The model's THD is -69.99, -57.92 and -50.84 dB at those three points,
-and the transistors' -69.89, -58.02 and -51.28 dB. Within 300 mV of zero the model departs
-3.2 mV from the straight line through its slope at zero, the transistors 2.7 mV. The model has
+stops (766 mV at tt), and the model's THD from 50 to 600 mVpp at tt with the transistor channel
+at 200, 400 and 600 mVpp. The model's THD is -69.64, -57.57 and -50.49 dB at those three points,
+and the transistors' -69.56, -57.66 and -50.82 dB. Within 300 mV of zero the model departs
+3.7 mV from the straight line through its slope at zero, the transistors 3.3 mV. The model has
 no clipping, so the budget takes the linear range from the transistor column alone.
 `make noise-spectrum` runs the model's input noise from 0.1 Hz to 10 MHz at tt with the
-transistor .noise (core extracted) from 1 Hz at half-decade points. The two agree within 0.9 % from 1 Hz to
-1 MHz and within 2.3 % at 3.2 MHz. At 10 MHz, past the channel's poles, the model reads 8 % low.
-At 1 Hz the model reads 428.6 nV/rtHz against 432.4 for the transistors. The same command at
+transistor .noise (core extracted) from 1 Hz at half-decade points. The two agree within 0.7 %
+from 1 Hz to 1 MHz and within 2.8 % at 3.2 MHz. At 10 MHz, past the channel's poles, the model
+reads 6.5 % low. At 1 Hz the model reads 476 nV/rtHz against 479 for the transistors. The same command at
 ss_cold and ss_hot (`make noise-spectrum CORNER=ss_hot`) gives the records that the budget uses
 at -20 and 85 C. The records are in doc/records.
 
@@ -244,11 +251,14 @@ at -20 and 85 C. The records are in doc/records.
 
 | Block | Current |
 |---|---|
-| rebar_bias | 30.2 uA |
+| rebar_bias | 32.9 uA |
 | bolometer replica | 10.0 uA |
-| gain stage (both leaves, servo included) | 388.2 uA |
+| gain stage (both leaves, servo and tail reference included) | 408.3 uA |
 | rebar_follower, each | 31.1 uA |
-| Sum, bolometers excluded | 490.6 uA |
+| Sum, bolometers excluded | 513.4 uA |
+
+From the idle bench at tt, which splits the current with a second copy of the channel, one
+supply per block.
 
 ## Layout
 
@@ -279,12 +289,10 @@ four or more on wider tracks and trunks.
 
 ## Limitations
 
-The gain's sigma over mismatch is 0.052 to 0.065 dB, above the 0.05 dB that the design's error
+The gain's sigma over mismatch is 0.045 to 0.055 dB, above the 0.05 dB that the design's error
 budget allots, although every sample lies inside the gain window. The stretch rows (gain within
-0.2 dB, 15 nV/rtHz at 1 kHz) are not met. The iref pin rises above 1.2 V at tt and at the slow
-corners.
+0.2 dB, 15 nV/rtHz at 1 kHz) are not met. The gain at ff, 1.71 V, 85 C with high passives, a
+crossing outside the sign-off corners, is 25.21 dB, under the 25.5 dB window. Margins are thin
+in the supply current (513.4 of 520 uA), the gain with mismatch at ff_hot and 1.71 V (25.575 dB)
+and noise_100k at tt (11.49 of 12 nV/rtHz).
 
-The gain stage was centred for bolometers of 10 kohm at every temperature. The budget runs,
-made with bolometers that follow the die (3.13 kohm and 63 mV of input common mode at 85 C),
-put the gain below its window at 85 C, which shows as the gain items at the hot end of the
-budget summary.

@@ -1,17 +1,201 @@
 # Design notes
 
-Each entry is a failure met while designing the channel, with what caused it and how it was
-mended. Figures are from the schematic with estimated wire loads, from the bench and corner
-named. The entries under "Gain accuracy" come from the corners work, the rest from the first
-cut.
+These notes describe the gain stage as it is built, how its gain adds up, and the work that
+brought it to the whole input range, then keep the failures met on the way, each with its cause
+and fix. Figures are from `signoff sim` or `signoff run` of signoff/rebar.toml, named with each
+entry, with the gain-stage core extracted from its layout and the other leaves in schematic
+unless the entry says schematic.
 
-## Gain stage
+## The gain stage as built
+
+Each side of the stage is one folded-cascode branch. MD (the input device of the pair) folds its
+current into the folding node, where an NMOS sink and the load servo's injector take current out
+and an NMOS cascode passes the rest, IL, up to the output node. The output node gn is loaded by
+the composite, a sense device M2 whose gate sits one level-shift diode below gn, followed by two
+unity mirrors (M3 to M4, M5 to M1) that return M2's current to gn. A common-mode servo holds the
+mean of M2's gates (lsn, lsp) at the gate of a replica M2r fed with a fixed NMOS current, so the
+composite current I2 is set by the replica and the injectors carry whatever IL misses.
+
+```
+         vdd                     vdd        vdd           vdd
+          |                       |          |             |
+        [XMT+XMTC] tail          M2 -+      M5 ---+-- M1 --+
+          |                       |  |       |    |   |    |
+   inp -| MD                      |  lsn --ML-+   m5n  |   gn --> follower
+          |                       |            (diode)   |    |
+        foldn ----XMCN (vbnc)-----+---------------------+---- gn
+          |        |                M3 -> M4 (a1 = 1)
+      XMJN (vy)  XMSN (vbn)
+          |        |
+         22k      1.4k
+          |        |
+         vss      vss
+```
+
+| Device | Size (W/L in um) | Current at tt | What sets it |
+|---|---|---|---|
+| MD (XMDN, XMDP), drawn | 400/2, pfet_01v8_lvt, body on vdd | 129.5 uA | half the tail, gm/ID 12.1 /V |
+| Tail XMT, cascode XMTC | 1664/2 and 1248/1 | 259 uA | 26 copies of the 64/2 unit XMPT, 33 mV of degeneration |
+| Folding sinks XMSN, XMSP | 229/2 | 140 uA | vbn family, 0.2 V of degeneration |
+| Folding cascodes XMCN, XMCP | 51.2/1 | IL = 16.7 uA | gate vbnc from XRFD and XMFD, a replica of the sinks' need |
+| Injectors XMJN, XMJP | 32/4 on 22 kohm | 5.9 uA | the servo's output vy |
+| M2, drawn | 10/4 | I2 = 18.0 uA | the servo, against M2r fed by XMRS (1.8 bias units) |
+| M3, M4 and M5, M1, drawn | 80/4 on 6.7 kohm, 96/2 on 9.2 kohm | 18.0 uA | a1 = a2 = 1 |
+| Level shift ML, sink MK | 64/4, 8.5/2 | 1.36 uA | a local diode fed from a vbp copy |
+| Output capacitors XCN, XCP | 40 x 40 MIM, 1.6 pF each | | output pole near 4 MHz |
+| Servo capacitor XCC | 70 x 70 MIM, 9.8 pF | | the servo's dominant pole |
+
+Figures from `signoff sim signoff/rebar.toml op --schematic --corner tt`.
+
+## How the gain adds up
+
+The stage's gain is G = gmD / g'm, with g'm = a1 a2 gm2 the composite's conductance. Written
+with the gm/I values it is
+
+    G = r x (ID / I2) / (a1 a2),   r = (gm/I of MD) / (gm/I of M2)
+
+and the channel's gain is G less the loss at the folding node and the output, and the two
+followers' gain. At tt (`signoff sim signoff/rebar.toml gain_terms --schematic --corner tt`):
+
+| Term | Value | dB |
+|---|---|---|
+| gm/I of MD at ID = 129.5 uA | 12.08 /V | |
+| gm/I of M2 at I2 = 17.99 uA | 4.20 /V | |
+| r | 2.879 | 9.18 |
+| ID / I2 | 7.20 | 17.15 |
+| a1 a2 (I1 / I2) | 1.0015 | -0.01 |
+| Ideal stage gain | | 26.32 |
+| Loss at the folding node and the output | | -0.04 |
+| Followers | 0.984 | -0.14 |
+| Channel | | 26.14 |
+
+doc/gain_table.rst gives the same terms at every corner and both supply ends (`make
+gain-table`). Over the five corners and both supply ends the channel spans 25.67 to 26.21 dB on
+the extracted core, and ID / I2 stays within 0.05 dB, so what is left is r (8.8 to 9.3 dB, the
+devices' own process, supply and temperature terms) and the loss, which grows at 85 C and 63 mV
+in, where MD has the least room (below).
+
+## The input range from 63 to 512 mV
+
+The bench bolometers follow the die (bench/bolometer.inc, 10 kohm at 27 C and -2 %/K, so
+25.6 kohm at -20 C and 3.13 kohm at 85 C), and at 20 uA the pins sit at 512 mV when cold and at
+63 mV when hot. The tail node follows the pins, one Vsg of MD above them, so at 85 C and 1.71 V
+the fast corner leaves only about 0.71 V for MD, the folding node and the sink below it, and at
+-20 C the slow corner leaves only 0.35 V above the tail for its source and cascode.
+
+Three things hold the stage over that range.
+
+- The folding cascode's gate vbnc is a replica of the sinks' own need: a resistor carrying the
+  sinks' 0.2 V drop at 2.5 uA, plus one Vgs of a narrow NMOS diode (0.8/2), so the folding nodes
+  sit 75 to 115 mV over the sinks' Vdsat at every corner, and MD gets what is left. With 0.3 V of
+  sink degeneration there was no room for both at 85 C.
+- The tail has its own reference unit (XMPT, 64/2, eight times the area of the 16/1 bias unit) at
+  10 uA from an NMOS copy of vbn, with 33 mV of degeneration and a cascode gate from a diode of
+  its own, so at ss_cold, 1.71 V and 512 mV in the tail and its cascode keep 53 and 67 mV over
+  Vdsat. The other copies of vbp keep their 0.2 V.
+- The injectors stand at 5.3 to 6.1 uA over the corners and 3.2 to 8.1 uA over 30 mismatch
+  samples at every corner, so the servo holds in every sample.
+
+Every saturated device keeps at least 50 mV over Vdsat at the five corners (doc/headroom.rst,
+`make headroom`, schematic), the least being XMPTC at ff_hot with 50 mV.
+
+What the stage does not hold is MD's output conductance at the hot end. At ff, 85 C and 1.71 V,
+MD has 161 mV over Vdsat and its gds is about three times what it is at tt, so the folding node
+loses 0.3 dB more of MD's current than at tt. This sets the low end of the gain (25.67 dB there)
+and, with the supply term of r, the spread. At the crossing of ff, 1.71 V, 85 C with high
+passives (`make crossings`, schematic) MD has about 100 mV and the gain is 25.21 dB, under the
+specification's 25.5 dB; that case is listed in signoff/pending.
+
+### Attempts
+
+Each attempt below was run with today's benches and drawn core and the circuit files of the
+commit named: ac at the five corners and both supply ends (`--samples 0 --at vdd=1.71,1.89`),
+noise at tt and ss_hot, thd at ff_cold at both supply ends, idle at tt and op (schematic) at
+ss_cold, ss_hot and ff_hot with 1.71 V. Gains are in dB, margins are Vds over Vdsat in mV, and
+noise_100k is in nV/rtHz with the bolometer sources' and the gain stage's shares.
+
+| Figure | Landed design (2822ee1) | First attempt (89b2d6f) | As built |
+|---|---|---|---|
+| Gain tt, ss_cold, ss_hot, ff_cold, ff_hot | 26.05, 25.58, 24.84, 25.94, 25.03 | 26.14, 25.90, 26.05, 25.96, 25.89 | 26.14, 25.90, 26.04, 25.98, 25.89 |
+| Gain at the other supply end (tt at 1.71 and 1.89 V) | 25.98, 26.11, 25.99, 25.37, 25.75, 24.36 | 26.08, 26.21, 26.07, 26.17, 25.78, 25.67 | 26.07, 26.21, 26.08, 26.16, 25.79, 25.67 |
+| MD at ff_hot, 1.71 V, and at ss_hot | 60, 79 | 155, 227 | 161, 240 |
+| XMTC (XMT) at ss_cold, 512 mV in | -141 (-14) | 47 (54) | 67 (53) |
+| Injectors at ss_cold (512 mV) and ff_hot, 1.71 V (63 mV), uA | 0.48, 5.60 | 4.85, 5.68 | 5.28, 5.87 |
+| noise_100k at tt (sources, stage) | 11.27 (9.13, 6.49) | 11.48 (9.13, 6.85) | 11.49 (9.13, 6.84) |
+| noise_100k at ss_hot (sources, stage) | 8.33 (2.90, 7.63) | 8.31 (2.90, 7.63) | 8.31 (2.90, 7.63) |
+| THD at ff_cold, 1.71 and 1.89 V, dB | -54.7, -54.3 | -54.2, -53.8 | -54.1, -53.8 |
+| Supply current at tt, uA | 490.6 | 512.6 | 513.4 |
+
+The other-supply row lists tt at 1.71 and 1.89 V, then ss_cold at 1.89 V, ss_hot at 1.89 V,
+ff_cold at 1.71 V and ff_hot at 1.71 V. The landed design missed the gain row at both hot
+corners and the supply ends, because MD ran out of room at 63 mV in, and the tail's cascode sat
+141 mV in triode at -20 C, where the servo's injectors fell to 0.48 uA.
+
+**Folding node moved by hand (study).** With an ideal source lowering vbnc by 0, 50 and 100 mV
+(gain_terms, 1.71 V, schematic), ff_hot's gain went 24.36, 24.99, 24.78 dB: MD's margin rose
+from 60 to 141 mV, but the 0.3 V sinks lost theirs (84 to 1 mV). The loss is MD's gds against
+the cascode's input conductance: at tt MD has 13 uS and the cascode about 380 uS, at ff_hot with
+60 mV of room MD has 75 uS. With 0.3 V of degeneration there was room for MD or the sinks, not
+both.
+
+**Sinks at 0.2 V.** With the whole vbn family's degeneration cut from 0.3 to 0.2 and 0.15 V, the
+gain at ff_hot and 1.71 V rose to 25.52 and 25.51 dB and ss_hot to 25.88 and 25.95 dB, while
+noise_100k at tt went from 11.28 to 11.52 and 11.76 nV/rtHz and noise_1k from 23.7 to 26.4 and
+29.1 nV/rtHz (schematic). We took 0.2 V.
+
+**First attempt.** The replica bias of vbnc, a tail of its own (then 32/2 with 75 mV) and the
+0.2 V sinks, at first with the 40 kohm injectors, put the injectors at 9.5 uA and into triode
+under the lower folding node (gds 311 uS at tt, a loss of 0.38 dB). The sinks were raised by
+3.3 % to bring the injectors back to about 5.5 uA and their resistor cut to 30 kohm, the size
+that fits 9 uA at high resistance under the folding node at ff_hot. The tail at 75 mV left XMT
+and XMTC 14 and 26 mV over Vdsat at ss_cold; the 64/2 unit with 50 mV gave 54 and 47 mV. That is
+the first attempt of the table, which met every row.
+
+**As built.** Four devices still sat under 50 mV (XMFSC at ss_hot, -26 mV; XMNO at the fast
+corners, 47 mV; XMPTC at ff_hot, 45 mV; XMTC at ss_cold, 47 mV). The vbnc source lost its
+cascode (vbnc reaches 1.2 V at ss_hot, and a few percent of current moves the diode by
+millivolts), the bolometer replica's cascode XMNCO doubled in width, the tail's degeneration went
+to 33 mV, and XMPTC became 144/3, whose higher Vsg leaves it room at ff_hot while XMPT sits
+about 15 mV under XMT's Vsd. Widening XMNCO moved the bolometer currents 0.5 % up, so
+XMB went back to twice XMBD (it had been 0.5 % wide). The diode XMFD went from 0.7/2 to 0.8/2,
+which moved about 12 mV of margin from the sinks to MD at tt and lowered the tt gain by 0.035 dB,
+away from the step row's limit.
+
+**Linear output range.** With the 30 kohm injectors, the transistor channel's DC transfer left
+its straight line by 5 % at 467 mV of differential output at tt (`make linearity`), against
+about 690 mV for the landed design. A large differential output draws more common-mode current
+from the square-law loads, which the servo supplies through the injectors, and under the lower
+folding node (0.39 V at tt) the injectors stopped near 10.8 uA. At 22 kohm they reach further,
+and `make linearity` puts the 5 % point at 567 mV (a DC sweep of the schematic at tt, 28 mV in,
+gave 525 mV out with 30 kohm, 543 mV with 22 kohm and 547 mV with 16.7 kohm, against 567 mV on
+the line). noise_100k rose by 0.01 nV/rtHz. The faster servo then rang by 16.5 % at ff_hot with
+7.2 pF, so its capacitor went to 9.8 pF (9.1 %).
+
+**Tried and dropped.** A resistor from lsr to vss (540 kohm and 1 Mohm), to make I2 rise with
+the supply, cut the supply term at tt from 0.12 to 0.04 dB but moved I2 with Vsg2 as well, so
+the fast corners fell further (ff_hot at 1.71 V minus tt grew from 0.47 to 0.54 dB). The
+replica sink XMRS and the tail's NMOS feed at four times the area left the gain's sigma at
+0.059 dB at tt (schematic, 30 samples). Folding cascodes two and three times as wide raised the
+tt gain as much as the hot corners' and were not kept.
+
+The gain's random sigma is 0.045 to 0.055 dB over 30 samples at every corner (signoff run),
+against the architecture's 0.05 dB budget, and is listed in signoff/pending. Every gain row is
+met, the closest being gain_mismatch_supply_ends, 25.575 dB at ff_hot and 1.71 V.
+
+## Earlier work on the gain stage and bias
+
+The entries below come from the first cut and from the gain-accuracy work that followed, made
+with bench bolometers held at 10 kohm at every temperature. Sizes and figures in them are those
+of their time; the sections above give the design as it is. The follower, bench and model
+entries after them still describe the design.
+
+### First cut
 
 **Level-shift diode drawn backwards.** The first netlist had the level-shift device ML with
 drain and source swapped. Its gate was then tied to its source on lsn, so it was off, and the
-small sink MK pulled M2's gate far below the output. ML is now diode-connected from lsn to the
-output (gate and drain on lsn, source and well on gn), so it lowers M2's gate by its own Vsg at
-a constant 4 uA.
+small sink MK pulled M2's gate far below the output. ML was then diode-connected from lsn to the
+output (gate and drain on lsn, source and well on gn), so it lowered M2's gate by its own Vsg at
+a constant current.
 
 **Distortion at ss_cold.** The first thd runs gave -41.0 dB at tt and -16.4 dB at ss_cold. The
 load_sweep bench, which pushes a current into gn and fits a cubic to v(gn), reproduced it
@@ -25,15 +209,15 @@ M3 and M4 degeneration to 0.16 V, and moved M3 and M4 to nfet_01v8_lvt, which gi
 **Level-shift sink in triode.** With more overdrive on M2, M2's gate (lsn) sits only 0.34 V above
 vss at ss_cold. The level-shift sink MK took vbn with 0.3 V of degeneration, so it ran in triode on
 the swing and its current followed the signal. The level shift then added its own HD3 (-45 dB
-between lsp and lsn). MK now mirrors a local diode with 0.1 V of degeneration, fed from a small
-PMOS copy of the tail unit.
+between lsp and lsn). MK has since mirrored a local diode with 0.1 V of degeneration, fed from a small
+PMOS copy of the bias unit.
 
 **Noise traded for headroom.** To give M2 more room we first cut the M3 and M4 degeneration to
 0.11 V (5 kohm) and the M5 and M1 degeneration to 0.12 V. THD at ss_cold improved to -45.9 dB, but
 noise_100k at ss_hot rose to 12.06 nV/rtHz, because the composite's mirrors then added about 11 % of the
 output noise power instead of about 6 %. We put 0.21 V back on M5 and M1, whose drains have room, set M3
 and M4 to 0.16 V and doubled their width for a lower Vgs. The low-threshold NMOS under
-M2 then gave the headroom that the resistors could not. noise_100k is 11.91 nV/rtHz at ss_hot.
+M2 then gave the headroom that the resistors could not. noise_100k was 11.91 nV/rtHz at ss_hot.
 
 **HD3 against gain tracking.** The remaining HD3 is the square law of M2, about
 (0.1 V x gm/ID)^2 / 32 with a few dB more in simulation. It is worst at the cold corners, where
@@ -44,7 +228,7 @@ gain spread over 0.64 dB; M2 at 1.625/1 or 0.9/0.5 gave better HD3 but a gain sp
 5/4 gave -52 dB everywhere, but only because M1 was in triode and shared the load with a resistor,
 so we widened ML to 12/4 to give M1 0.1 V of margin at ss_cold.
 
-**Gain with mismatch.** The gain_mismatch row (30 samples at every corner) fails. At ff_hot the
+**Gain with mismatch.** The gain_mismatch row (30 samples at every corner) failed. At ff_hot the
 gain's sigma is 0.21 dB, and a regression over the samples puts 99 % of it on the tail current
 against the folding sinks. The tail's sigma is 0.63 %, the sinks' 0.23 %, and the load current,
 their difference, moves by about 33 dB per unit of tail error, or 0.33 dB per percent. We tried
@@ -65,7 +249,7 @@ three fixes.
 
 The first cut kept the open-loop stage. The corners work below replaced it.
 
-## Gain accuracy
+### Gain accuracy
 
 The first cut's gain spanned 25.37 to 26.54 dB over the five corners at 1.71, 1.8 and 1.89 V
 (gain_terms bench, `signoff sim --at vdd=1.71,1.8,1.89`), its sigma over 30 samples was 0.21 dB,
@@ -93,14 +277,14 @@ takes that drift away. A coefficient of -0.1 %/K on the replica current brought 
 At W/L 3 the loss to output conductance grew from -0.5 dB at tt to -0.9 dB at ff_hot. The deck
 was removed once the real servo was built, and THD was not run on it.
 
-**Attempt 2, the servo in transistors at M2 W/L 3.** The servo of the present design (replica M2
+**Attempt 2, the servo in transistors at M2 W/L 3.** The servo as it was then built (replica M2
 in the core, 1 Mohm sense resistors on lsn and lsp, a PMOS sense pair, degenerated NMOS injectors
 standing at 4.6 to 5.5 uA) held the servo error to 2 to 3 mV and made ID/I2 flat within
 0.05 dB. The spread was 0.98 dB. Three faults were met on the way. The first folding sinks were
 sized from a wrong resistor formula, so IL alone exceeded the target and the injectors sat at
 zero with the loop against its rail. The replica current came from a PMOS copy turned by an NMOS
 mirror, whose cascode had no room at the slow corners, so I2 moved by 8 % with the supply at
-ss_cold. It is now 1.65 NMOS bias units straight from vbn. The sense pair's tail was 100 mV in
+ss_cold. It became 1.65 NMOS bias units straight from vbn (1.8 units today). The sense pair's tail was 100 mV in
 triode until the pair's wells were tied to their source. What remained was the folding node:
 at W/L 3, I2 falls to 13.6 uA, the NMOS cascode runs at 9.5 uA in weak inversion, and the share
 of MD's current lost to MD's own gds and the sink grows from 6 % at -20 C to about 13 % at
@@ -120,7 +304,7 @@ from 0.08 to 0.061 to 0.073 dB.
 **Attempt 4, less level-shift current.** The level-shift diodes draw their bias from gn, so the
 NMOS cascode carries I1 less that current. Cutting it from 4 uA to 2 uA, and then to 1.33 uA
 (MK at a third of its diode, with three times the resistor), raised the cascode's current and
-gm by a fifth and took most of the temperature term out of the loss, which now spans -0.02 to
+gm by a fifth and took most of the temperature term out of the loss, which then spanned -0.02 to
 -0.18 dB. The spread fell to 0.71 and then 0.66 dB over the 15 points. The cost is noise and
 settling. ML's own noise grows as its gm falls, so noise_100k at ss_hot went from 11.79 to
 11.92 nV/rtHz once the folding sinks were raised to bring the injectors back to 5 uA, and the
@@ -133,15 +317,15 @@ area by 8 %. Neither brings it to 0.05 dB on its own, and M2's size is drawn in 
 
 **The servo rang.** A common-mode current step of 0.5 uA into gn and gp (ring bench) made the
 injector current overshoot by 19 to 28 %, worst at ff_hot, with the first 2.9 pF at the sense
-pair's output. At 7.2 pF it overshoots by 2 to 6 %, and THD at ff_cold stayed near -54 dB,
+pair's output. At 7.2 pF it overshot by 2 to 6 %, and THD at ff_cold stayed near -54 dB,
 because the servo's hold at DC, not its bandwidth, is what straightens the loads at 10 kHz. The
 row servo_ring now holds that overshoot to 23 %.
 
-As kept, on the extracted core, the design spans 25.64 to 26.30 dB over the 15 points
-(0.66 dB, centred 0.03 dB under 26 dB), inside the 0.7 dB budget, and its sigma over 30 samples
-is 0.052 to 0.065 dB, over the 0.05 dB budget. Every gain row is met with at least 0.14 dB to
-spare. MD's gm at ss_hot is 0.997 of the first cut's, THD at ff_cold is -54.2 dB at 1.89 V, and
-the supply current is 491 uA at tt.
+As kept then, on the extracted core and with the bench bolometers held at 10 kohm, the design
+spanned 25.64 to 26.30 dB over the 15 points (0.66 dB, centred 0.03 dB under 26 dB), inside the
+0.7 dB budget, and its sigma over 30 samples was 0.052 to 0.065 dB, over the 0.05 dB budget. MD's
+gm at ss_hot was 0.997 of the first cut's, THD at ff_cold was -54.2 dB at 1.89 V, and the supply
+current was 491 uA at tt.
 
 **The level-shift diode, backwards.** For the planted fault we checked the slip recorded above.
 Swapping only the drain and source of ML changes nothing, because the device is symmetric and
@@ -149,7 +333,7 @@ its gate still sits on the lower terminal, so it stays a diode from gn to lsn. T
 breaks the stage ties the diode's gate to the output side (gn) instead, which turns ML off. The
 level-shift sinks then pull M2's gates down and the gain falls to 17 to 21 dB.
 
-## Bias and bolometer sources
+### Bias and bolometer sources
 
 **Bias devices at the edge of saturation.** The first cut's headroom table had the cascode XMNC2
 of the branch that feeds the PMOS reference 104 mV in triode at ss_cold, because it hung from
@@ -159,7 +343,7 @@ drains into vbp, and vbpc comes from a diode of its own (XMPB, a narrow 1/1.2 de
 of degeneration at 5 uA). A narrow diode alone left vbpc too low at ff_hot and a degenerated wide
 one too high at ss_cold, so we took half of each. The PMOS cascodes are three units wide, and
 the NMOS reference cascode and the folding cascodes are twice as wide, for lower Vgs. Every bias
-device now keeps at least 55 mV over Vdsat at the five corners.
+device then kept at least 55 mV over Vdsat at the five corners.
 
 
 **Replica sink in triode at ss_cold.** The ibolo pin sits at only 0.27 to 0.29 V at ss_cold.
@@ -173,7 +357,7 @@ whose current moved by 1.5 % as the pin went from 0.27 V (ss_cold) to 0.96 V (ff
 sink was fed from vbp and vbpc, whose PMOS reference reads 0.8 % low at ss_cold and has a
 device in triode at ff_hot. The replica now carries a half-size cascode, and the sink is a
 cascoded half-current copy of the NMOS reference turned round twice, with matched Vds in every
-mirror. The currents now stay within -0.38 % and +0.53 % over the corners.
+mirror. The currents then stayed within -0.38 % and +0.53 % over the corners.
 
 **Weak-inversion source devices.** Pushing the bolometer source devices into weak inversion
 (L = 1, W/L = 400) gave the most room for the degeneration resistor, but at ff_hot the replica
@@ -238,8 +422,9 @@ straight line at 300 mV out (make linearity at tt, model against the extracted c
 **Stage output as R parallel C.** With the stage's output taken as rstage in parallel with a
 capacitor, the model's bandwidth read 11 to 14 % low at every corner. The stage alone peaks by
 about 3 dB near 3 MHz, because the diode-connected composite load has an inductive output. The
-model now takes the load as rstage plus lstage in parallel with cstage, both found from the
-output admittance at 1 MHz, and its bandwidth is within 2.8 to 4.4 % of the transistors'.
+model then took the load as rstage plus lstage in parallel with cstage, both found from the
+output admittance at 1 MHz (3 MHz today, below), and its bandwidth came within 2.8 to 4.4 % of the
+transistors'.
 
 **OpenVAF dropped a capacitor.** Written as one contribution, `I(stage) <+ -drive/rstage +
 V(load_current) + ddt(cstage*V(stage))`, the compiled model had no cstage in its small-signal
