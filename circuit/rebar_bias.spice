@@ -40,8 +40,8 @@ XRN3 sn3 vss vss sky130_fd_pr__res_high_po W=1 L=120
 * little.
 XRFS vdd sfs vss sky130_fd_pr__res_high_po W=1 L=240
 XMFS vbnc vbp sfs vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* a quarter of XMP. No cascode, because vbnc sits up to 1.2 V at ss_hot; a few percent of current
-* moves the diode's Vgs by millivolts.
+* a quarter of XMP, with no cascode because vbnc reaches 1.2 V at ss_hot. A few percent of current
+* moves the diode's Vgs by millivolts only.
 XMFD vbnc vbnc sfd vss sky130_fd_pr__nfet_01v8 W=0.8 L=2 ad=0.23 as=0.23 pd=2.18 ps=2.18
 * leaves the sinks 75 to 115 mV over Vdsat from -20 to 85 C and 63 to 512 mV in
 XRFD sfd vss vss sky130_fd_pr__res_high_po W=1 L=240

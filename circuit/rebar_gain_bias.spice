@@ -30,11 +30,11 @@ XRT vdd st vss sky130_fd_pr__res_high_po W=26 L=10
 * 128 ohm, 33 mV at 260 uA
 XMT tc vbpt st vdd sky130_fd_pr__pfet_01v8_lvt W=1664 L=2 nf=64 ad=482.56 as=482.56 pd=3365.12 ps=3365.12
 XMTC tail vbptc tc vdd sky130_fd_pr__pfet_01v8_lvt W=1248 L=1 nf=48 ad=361.92 as=361.92 pd=2523.84 ps=2523.84
-* cascode keeps ID flat against the input common mode, 26 x XMPTC
+* cascode keeps ID flat against the input common mode, 26 units of 48/1
 
 * folding sinks, L = 2 for flicker area
 XMSN foldn vbn ssn vss sky130_fd_pr__nfet_01v8 W=229 L=2 nf=16 ad=66.41 as=66.41 pd=467.28 ps=467.28
-* 14.3 units, ID plus IL less the injectors' 5 uA, so the injectors stand in the middle of their range
+* 14.3 units, ID plus IL less the injectors' 6 uA, so the injectors stand in the middle of their range
 XRSN ssn vss vss sky130_fd_pr__res_high_po W=5.73 L=23.78
 * 0.2 V, cuts the sinks' flicker and thermal noise, limited by MD's drain at ff_hot with 63 mV in
 XMSP foldp vbn ssp vss sky130_fd_pr__nfet_01v8 W=229 L=2 nf=16 ad=66.41 as=66.41 pd=467.28 ps=467.28
@@ -47,7 +47,7 @@ XMCP gp vbnc foldp vss sky130_fd_pr__nfet_01v8 W=51.2 L=1 nf=4 ad=14.85 as=14.85
 
 * level-shift sink bias, 4 uA
 * The level-shift sinks get their own 0.1 V mirror, fed from a 0.4-unit PMOS copy, because
-* the 0.3 V degeneration of vbn would put them in triode on the swing at ss_cold.
+* vbn's degeneration would put them in triode on the swing at ss_cold.
 XMKB kc vbp kbs vdd sky130_fd_pr__pfet_01v8_lvt W=6.4 L=1 ad=1.86 as=1.86 pd=13.38 ps=13.38
 XRKB vdd kbs vss sky130_fd_pr__res_high_po W=1 L=150
 XMKBC kg vbpc kc vdd sky130_fd_pr__pfet_01v8_lvt W=19.2 L=1 ad=5.57 as=5.57 pd=39.18 ps=39.18
@@ -78,7 +78,9 @@ XCP gp vdd sky130_fd_pr__cap_mim_m3_1 W=40 L=40
 * replica current, 1.8 NMOS bias units like the folding sinks
 XMRS lsr vbn srs vss sky130_fd_pr__nfet_01v8 W=28.8 L=2 nf=2 ad=8.35 as=8.35 pd=58.76 ps=58.76
 * sets I2 and so the gain, centred by simulation over the corners and both supply ends
-XRRS srs vss vss sky130_fd_pr__res_high_po W=1 L=33.33
+XRRS srs vss vss sky130_fd_pr__res_high_po W=1 L=32.84
+* Centred between two limits: the step row at tt with 1.89 V above, and the gain with mismatch at
+* ff_hot with 1.71 V below, about 0.02 dB from each.
 
 * common-mode sense, 1 Mohm from each gate of M2
 * Sensing at M2's gates needs no replica of the level shifter. The resistors load lsn by 3 %.

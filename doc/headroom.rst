@@ -11,6 +11,16 @@ The least margin at ss_hot is 68 mV (gbias_mnt).
 The least margin at ff_cold is 61 mV (gbias_mpt).
 The least margin at ff_hot is 50 mV (gbias_mptc).
 
+=======  ======================  =========  =================
+Corner   Input common mode (mV)  Tail (mV)  Folding node (mV)
+=======  ======================  =========  =================
+tt       199                     984        387              
+ss_cold  508                     1359       398              
+ss_hot   62                      849        443              
+ff_cold  512                     1255       335              
+ff_hot   63                      736        374              
+=======  ======================  =========  =================
+
 ======  =====================  ==========  =================  ===============  ======================  ==============  =====================  ===============  ======================  ==============  =====================  ==============
 Device  Block                  ID tt (uA)  Vds-Vdsat tt (mV)  ID ss_cold (uA)  Vds-Vdsat ss_cold (mV)  ID ss_hot (uA)  Vds-Vdsat ss_hot (mV)  ID ff_cold (uA)  Vds-Vdsat ff_cold (mV)  ID ff_hot (uA)  Vds-Vdsat ff_hot (mV)  gm/ID tt (1/V)
 ======  =====================  ==========  =================  ===============  ======================  ==============  =====================  ===============  ======================  ==============  =====================  ==============

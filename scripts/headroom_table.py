@@ -35,6 +35,15 @@ def read_log(path):
     return devices, nodes
 
 
+def rst_table(header, rows):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)), rule]
+    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)) for row in rows]
+    lines.append(rule)
+    return lines
+
+
 def margin(device):
     return abs(device["vds"]) - abs(device["vdsat"])
 
@@ -58,12 +67,22 @@ def table(runs, corners):
             row += [f"{1e6 * abs(point['id']):.2f}", f"{1000 * margin(point):.0f}"]
         row.append(f"{gm_over_id(runs[corners[0]][0][name]):.1f}")
         rows.append(row)
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)), rule]
-    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)) for row in rows]
-    lines.append(rule)
-    return lines
+    return rst_table(header, rows)
+
+
+def nodes_table(runs, corners):
+    """Input common mode, tail and folding node at each corner, which set MD's room."""
+    wanted = [("vin_cm", "Input common mode (mV)"), ("xgain.tail", "Tail (mV)"),
+              ("xgain.foldn", "Folding node (mV)")]
+    header = ["Corner"] + [label for _, label in wanted]
+    rows = []
+    for corner in corners:
+        nodes = runs[corner][1]
+        missing = [name for name, _ in wanted if name not in nodes]
+        if missing:
+            raise SystemExit(f"{corner}: no node line for {', '.join(missing)}")
+        rows.append([corner] + [f"{1000 * nodes[name]:.0f}" for name, _ in wanted])
+    return rst_table(header, rows)
 
 
 def main():
@@ -89,6 +108,8 @@ def main():
     for corner in corners:
         name, point = worst[corner]
         lines.append(f"The least margin at {corner} is {1000 * margin(point):.0f} mV ({name}).")
+    lines.append("")
+    lines += nodes_table(runs, corners)
     lines.append("")
     lines += table(runs, corners)
     lines.append("")

@@ -258,7 +258,7 @@ and the thd bench, once it held 400 mVpp, gave -45.97 dB at ff_cold. The gain ta
 follower. The figures below are from that bench and from `signoff sim` of ac, thd, noise and
 idle at the corners named, all on the schematic.
 
-**The probe's floor was too low.** The gm/I probe of the plan uses the kit's ngspice library,
+**The probe's floor was too low.** The gm/I probe that came with the architecture uses the kit's ngspice library,
 while signoff simulates the combined library. Run on the combined models, the spread of r with
 every current held is 1.19 dB for the first cut's devices (not 0.80), and 0.91, 0.74, 0.62 and
 0.46 dB for M2 at W/L 2, 2.5, 3 and 4. The process part vanishes near W/L 3, where M2's gm/I
@@ -386,7 +386,7 @@ is L = 2, W = 600, which still gives 1200 um2 against flicker.
 about 20 nV/rtHz at 1 kHz. Every source of the bias mirror, the tail and the sink now carries
 0.2 V of poly degeneration.
 
-**No Miller capacitor.** The plan gave the follower Miller compensation. With the loop gain at
+**No Miller capacitor.** The architecture first gave the follower Miller compensation. With the loop gain at
 sense near 1.5 there is no high-gain node to split, so a 5 pF capacitor at the output (XCO) damps
 the step instead. The phase margin then reads above 100 deg at every corner. Because the loop
 gain is so low, that figure says less than usual, and the ring and step benches are the better
