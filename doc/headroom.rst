@@ -14,11 +14,11 @@ The least margin at ff_hot is 50 mV (gbias_mptc).
 =======  ======================  =========  =================
 Corner   Input common mode (mV)  Tail (mV)  Folding node (mV)
 =======  ======================  =========  =================
-tt       199                     984        387              
+tt       199                     984        386              
 ss_cold  508                     1359       398              
-ss_hot   62                      849        443              
-ff_cold  512                     1255       335              
-ff_hot   63                      736        374              
+ss_hot   62                      849        442              
+ff_cold  512                     1255       334              
+ff_hot   63                      736        373              
 =======  ======================  =========  =================
 
 ======  =====================  ==========  =================  ===============  ======================  ==============  =====================  ===============  ======================  ==============  =====================  ==============
@@ -54,19 +54,19 @@ M3      rebar_bolo_bias        19.95       97                 19.84            6
 M4      rebar_bolo_bias        19.95       665                19.84            242                     19.91           585                    19.99            568                     20.08           927                    18.9          
 M5      rebar_bolo_bias        19.95       97                 19.84            66                      19.91           86                     19.99            98                      20.08           115                    16.0          
 M6      rebar_bolo_bias        19.95       665                19.84            242                     19.91           585                    19.99            568                     20.08           927                    18.9          
-MDN     rebar_gain_core        129.49      446                128.09           832                     128.77          240                    130.11           780                     130.50          184                    12.1          
-MDP     rebar_gain_core        129.49      446                128.09           832                     128.77          240                    130.11           780                     130.50          184                    12.1          
-M2N     rebar_gain_core        17.99       730                17.81            649                     17.89           592                    18.12            860                     18.21           806                    4.2           
-M2R     rebar_gain_core        17.94       568                17.84            735                     17.87           550                    18.04            568                     18.09           381                    4.2           
-M2P     rebar_gain_core        17.99       730                17.81            649                     17.89           592                    18.12            860                     18.21           806                    4.2           
-M3N     rebar_gain_core        17.99       430                17.81            491                     17.89           407                    18.12            447                     18.21           363                    17.5          
-M4N     rebar_gain_core        18.15       814                17.84            546                     17.98           674                    18.37            964                     18.52           1098                   17.4          
-M5N     rebar_gain_core        18.15       485                17.84            671                     17.98           463                    18.37            488                     18.52           278                    12.8          
-M1N     rebar_gain_core        18.02       240                17.58            176                     17.88           246                    18.22            236                     18.54           308                    12.8          
-M3P     rebar_gain_core        17.99       430                17.81            491                     17.89           407                    18.12            447                     18.21           363                    17.5          
-M4P     rebar_gain_core        18.15       814                17.84            546                     17.98           674                    18.37            964                     18.52           1098                   17.4          
-M5P     rebar_gain_core        18.15       485                17.84            671                     17.98           463                    18.37            488                     18.52           278                    12.8          
-M1P     rebar_gain_core        18.02       240                17.58            176                     17.88           246                    18.22            236                     18.54           308                    12.8          
+MDN     rebar_gain_core        129.49      446                128.09           832                     128.77          240                    130.11           780                     130.50          185                    12.1          
+MDP     rebar_gain_core        129.49      446                128.09           832                     128.77          240                    130.11           780                     130.50          185                    12.1          
+M2N     rebar_gain_core        18.19       726                18.02            644                     18.09           588                    18.32            857                     18.41           801                    4.2           
+M2R     rebar_gain_core        18.15       569                18.05            735                     18.08           550                    18.25            568                     18.29           382                    4.2           
+M2P     rebar_gain_core        18.19       726                18.02            644                     18.09           588                    18.32            857                     18.41           801                    4.2           
+M3N     rebar_gain_core        18.19       430                18.02            491                     18.09           407                    18.32            448                     18.41           363                    17.4          
+M4N     rebar_gain_core        18.35       809                18.04            541                     18.18           669                    18.57            960                     18.71           1093                   17.4          
+M5N     rebar_gain_core        18.35       485                18.04            672                     18.18           463                    18.57            489                     18.71           279                    12.8          
+M1N     rebar_gain_core        18.22       240                17.79            176                     18.08           247                    18.42            236                     18.73           309                    12.8          
+M3P     rebar_gain_core        18.19       430                18.02            491                     18.09           407                    18.32            448                     18.41           363                    17.4          
+M4P     rebar_gain_core        18.35       809                18.04            541                     18.18           669                    18.57            960                     18.71           1093                   17.4          
+M5P     rebar_gain_core        18.35       485                18.04            672                     18.18           463                    18.57            489                     18.71           279                    12.8          
+M1P     rebar_gain_core        18.22       240                17.79            176                     18.08           247                    18.42            236                     18.73           309                    12.8          
 MNT     rebar_gain_bias        9.97        65                 9.96             67                      9.96            68                     9.97             61                      9.98            59                     16.5          
 MNTC    rebar_gain_bias        9.97        757                9.96             498                     9.96            611                    9.97             913                     9.98            1033                   20.9          
 MPT     rebar_gain_bias        9.97        65                 9.96             55                      9.96            68                     9.97             61                      9.98            72                     12.8          
@@ -75,37 +75,37 @@ MNTB    rebar_gain_bias        2.50        693                2.48             4
 MPTB    rebar_gain_bias        2.50        513                2.48             686                     2.49            492                    2.52             514                     2.53            319                    6.5           
 MT      rebar_gain_bias        258.98      76                 256.18           53                      257.54          76                     260.23           73                      261.00          92                     12.9          
 MTC     rebar_gain_bias        258.98      484                256.18           67                      257.54          502                    260.23           325                     261.00          770                    14.7          
-MSN     rebar_gain_bias        140.25      83                 139.05           89                      139.40          87                     141.11           78                      141.54          74                     16.7          
-MSP     rebar_gain_bias        140.25      83                 139.05           89                      139.40          87                     141.11           78                      141.54          74                     16.7          
-MCN     rebar_gain_bias        16.65       812                16.24            793                     16.53           609                    16.85            1001                    17.15           824                    21.2          
-MCP     rebar_gain_bias        16.65       812                16.24            793                     16.53           609                    16.85            1001                    17.15           824                    21.2          
+MSN     rebar_gain_bias        140.25      83                 139.05           88                      139.39          87                     141.11           77                      141.54          73                     16.7          
+MSP     rebar_gain_bias        140.25      83                 139.05           88                      139.39          87                     141.11           77                      141.54          73                     16.7          
+MCN     rebar_gain_bias        16.85       809                16.45            790                     16.73           606                    17.05            999                     17.35           821                    21.2          
+MCP     rebar_gain_bias        16.85       809                16.45            790                     16.73           606                    17.05            999                     17.35           821                    21.2          
 MKB     rebar_gain_bias        4.05        108                4.03             88                      4.05            114                    4.05             104                     4.07            129                    11.0          
 MKBC    rebar_gain_bias        4.05        550                4.03             438                     4.05            402                    4.05             694                     4.07            663                    15.0          
 MKD     rebar_gain_bias        4.05        529                4.03             591                     4.05            494                    4.05             555                     4.07            458                    21.5          
 MLN     rebar_gain_bias        1.36        395                1.34             578                     1.35            362                    1.37             410                     1.38            194                    16.3          
-MKN     rebar_gain_bias        1.36        635                1.34             447                     1.35            499                    1.37             777                     1.38            831                    21.4          
+MKN     rebar_gain_bias        1.36        632                1.34             445                     1.35            496                    1.37             775                     1.38            828                    21.4          
 MLP     rebar_gain_bias        1.36        395                1.34             578                     1.35            362                    1.37             410                     1.38            194                    16.3          
-MKP     rebar_gain_bias        1.36        635                1.34             447                     1.35            499                    1.37             777                     1.38            831                    21.4          
-MRS     rebar_gain_bias        17.94       496                17.84            302                     17.87           336                    18.04            659                     18.09           697                    16.9          
-MAT     rebar_gain_bias        6.56        141                6.71             76                      6.61            135                    6.48             149                     6.37            211                    9.4           
-MAA     rebar_gain_bias        3.28        454                3.35             417                     3.31            310                    3.24             589                     3.18            483                    14.6          
-MAB     rebar_gain_bias        3.28        460                3.35             417                     3.31            314                    3.24             599                     3.18            514                    14.6          
-MAM     rebar_gain_bias        3.28        556                3.35             616                     3.31            522                    3.24             583                     3.18            489                    8.3           
-MAO     rebar_gain_bias        3.28        551                3.35             616                     3.31            518                    3.24             573                     3.18            459                    8.3           
-MJN     rebar_gain_bias        5.89        172                5.28             200                     5.90            191                    5.85             154                     6.11            152                    18.9          
-MJP     rebar_gain_bias        5.89        172                5.28             200                     5.90            191                    5.85             154                     6.11            152                    18.9          
+MKP     rebar_gain_bias        1.36        632                1.34             445                     1.35            496                    1.37             775                     1.38            828                    21.4          
+MRS     rebar_gain_bias        18.15       493                18.05            300                     18.08           333                    18.25            657                     18.29           694                    16.8          
+MAT     rebar_gain_bias        6.56        143                6.71             78                      6.62            138                    6.48             152                     6.37            214                    9.4           
+MAA     rebar_gain_bias        3.28        451                3.36             414                     3.31            307                    3.24             586                     3.18            481                    14.6          
+MAB     rebar_gain_bias        3.28        450                3.36             406                     3.31            302                    3.24             591                     3.18            504                    14.6          
+MAM     rebar_gain_bias        3.28        556                3.36             616                     3.31            522                    3.24             583                     3.18            489                    8.3           
+MAO     rebar_gain_bias        3.28        558                3.36             624                     3.31            526                    3.24             579                     3.18            466                    8.3           
+MJN     rebar_gain_bias        6.10        166                5.49             194                     6.11            184                    6.05             149                     6.31            147                    18.8          
+MJP     rebar_gain_bias        6.10        166                5.49             194                     6.11            184                    6.05             149                     6.31            147                    18.8          
 MB      rebar_follower (outp)  2.62        581                2.58             643                     2.62            554                    2.61             602                     2.67            512                    12.7          
-MT      rebar_follower (outp)  24.82       302                24.22            240                     24.65           161                    24.91            441                     25.44           365                    12.7          
-MS      rebar_follower (outp)  6.27        920                6.14             902                     6.24            726                    6.29             1101                    6.41            929                    12.7          
-MI      rebar_follower (outp)  12.36       625                12.45            437                     12.19           631                    12.47            631                     12.28           826                    25.3          
-MF      rebar_follower (outp)  12.46       572                11.77            624                     12.46           510                    12.45            622                     13.16           510                    25.3          
-MPL     rebar_follower (outp)  12.36       398                12.45            585                     12.19           365                    12.47            413                     12.28           193                    16.2          
-MO      rebar_follower (outp)  18.73       451                17.90            398                     18.70           486                    18.74            422                     19.57           508                    16.2          
+MT      rebar_follower (outp)  24.82       300                24.22            238                     24.65           159                    24.91            439                     25.44           362                    12.7          
+MS      rebar_follower (outp)  6.27        917                6.14             899                     6.24            723                    6.29             1099                    6.41            926                    12.7          
+MI      rebar_follower (outp)  12.35       628                12.45            439                     12.19           633                    12.46            634                     12.28           829                    25.3          
+MF      rebar_follower (outp)  12.47       572                11.77            624                     12.46           510                    12.45            622                     13.16           510                    25.3          
+MPL     rebar_follower (outp)  12.35       398                12.45            585                     12.19           365                    12.46            413                     12.28           193                    16.2          
+MO      rebar_follower (outp)  18.74       454                17.91            400                     18.71           489                    18.74            424                     19.57           511                    16.2          
 MB      rebar_follower (outn)  2.62        581                2.58             643                     2.62            554                    2.61             602                     2.67            512                    12.7          
-MT      rebar_follower (outn)  24.82       302                24.22            240                     24.65           161                    24.91            441                     25.44           365                    12.7          
-MS      rebar_follower (outn)  6.27        920                6.14             902                     6.24            726                    6.29             1101                    6.41            929                    12.7          
-MI      rebar_follower (outn)  12.36       625                12.45            437                     12.19           631                    12.47            631                     12.28           826                    25.3          
-MF      rebar_follower (outn)  12.46       572                11.77            624                     12.46           510                    12.45            622                     13.16           510                    25.3          
-MPL     rebar_follower (outn)  12.36       398                12.45            585                     12.19           365                    12.47            413                     12.28           193                    16.2          
-MO      rebar_follower (outn)  18.73       451                17.90            398                     18.70           486                    18.74            422                     19.57           508                    16.2          
+MT      rebar_follower (outn)  24.82       300                24.22            238                     24.65           159                    24.91            439                     25.44           362                    12.7          
+MS      rebar_follower (outn)  6.27        917                6.14             899                     6.24            723                    6.29             1099                    6.41            926                    12.7          
+MI      rebar_follower (outn)  12.35       628                12.45            439                     12.19           633                    12.46            634                     12.28           829                    25.3          
+MF      rebar_follower (outn)  12.47       572                11.77            624                     12.46           510                    12.45            622                     13.16           510                    25.3          
+MPL     rebar_follower (outn)  12.35       398                12.45            585                     12.19           365                    12.46            413                     12.28           193                    16.2          
+MO      rebar_follower (outn)  18.74       454                17.91            400                     18.71           489                    18.74            424                     19.57           511                    16.2          
 ======  =====================  ==========  =================  ===============  ======================  ==============  =====================  ===============  ======================  ==============  =====================  ==============

@@ -53,32 +53,32 @@ From `signoff run signoff/rebar.toml` (run folder build/signoff/rebar), with reb
 
 | Row | Limit | tt | Worst | Where | Range | Bolometers | Status |
 |---|---|---|---|---|---|---|---|
-| gain | 25.5 to 26.5 dB | 26.14 | 26.14 dB | tt | 25.89 to 26.14 | -2 %/K | met |
-| gain_tight | 25.8 to 26.2 dB | 26.14 | 26.14 dB | tt | 25.89 to 26.14 | -2 %/K | met (stretch) |
-| bandwidth | at least 1 MHz | 3.503 | 2.683 MHz | ss_cold | 2.683 to 3.697 | -2 %/K | met |
-| noise_1k | at most 30 nV/rtHz | 26.21 | 26.21 nV/rtHz | tt | 25.24 to 26.21 | -2 %/K | met |
-| noise_100k | at most 12 nV/rtHz | 11.49 | 11.49 nV/rtHz | tt | 8.313 to 11.49 | -2 %/K | met |
-| noise_1k_low | at most 15 nV/rtHz | 26.21 | 26.21 nV/rtHz | tt | 25.24 to 26.21 | -2 %/K | missed (stretch) |
-| offset | -4.5 to 4.5 mV, 3 sigma |  | -2.608 mV | ss_cold, 3sigma of 30 samples | -2.608 to 2.275 | -2 %/K | met |
-| thd | at most -46 dB | -57.59 | -53.79 dB | ff_cold | -61.82 to -53.79 | -2 %/K | met |
-| step_typical | at most 2 % | 1.563 | 1.563 % | tt |  | -2 %/K | met |
-| step | at most 8 % | 1.563 | 1.563 % | tt | 0.473 to 1.563 | -2 %/K | met |
-| supply_current | at most 520 uA | 513.4 | 513.4 uA | tt |  | -2 %/K | met |
-| follower_pm | at least 45 deg | 106.6 | 103.4 deg | ff_hot | 103.4 to 110.1 | -2 %/K | met |
-| startup | at most 50 us | 0.7975 | 3.924 us | ss_cold | 0.6192 to 3.924 | -2 %/K | met |
-| model_gain | -0.2 to 0.2 dB | 4.5e-05 | 9e-05 dB | ff_cold | 4.5e-05 to 9e-05 | -2 %/K | met |
-| gain_mismatch | 25.5 to 26.5 dB |  | 26.25 dB | tt sample 4 | 25.79 to 26.25 | -2 %/K | met |
-| gain_mismatch_supply_ends | 25.5 to 26.5 dB |  | 25.57 dB | ff_hot vdd=1.71 sample 7 | 25.57 to 26.31 | -2 %/K | met |
+| gain | 25.5 to 26.5 dB | 26.08 | 25.83 dB | ff_hot | 25.83 to 26.08 | -2 %/K | met |
+| gain_tight | 25.8 to 26.2 dB | 26.08 | 25.83 dB | ff_hot | 25.83 to 26.08 | -2 %/K | met (stretch) |
+| bandwidth | at least 1 MHz | 3.522 | 2.697 MHz | ss_cold | 2.697 to 3.716 | -2 %/K | met |
+| noise_1k | at most 30 nV/rtHz | 26.23 | 26.23 nV/rtHz | tt | 25.26 to 26.23 | -2 %/K | met |
+| noise_100k | at most 12 nV/rtHz | 11.49 | 11.49 nV/rtHz | tt | 8.319 to 11.49 | -2 %/K | met |
+| noise_1k_low | at most 15 nV/rtHz | 26.23 | 26.23 nV/rtHz | tt | 25.26 to 26.23 | -2 %/K | missed (stretch) |
+| offset | -4.5 to 4.5 mV, 3 sigma |  | -2.609 mV | ss_cold, 3sigma of 30 samples | -2.609 to 2.276 | -2 %/K | met |
+| thd | at most -46 dB | -57.7 | -53.85 dB | ff_cold | -62.08 to -53.85 | -2 %/K | met |
+| step_typical | at most 2 % | 0.8952 | 0.8952 % | tt |  | -2 %/K | met |
+| step | at most 8 % | 0.8952 | 1.981 % | ss_cold | 0.1301 to 1.981 | -2 %/K | met |
+| supply_current | at most 520 uA | 514.8 | 514.8 uA | tt |  | -2 %/K | met |
+| follower_pm | at least 45 deg | 106.5 | 103.3 deg | ff_hot | 103.3 to 110 | -2 %/K | met |
+| startup | at most 50 us | 0.8117 | 3.876 us | ss_cold | 0.7634 to 3.876 | -2 %/K | met |
+| model_gain | -0.2 to 0.2 dB | 6.2e-05 | 0.0001 dB | ff_hot | 3.9e-05 to 0.0001 | -2 %/K | met |
+| gain_mismatch | 25.5 to 26.5 dB |  | 25.74 dB | ff_hot sample 7 | 25.74 to 26.19 | -2 %/K | met |
+| gain_mismatch_supply_ends | 25.5 to 26.5 dB |  | 25.52 dB | ff_hot vdd=1.71 sample 7 | 25.52 to 26.25 | -2 %/K | met |
 | bolometer_current_active | 19.8 to 20.2 uA | 19.95 | 19.84 uA | ss_cold | 19.84 to 20.08 | -2 %/K | met |
 | bolometer_current_blind | 19.8 to 20.2 uA | 19.95 | 19.84 uA | ss_cold | 19.84 to 20.08 | -2 %/K | met |
-| composite_ring | at most 23 % | 18.17 | 20.16 % | ff_cold | 15.54 to 20.16 | -2 %/K | met |
-| servo_ring | at most 23 % | 6.797 | 9.085 % | ff_hot | 4.803 to 9.085 | -2 %/K | met |
-| gain_supply_ends | 25.5 to 26.5 dB |  | 25.67 dB | ff_hot vdd=1.71 | 25.67 to 26.21 | -2 %/K | met |
-| thd_supply_ends | at most -46 dB |  | -53.79 dB | ff_cold vdd=1.89 | -61.82 to -53.79 | -2 %/K | met |
-| model_bandwidth | -10 to 10 % | -2.415 | -3.721 % | ff_cold | -3.721 to -1.404 | -2 %/K | met |
-| model_noise_1k | -5 to 5 % | -0.1747 | -0.1747 % | tt | -0.1747 to -0.09824 | -2 %/K | met |
-| model_noise_100k | -5 to 5 % | 0.1689 | 0.2861 % | ss_hot | 0.1689 to 0.2861 | -2 %/K | met |
-| model_hd3 | -2 to 2 dB | 0.09207 | 0.09207 dB | tt | 0.04204 to 0.09207 | -2 %/K | met |
+| composite_ring | at most 23 % | 18.33 | 20.33 % | ff_cold | 15.68 to 20.33 | -2 %/K | met |
+| servo_ring | at most 23 % | 6.755 | 9.044 % | ff_hot | 4.784 to 9.044 | -2 %/K | met |
+| gain_supply_ends | 25.5 to 26.5 dB |  | 25.62 dB | ff_hot vdd=1.71 | 25.62 to 26.15 | -2 %/K | met |
+| thd_supply_ends | at most -46 dB |  | -53.85 dB | ff_cold vdd=1.89 | -62.08 to -53.85 | -2 %/K | met |
+| model_bandwidth | -10 to 10 % | -2.448 | -3.666 % | ff_cold | -3.666 to -1.331 | -2 %/K | met |
+| model_noise_1k | -5 to 5 % | -0.1693 | -0.1693 % | tt | -0.1693 to -0.09146 | -2 %/K | met |
+| model_noise_100k | -5 to 5 % | 0.1671 | 0.2821 % | ss_hot | 0.1671 to 0.2821 | -2 %/K | met |
+| model_hd3 | -2 to 2 dB | 0.09131 | 0.09131 dB | tt | 0.03376 to 0.09131 | -2 %/K | met |
 
 <!-- end of results table -->
 
@@ -141,21 +141,21 @@ follow the die.
 
 <!-- budget summary: generated by make budget (python -m rebar_measure.budget), do not edit -->
 
-The input range is +-25.4 mV between the bolometer pins: the channel leaves its straight line by 5 % at 567 mV of differential output, less the worst three-sigma offset of 2.61 mV. The budget's span is 2.48 K, the bolometer temperature difference that still fits at -20 C. After a one-point calibration at 27 C and 1.8 V, the gain moves 1.27 mdB/K between 27 and 15 C, -0.506 mdB/K between 27 and 45 C and 0.743 dB/V with the supply at 27 C, and the offset drifts 15.5 uV/K (three sigma). Errors are in kelvin of bolometer temperature difference.
+The input range is +-25.3 mV between the bolometer pins: the channel leaves its straight line by 5 % at 562 mV of differential output, less the worst three-sigma offset of 2.61 mV. The budget's span is 2.47 K, the bolometer temperature difference that still fits at -20 C. After a one-point calibration at 27 C and 1.8 V, the gain moves 1.31 mdB/K between 27 and 15 C, -0.467 mdB/K between 27 and 45 C and 0.741 dB/V with the supply at 27 C, and the offset drifts 15.5 uV/K (three sigma). Errors are in kelvin of bolometer temperature difference.
 
-The noise bandwidth of the recorded ac curve is 2.72 MHz at -20 C, 4.13 MHz at 27 C, 3.86 MHz at 85 C (1.01, 1.18, 1.21 times the -3 dB frequency).
+The noise bandwidth of the recorded ac curve is 2.73 MHz at -20 C, 4.16 MHz at 27 C, 3.88 MHz at 85 C (1.01, 1.18, 1.21 times the -3 dB frequency).
 
 | Item | -20 C | 15 C | 27 C | 45 C |
 |---|---|---|---|---|
 | Responsivity | 10.2 mV/K | 5.08 mV/K | 4 mV/K | 2.79 mV/K |
-| Linear span | 2.48 K | 4.99 K | 6.34 K | 9.09 K |
+| Linear span | 2.47 K | 4.98 K | 6.33 K | 9.08 K |
 | Untrimmed offset, 3 sigma | 255 mK | not run | 467 mK | not run |
-| Gain error, worst sample, corners and supply ends | 82.8 mK | not run | 90.6 mK | not run |
-| Departure from a straight line | 77.5 mK | not run | 9.05 mK | not run |
+| Gain error, worst sample, corners and supply ends | 99 mK | not run | 73.5 mK | not run |
+| Departure from a straight line | 77.2 mK | not run | 8.99 mK | not run |
 | Offset drift after calibration | 71 mK | 36.5 mK | calibrated | 99.8 mK |
-| Gain drift after calibration | 88.1 mK | 24.7 mK | 19.3 mK | 21 mK |
-| Noise, readout band | 0.0954 mK | not run | 0.257 mK | not run |
-| Noise, to the noise bandwidth | 3.42 mK | not run | 5.68 mK | not run |
+| Gain drift after calibration | 88.3 mK | 24.7 mK | 19.2 mK | 20.7 mK |
+| Noise, readout band | 0.0954 mK | not run | 0.258 mK | not run |
+| Noise, to the noise bandwidth | 3.43 mK | not run | 5.7 mK | not run |
 
 At the hot end, 85 C, a millivolt at the input is 0.8 K:
 
@@ -164,12 +164,12 @@ At the hot end, 85 C, a millivolt at the input is 0.8 K:
 | Responsivity | 1.25 mV/K |
 | Linear span | 20.2 K |
 | Untrimmed offset, 3 sigma | 1.37 K |
-| Gain error, worst sample, corners and supply ends | 118 mK |
-| Departure from a straight line | 1.5 mK |
+| Gain error, worst sample, corners and supply ends | 132 mK |
+| Departure from a straight line | 1.48 mK |
 | Offset drift after calibration | 716 mK |
-| Gain drift after calibration | 73.4 mK |
+| Gain drift after calibration | 72 mK |
 | Noise, readout band | 0.831 mK |
-| Noise, to the noise bandwidth | 12.3 mK |
+| Noise, to the noise bandwidth | 12.4 mK |
 
 <!-- end of budget summary -->
 
