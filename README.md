@@ -127,7 +127,7 @@ the model reading its gain parameter as decibels (caught by model_gain).
 
 signoff/pending lists what is not met: the gain's random sigma (0.045 to 0.055 dB over 30
 samples, against the 0.05 dB of the architecture's gain budget, which no row gates) and the
-crossing of ff, 1.71 V, 85 C with high passives, where the gain is 25.21 dB (`make crossings`,
+crossing of ff, 1.71 V, 85 C with high passives, where the gain is 25.17 dB (`make crossings`,
 schematic). doc/design-notes.md explains the gain stage as built, its gain term by term, and the
 work over the input range. The error budget in kelvin is in doc/error_budget.md, and the
 datasheet gives it with the model's records.

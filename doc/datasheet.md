@@ -22,7 +22,7 @@ say so. Where a range is given it spans the five corners.
 | Reference iref | 10 uA pushed into the pin (the pin sits at 1.01 to 1.20 V) |
 | Bolometers | 10 kohm each at 27 C, -2 %/K, from bolo_act and bolo_blind to vss |
 | Input common mode | 63 mV at 85 C to 512 mV at -20 C (20 uA into the bolometers) |
-| Differential input range | +-25.4 mV between the pins at tt (budget summary below) |
+| Differential input range | +-25.3 mV between the pins at tt (budget summary below) |
 | Load | 2 pF on each of outp and outn |
 
 Corners: tt (1.8 V, 27 C), ss_cold (1.71 V, -20 C), ss_hot (1.71 V, 85 C), ff_cold (1.89 V,
@@ -82,14 +82,14 @@ From `signoff run signoff/rebar.toml` (run folder build/signoff/rebar), with reb
 
 <!-- end of results table -->
 
-At tt and 1.8 V the gain is 25.92, 26.14 and 25.96 dB at -20, 27 and 85 C (`make budget-runs`,
+At tt and 1.8 V the gain is 25.86, 26.08 and 25.91 dB at -20, 27 and 85 C (`make budget-runs`,
 build/budget/drift). doc/gain_table.rst splits the gain at every corner and both supply ends into
 its terms. The gain's sigma over 30 mismatch samples is 0.045 to 0.055 dB at the five corners.
 
 The input noise at 100 kHz splits into the two bolometer sources and the rest. At tt the sources
-give 9.13 nV/rtHz and the gain stage 6.84 (its load servo 0.82 of that, apart), each follower
-0.76, in all 11.49 nV/rtHz. At ss_hot the bolometers are 3.13 kohm, so the sources' share falls
-to 2.90 and the total to 8.31 nV/rtHz. The sources' share is the noise that a bolometer bias
+give 9.13 nV/rtHz and the gain stage 6.85 (its load servo 0.83 of that, apart), each follower
+0.77, in all 11.49 nV/rtHz. At ss_hot the bolometers are 3.13 kohm, so the sources' share falls
+to 2.90 and the total to 8.32 nV/rtHz. The sources' share is the noise that a bolometer bias
 costs in any readout, so the kelvin budget below counts it apart.
 
 The offset's three sigma splits in the same way. The bias sources' mismatch, seen through the
@@ -180,23 +180,23 @@ gives the output common mode below. It follows the supply one to one and falls a
 
 | Temperature | 1.71 V | 1.80 V | 1.89 V |
 |---|---|---|---|
-| -20 C | 1.232 V | 1.322 V | 1.412 V |
-| 27 C | 1.178 V | 1.268 V | 1.358 V |
-| 85 C | 1.121 V | 1.211 V | 1.301 V |
+| -20 C | 1.230 V | 1.319 V | 1.409 V |
+| 27 C | 1.175 V | 1.265 V | 1.355 V |
+| 85 C | 1.118 V | 1.208 V | 1.298 V |
 
-Over the five corners of the sign-off run it spans 1.134 V (ss_hot) to 1.394 V (ff_cold) (idle
+Over the five corners of the sign-off run it spans 1.132 V (ss_hot) to 1.392 V (ff_cold) (idle
 bench, ocm_v).
 
 ## Supply ends and crossings
 
 The rows gain_supply_ends, thd_supply_ends and gain_mismatch_supply_ends hold at both supply
 ends of every corner (table above). At the crossings that the corners skip (study/crossings.toml,
-schematic, `make crossings`, run once outside CI), the gain is 26.08 dB at ss, 1.89 V, -20 C,
-25.67 dB at ff, 1.71 V, 85 C, and 26.14 and 26.13 dB at tt with high and low passives. At ff,
-1.71 V, 85 C with high passives it is 25.21 dB, under the specification's 25.5 dB: there the
-pins sit at 63 mV, the high resistors raise the folding nodes, and MD keeps only about 100 mV over
-Vdsat. That case is listed in signoff/pending. The bandwidth (2.80 to 3.74 MHz), the bolometer
-currents (19.88 to 20.05 uA) and the followers' phase margin (104.3 to 110.1 deg) hold at every
+schematic, `make crossings`, run once outside CI), the gain is 26.02 dB at ss, 1.89 V, -20 C,
+25.62 dB at ff, 1.71 V, 85 C, and 26.08 dB at tt with high and with low passives. At ff,
+1.71 V, 85 C with high passives it is 25.17 dB, under the specification's 25.5 dB: there the
+pins sit at 63 mV and the high resistors raise the folding nodes, which leaves MD little room.
+That case is listed in signoff/pending. The bandwidth (2.82 to 3.76 MHz), the bolometer
+currents (19.88 to 20.05 uA) and the followers' phase margin (104.2 to 110.0 deg) hold at every
 crossing.
 
 ## Verilog-A model
@@ -218,27 +218,27 @@ Its output stage is set with the 2 pF load, so other loads move its pole only th
 
 | Parameter | Meaning | tt | ss_hot |
 |---|---|---|---|
-| gain | gain stage, V/V | 20.61 | 20.39 |
-| cubic | third-order term, 1/V^2 | -53.4 | -32.7 |
-| rstage, lstage, cstage | stage output, each side | 13.8 kohm, 0.61 mH, 4.93 pF | 15.3 kohm, 0.79 mH, 5.34 pF |
+| gain | gain stage, V/V | 20.47 | 20.27 |
+| cubic | third-order term, 1/V^2 | -52.1 | -31.3 |
+| rstage, lstage, cstage | stage output, each side | 13.7 kohm, 0.61 mH, 4.93 pF | 15.2 kohm, 0.78 mH, 5.34 pF |
 | cbootstrap | follower input capacitance bootstrapped by its output | 1.91 pF | 1.82 pF |
 | follow | follower gain | 0.9839 | 0.9832 |
 | rout, cout | follower output | 2.53 kohm, 5.79 pF | 2.99 kohm, 6.21 pF |
 | cin | each bolometer pin | 2.91 pF | 2.97 pF |
-| vn_white, kf_flicker, af_flicker | amplifier noise | 6.24 nV/rtHz, 2.22e-13 V^2, 0.868 | 7.11 nV/rtHz, 2.32e-13 V^2, 0.868 |
+| vn_white, kf_flicker, af_flicker | amplifier noise | 6.24 nV/rtHz, 2.23e-13 V^2, 0.868 | 7.11 nV/rtHz, 2.32e-13 V^2, 0.868 |
 | vb_white, kb_flicker, ab_flicker | bias sources' noise | 9.12 nV/rtHz, 4.12e-15 V^2, 0.88 | 2.90 nV/rtHz, 3.21e-16 V^2, 0.88 |
-| vocm | output common mode | 1.268 V | 1.135 V |
-| idd | supply current | 513.4 uA | 510.6 uA |
+| vocm | output common mode | 1.265 V | 1.132 V |
+| idd | supply current | 514.8 uA | 512.0 uA |
 
 The cards come from the model bench of the sign-off run. The follower's second-order term
 cancels in the difference and shows only in the common mode.
 
 `make linearity` runs the DC transfer of the model and of the transistor channel (core
 extracted) out to +-1.2 V of differential output, past the point where the transistor channel
-stops (766 mV at tt), and the model's THD from 50 to 600 mVpp at tt with the transistor channel
-at 200, 400 and 600 mVpp. The model's THD is -69.64, -57.57 and -50.49 dB at those three points,
-and the transistors' -69.56, -57.66 and -50.82 dB. Within 300 mV of zero the model departs
-3.7 mV from the straight line through its slope at zero, the transistors 3.3 mV. The model has
+stops (770 mV at tt), and the model's THD from 50 to 600 mVpp at tt with the transistor channel
+at 200, 400 and 600 mVpp. The model's THD is -69.74, -57.68 and -50.59 dB at those three points,
+and the transistors' -69.67, -57.77 and -50.92 dB. Within 300 mV of zero the model departs
+3.6 mV from the straight line through its slope at zero, the transistors 3.3 mV. The model has
 no clipping, so the budget takes the linear range from the transistor column alone.
 `make noise-spectrum` runs the model's input noise from 0.1 Hz to 10 MHz at tt with the
 transistor .noise (core extracted) from 1 Hz at half-decade points. The two agree within 0.7 %
@@ -253,9 +253,9 @@ at -20 and 85 C. The records are in doc/records.
 |---|---|
 | rebar_bias | 32.9 uA |
 | bolometer replica | 10.0 uA |
-| gain stage (both leaves, servo and tail reference included) | 408.3 uA |
+| gain stage (both leaves, servo and tail reference included) | 409.7 uA |
 | rebar_follower, each | 31.1 uA |
-| Sum, bolometers excluded | 513.4 uA |
+| Sum, bolometers excluded | 514.8 uA |
 
 From the idle bench at tt, which splits the current with a second copy of the channel, one
 supply per block.
@@ -292,7 +292,7 @@ four or more on wider tracks and trunks.
 The gain's sigma over mismatch is 0.045 to 0.055 dB, above the 0.05 dB that the design's error
 budget allots, although every sample lies inside the gain window. The stretch rows (gain within
 0.2 dB, 15 nV/rtHz at 1 kHz) are not met. The gain at ff, 1.71 V, 85 C with high passives, a
-crossing outside the sign-off corners, is 25.21 dB, under the 25.5 dB window. Margins are thin
-in the supply current (513.4 of 520 uA), the gain with mismatch at ff_hot and 1.71 V (25.575 dB)
-and noise_100k at tt (11.49 of 12 nV/rtHz).
+crossing outside the sign-off corners, is 25.17 dB, under the 25.5 dB window. Margins are thin
+in the supply current (514.8 of 520 uA), the gain with mismatch at ff_hot and 1.71 V (25.52 dB),
+the step at tt with 1.89 V (1.66 % of 2 %) and noise_100k at tt (11.49 of 12 nV/rtHz).
 

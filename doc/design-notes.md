@@ -37,10 +37,10 @@ composite current I2 is set by the replica and the injectors carry whatever IL m
 | MD (XMDN, XMDP), drawn | 400/2, pfet_01v8_lvt, body on vdd | 129.5 uA | half the tail, gm/ID 12.1 /V |
 | Tail XMT, cascode XMTC | 1664/2 and 1248/1 | 259 uA | 26 copies of the 64/2 unit XMPT, 33 mV of degeneration |
 | Folding sinks XMSN, XMSP | 229/2 | 140 uA | vbn family, 0.2 V of degeneration |
-| Folding cascodes XMCN, XMCP | 51.2/1 | IL = 16.7 uA | gate vbnc from XRFD and XMFD, a replica of the sinks' need |
-| Injectors XMJN, XMJP | 32/4 on 22 kohm | 5.9 uA | the servo's output vy |
-| M2, drawn | 10/4 | I2 = 18.0 uA | the servo, against M2r fed by XMRS (1.8 bias units) |
-| M3, M4 and M5, M1, drawn | 80/4 on 6.7 kohm, 96/2 on 9.2 kohm | 18.0 uA | a1 = a2 = 1 |
+| Folding cascodes XMCN, XMCP | 51.2/1 | IL = 16.9 uA | gate vbnc from XRFD and XMFD, a replica of the sinks' need |
+| Injectors XMJN, XMJP | 32/4 on 22 kohm | 6.1 uA | the servo's output vy |
+| M2, drawn | 10/4 | I2 = 18.2 uA | the servo, against M2r fed by XMRS (1.8 bias units) |
+| M3, M4 and M5, M1, drawn | 80/4 on 6.7 kohm, 96/2 on 9.2 kohm | 18.2 uA | a1 = a2 = 1 |
 | Level shift ML, sink MK | 64/4, 8.5/2 | 1.36 uA | a local diode fed from a vbp copy |
 | Output capacitors XCN, XCP | 40 x 40 MIM, 1.6 pF each | | output pole near 4 MHz |
 | Servo capacitor XCC | 70 x 70 MIM, 9.8 pF | | the servo's dominant pole |
@@ -60,20 +60,21 @@ followers' gain. At tt (`signoff sim signoff/rebar.toml gain_terms --schematic -
 | Term | Value | dB |
 |---|---|---|
 | gm/I of MD at ID = 129.5 uA | 12.08 /V | |
-| gm/I of M2 at I2 = 17.99 uA | 4.20 /V | |
-| r | 2.879 | 9.18 |
-| ID / I2 | 7.20 | 17.15 |
-| a1 a2 (I1 / I2) | 1.0015 | -0.01 |
-| Ideal stage gain | | 26.32 |
-| Loss at the folding node and the output | | -0.04 |
+| gm/I of M2 at I2 = 18.19 uA | 4.18 /V | |
+| r | 2.890 | 9.22 |
+| ID / I2 | 7.12 | 17.05 |
+| a1 a2 (I1 / I2) | 1.0014 | -0.01 |
+| Ideal stage gain | | 26.25 |
+| Loss at the folding node and the output | | -0.03 |
 | Followers | 0.984 | -0.14 |
-| Channel | | 26.14 |
+| Channel | | 26.08 |
 
 doc/gain_table.rst gives the same terms at every corner and both supply ends (`make
-gain-table`). Over the five corners and both supply ends the channel spans 25.67 to 26.21 dB on
-the extracted core, and ID / I2 stays within 0.05 dB, so what is left is r (8.8 to 9.3 dB, the
-devices' own process, supply and temperature terms) and the loss, which grows at 85 C and 63 mV
-in, where MD has the least room (below).
+gain-table`). Over the five corners and both supply ends the channel spans 25.62 to 26.15 dB
+(gain table, schematic; the extracted core in the sign-off run gives the same within 0.01 dB),
+and ID / I2 stays within 0.06 dB, so what is left is r (8.8 to 9.4 dB, the devices' own process,
+supply and temperature terms) and the loss, which grows at 85 C and 63 mV in, where MD has the
+least room (below).
 
 ## The input range from 63 to 512 mV
 
@@ -93,18 +94,19 @@ Three things hold the stage over that range.
   10 uA from an NMOS copy of vbn, with 33 mV of degeneration and a cascode gate from a diode of
   its own, so at ss_cold, 1.71 V and 512 mV in the tail and its cascode keep 53 and 67 mV over
   Vdsat. The other copies of vbp keep their 0.2 V.
-- The injectors stand at 5.3 to 6.1 uA over the corners and 3.2 to 8.1 uA over 30 mismatch
-  samples at every corner, so the servo holds in every sample.
+- The injectors stand at 5.5 to 6.3 uA over the corners and both supply ends, and at 3.4 to
+  8.3 uA over the 30 mismatch samples of every corner and supply end, so the servo holds in every
+  sample.
 
 Every saturated device keeps at least 50 mV over Vdsat at the five corners (doc/headroom.rst,
 `make headroom`, schematic), the least being XMPTC at ff_hot with 50 mV.
 
 What the stage does not hold is MD's output conductance at the hot end. At ff, 85 C and 1.71 V,
 MD has 161 mV over Vdsat and its gds is about three times what it is at tt, so the folding node
-loses 0.3 dB more of MD's current than at tt. This sets the low end of the gain (25.67 dB there)
+loses 0.3 dB more of MD's current than at tt. This sets the low end of the gain (25.62 dB there)
 and, with the supply term of r, the spread. At the crossing of ff, 1.71 V, 85 C with high
-passives (`make crossings`, schematic) MD has about 100 mV and the gain is 25.21 dB, under the
-specification's 25.5 dB; that case is listed in signoff/pending.
+passives (`make crossings`, schematic) the high resistors lift the folding nodes and the gain is
+25.17 dB, under the specification's 25.5 dB. That case is listed in signoff/pending.
 
 ### Attempts
 
@@ -116,15 +118,15 @@ noise_100k is in nV/rtHz with the bolometer sources' and the gain stage's shares
 
 | Figure | Landed design (2822ee1) | First attempt (89b2d6f) | As built |
 |---|---|---|---|
-| Gain tt, ss_cold, ss_hot, ff_cold, ff_hot | 26.05, 25.58, 24.84, 25.94, 25.03 | 26.14, 25.90, 26.05, 25.96, 25.89 | 26.14, 25.90, 26.04, 25.98, 25.89 |
-| Gain at the other supply end (tt at 1.71 and 1.89 V) | 25.98, 26.11, 25.99, 25.37, 25.75, 24.36 | 26.08, 26.21, 26.07, 26.17, 25.78, 25.67 | 26.07, 26.21, 26.08, 26.16, 25.79, 25.67 |
+| Gain tt, ss_cold, ss_hot, ff_cold, ff_hot | 26.05, 25.58, 24.84, 25.94, 25.03 | 26.14, 25.90, 26.05, 25.96, 25.89 | 26.08, 25.84, 25.99, 25.92, 25.83 |
+| Gain at the other supply end (tt at 1.71 and 1.89 V) | 25.98, 26.11, 25.99, 25.37, 25.75, 24.36 | 26.08, 26.21, 26.07, 26.17, 25.78, 25.67 | 26.02, 26.15, 26.02, 26.11, 25.73, 25.62 |
 | MD at ff_hot, 1.71 V, and at ss_hot | 60, 79 | 155, 227 | 161, 240 |
 | XMTC (XMT) at ss_cold, 512 mV in | -141 (-14) | 47 (54) | 67 (53) |
-| Injectors at ss_cold (512 mV) and ff_hot, 1.71 V (63 mV), uA | 0.48, 5.60 | 4.85, 5.68 | 5.28, 5.87 |
-| noise_100k at tt (sources, stage) | 11.27 (9.13, 6.49) | 11.48 (9.13, 6.85) | 11.49 (9.13, 6.84) |
-| noise_100k at ss_hot (sources, stage) | 8.33 (2.90, 7.63) | 8.31 (2.90, 7.63) | 8.31 (2.90, 7.63) |
+| Injectors at ss_cold (512 mV) and ff_hot, 1.71 V (63 mV), uA | 0.48, 5.60 | 4.85, 5.68 | 5.49, 6.07 |
+| noise_100k at tt (sources, stage) | 11.27 (9.13, 6.49) | 11.48 (9.13, 6.85) | 11.49 (9.13, 6.85) |
+| noise_100k at ss_hot (sources, stage) | 8.33 (2.90, 7.63) | 8.31 (2.90, 7.63) | 8.32 (2.90, 7.63) |
 | THD at ff_cold, 1.71 and 1.89 V, dB | -54.7, -54.3 | -54.2, -53.8 | -54.1, -53.8 |
-| Supply current at tt, uA | 490.6 | 512.6 | 513.4 |
+| Supply current at tt, uA | 490.6 | 512.6 | 514.8 |
 
 The other-supply row lists tt at 1.71 and 1.89 V, then ss_cold at 1.89 V, ss_hot at 1.89 V,
 ff_cold at 1.71 V and ff_hot at 1.71 V. The landed design missed the gain row at both hot
@@ -151,7 +153,7 @@ that fits 9 uA at high resistance under the folding node at ff_hot. The tail at 
 and XMTC 14 and 26 mV over Vdsat at ss_cold; the 64/2 unit with 50 mV gave 54 and 47 mV. That is
 the first attempt of the table, which met every row.
 
-**As built.** Four devices still sat under 50 mV (XMFSC at ss_hot, -26 mV; XMNO at the fast
+**Every device 50 mV over Vdsat.** Four devices still sat under 50 mV (XMFSC at ss_hot, -26 mV; XMNO at the fast
 corners, 47 mV; XMPTC at ff_hot, 45 mV; XMTC at ss_cold, 47 mV). The vbnc source lost its
 cascode (vbnc reaches 1.2 V at ss_hot, and a few percent of current moves the diode by
 millivolts), the bolometer replica's cascode XMNCO doubled in width, the tail's degeneration went
@@ -178,9 +180,19 @@ replica sink XMRS and the tail's NMOS feed at four times the area left the gain'
 0.059 dB at tt (schematic, 30 samples). Folding cascodes two and three times as wide raised the
 tt gain as much as the hot corners' and were not kept.
 
+**Centring.** The gain then spanned 25.67 to 26.21 dB over the corners and supply ends, and a run
+of every bench at both supply ends (`signoff sim signoff/rebar.toml ac noise thd step idle loop
+ring startup offset --at vdd=1.71,1.89`) found one miss: the step row's 2 % at tt with 1.89 V
+(2.33 %), a point the row itself does not run. The step error follows the gain at tt, and the
+gain with mismatch at ff_hot and 1.71 V had 0.075 dB left, so the replica current I2 went up by
+about 1 % (XRRS from 33.33 to 32.84 um), which lowers the gain by 0.05 dB everywhere. The same
+run on the result met every row at both supply ends but the two stretch rows: step 1.66 % at tt
+with 1.89 V, and the gain with mismatch 25.52 dB at ff_hot with 1.71 V. That is the design as
+built, the last column of the table.
+
 The gain's random sigma is 0.045 to 0.055 dB over 30 samples at every corner (signoff run),
 against the architecture's 0.05 dB budget, and is listed in signoff/pending. Every gain row is
-met, the closest being gain_mismatch_supply_ends, 25.575 dB at ff_hot and 1.71 V.
+met, the closest being gain_mismatch_supply_ends, 25.52 dB at ff_hot and 1.71 V.
 
 ## Earlier work on the gain stage and bias
 
