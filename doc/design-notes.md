@@ -191,7 +191,12 @@ with 1.89 V, and the gain with mismatch 25.52 dB at ff_hot with 1.71 V. That is 
 built, the last column of the table.
 
 The gain's random sigma is 0.045 to 0.055 dB over 30 samples at every corner (signoff run),
-against the architecture's 0.05 dB budget, and is listed in signoff/pending. Every gain row is
+against the architecture's 0.05 dB budget, and is listed in signoff/pending. The servo's sense
+pair at four times the area (160/8, with its NMOS mirror at 8/16) brought it to 0.039 to
+0.047 dB (`signoff sim signoff/rebar.toml ac`, five corners), but the pair's gate capacitance on
+the 1 Mohm sense node put a pole near 30 kHz into the servo's loop: servo_ring read 31 to 40 %
+and the noise at ff_cold 24 nV/rtHz at 100 kHz. The mirror alone at four times the area gave
+0.043 to 0.053 dB. Neither was kept. Every gain row is
 met, the closest being gain_mismatch_supply_ends, 25.52 dB at ff_hot and 1.71 V.
 
 ## Earlier work on the gain stage and bias
