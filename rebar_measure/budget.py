@@ -10,7 +10,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .errors import MeasureError
+from .errors import MeasureError, existing_file
 from .step import NOMINAL_GAIN_DB
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -141,9 +141,7 @@ def read_run(folder, corners, names):
         raise MeasureError(f"{folder}: the folder names no known corner")
     sample = int(suffix["sample"]) if suffix["sample"] else None
 
-    deck = folder / "run.sp"
-    if not deck.is_file():
-        raise MeasureError(f"{deck}: no such file")
+    deck = existing_file(folder / "run.sp")
     lines = deck.read_text(errors="replace").splitlines()
     header = RUN_HEADER.match(lines[0]) if lines else None
     if not header:
@@ -158,9 +156,7 @@ def read_run(folder, corners, names):
     if sample is not None and len(seeds) != 1:
         raise MeasureError(f"{deck}: {len(seeds)} seed options, not one")
 
-    cells = folder / "cells.spice"
-    if not cells.is_file():
-        raise MeasureError(f"{cells}: no such file")
+    cells = existing_file(folder / "cells.spice")
     extracted = [match["cell"] for match in map(EXTRACTED_LINE.match, cells.read_text(errors="replace").splitlines())
                  if match]
     netlist = f"{', '.join(extracted)} extracted, the rest schematic" if extracted else "schematic"
@@ -232,9 +228,7 @@ def by_sample(runs, what):
 # records
 
 def comment_lines(path):
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
+    path = existing_file(path)
     try:
         lines = path.read_text().splitlines()
     except UnicodeDecodeError:
@@ -459,9 +453,7 @@ def noise_bandwidth(frequency, gain_db):
 
 def read_curve(path):
     """An ac_curve.txt of the ac bench: frequency and gain in dB, one pair a line."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
+    path = existing_file(path)
     frequency, level = [], []
     for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
         if not line.strip():

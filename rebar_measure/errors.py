@@ -1,5 +1,7 @@
 """Exceptions raised by rebar_measure."""
 
+from pathlib import Path
+
 
 class RawFileError(Exception):
     """A raw file could not be read."""
@@ -23,3 +25,11 @@ class TraceMissingError(RawFileError):
 
 class MeasureError(ValueError):
     """A figure cannot be taken from the data given."""
+
+
+def existing_file(path, error=MeasureError):
+    """path as a Path, or error when no such file is there."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path}: no such file")
+    return path

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import ac_post, thd_post
-from .errors import MeasureError
+from .errors import MeasureError, existing_file
 from .distortion import harmonic_distortion
 from .noise_share import contributions
 from .post import run
@@ -109,9 +109,7 @@ def simulate(folder, name, deck):
 
 def read_columns(path, count=None):
     """A wrdata file without names, as an array of its rows."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
+    path = existing_file(path)
     try:
         data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
@@ -123,9 +121,7 @@ def read_columns(path, count=None):
 
 def read_named(path):
     """A wrdata file written with wr_vecnames and wr_singlescale, as {name: column}."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
+    path = existing_file(path)
     lines = [line for line in path.read_text().splitlines() if line.strip()]
     if len(lines) < 2:
         raise MeasureError(f"{path}: no data")

@@ -20,7 +20,7 @@ import re
 import sys
 from pathlib import Path
 
-from .errors import MeasureError
+from .errors import MeasureError, existing_file
 
 MOS_TOTAL = re.compile(r"^onoise\.m\.(?P<path>.+)\.msky130_fd_pr__[a-z0-9_]+$")
 KIT_RES_TOTAL = re.compile(r"^onoise_r\.(?P<path>.+)\.(rbody|rhead)$")
@@ -44,9 +44,7 @@ def read_print(path):
 
     Names hold dots, so each line is split at its '='.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
+    path = existing_file(path)
     values = {}
     for number, line in enumerate(path.read_text().splitlines(), 1):
         if not line.strip():
@@ -112,9 +110,7 @@ def shares(values, tolerance=0.02):
 
 def read_gains(log_path, names):
     """Read figures printed as 'name = number' in the deck's log."""
-    log_path = Path(log_path)
-    if not log_path.is_file():
-        raise MeasureError(f"{log_path}: no such file")
+    log_path = existing_file(log_path)
     found = {}
     for line in log_path.read_text(errors="replace").splitlines():
         match = FIGURE.match(line)

@@ -20,11 +20,16 @@ class TableError(Exception):
     pass
 
 
-def load_config(path):
-    """Rows and benches of a configuration, its includes merged."""
+def existing(path):
     path = Path(path)
     if not path.is_file():
         raise TableError(f"{path}: no such file")
+    return path
+
+
+def load_config(path):
+    """Rows and benches of a configuration, its includes merged."""
+    path = existing(path)
     config = tomllib.loads(path.read_text())
     merged = {"spec": [], "bench": [], "cell": [], "library": config.get("library", {})}
     includes = config.get("include", [])
@@ -38,9 +43,7 @@ def load_config(path):
 
 
 def read_values(run):
-    path = Path(run) / "spec" / "values.csv"
-    if not path.is_file():
-        raise TableError(f"{path}: no such file")
+    path = existing(Path(run) / "spec" / "values.csv")
     values = {}
     with path.open(newline="") as handle:
         reader = csv.DictReader(handle)
@@ -58,9 +61,7 @@ def read_values(run):
 
 
 def read_report(run):
-    path = Path(run) / "report.json"
-    if not path.is_file():
-        raise TableError(f"{path}: no such file")
+    path = existing(Path(run) / "report.json")
     try:
         report = json.loads(path.read_text())
         items = report["checks"]["spec"]["items"]
@@ -109,10 +110,7 @@ def bolometers(spec, benches):
     if not decks:
         return "none"
     for deck in decks:
-        path = ROOT / deck
-        if not path.is_file():
-            raise TableError(f"{path}: no such file")
-        if "rebar_bolometer" not in path.read_text():
+        if "rebar_bolometer" not in existing(ROOT / deck).read_text():
             return "fixed"
     return "-2 %/K"
 
