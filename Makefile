@@ -80,9 +80,14 @@ plots: venv
 	$(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) scripts/plots.py build/signoff/rebar
 
-# the drawn core and its picture; the GDS stays in build/
+# the drawn blocks and their pictures; the GDS stays in build/
+DRAWN := $(basename $(notdir $(wildcard layout/rebar_*.py)))
+
 layout: venv
-	$(PYTHON) layout/rebar_gain_core.py --gds build/gds/rebar_gain_core.gds --png doc/img/rebar_gain_core.png
+	@test -n "$(DRAWN)" || { echo "no layout script in layout/" >&2; exit 1; }
+	for cell in $(DRAWN); do \
+	    $(PYTHON) layout/$$cell.py --gds build/gds/$$cell.gds --png doc/img/$$cell.png || exit 1; \
+	done
 
 # long records of the model at one corner, copied into doc/records with their plots
 linearity: venv model

@@ -59,6 +59,8 @@ def read_schematic(path):
 
 
 class Trace:
+    metals = METALS
+
     def __init__(self, gds, schematic):
         self.layout = db.Layout()
         self.layout.read(str(gds))
