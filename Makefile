@@ -62,9 +62,9 @@ $(VENV)/.installed: Makefile
 	$(PYTHON) -m pip install -q $(PACKAGES)
 	touch $@
 
-# crossings of the specified ranges, run once outside CI
-crossings: venv
-	signoff run study/crossings.toml $(SIGNOFF_JOBS)
+# crossings of the specified ranges alone (make test runs them too)
+crossings: venv layout
+	signoff run signoff/rebar_crossings.toml $(SIGNOFF_JOBS)
 
 # gain terms over the corners and both supply ends, typed out as doc/gain_table.rst
 gain-table: venv model

@@ -33,19 +33,17 @@ XMPB vbpc vbpc spb vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=1.2 ad=0.29 as=0.29 pd=
 XMN3 vbpc vbn sn3 vss sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRN3 sn3 vss vss sky130_fd_pr__res_high_po W=1 L=120
 
-* folding cascode gate, 2.5 uA
-* XRFD copies the folding sinks' resistor drop and XMFD adds one gate-source voltage at a high
-* density, so the folding nodes sit a Vdsat and a margin above the sinks' own need at every corner,
-* not at a fixed voltage. MD gets whatever is left under the tail, which at 85 C and 63 mV in is
-* little.
+* NMOS cascode gate, 2.5 uA
+* vbnc serves the cascodes of the tail feed and the bolometer replica sink, which sit over 0.2 V
+* of degeneration like the sinks. XRFD copies that drop and XMFD adds one gate-source voltage at a
+* high density. The folding cascodes have boosters of their own in rebar_gain_bias.
 XRFS vdd sfs vss sky130_fd_pr__res_high_po W=1 L=240
 XMFS vbnc vbp sfs vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * a quarter of XMP, with no cascode because vbnc reaches 1.2 V at ss_hot. A few percent of current
 * moves the diode's Vgs by millivolts only.
 XMFD vbnc vbnc sfd vss sky130_fd_pr__nfet_01v8 W=0.8 L=2 ad=0.23 as=0.23 pd=2.18 ps=2.18
-* leaves the sinks 75 to 115 mV over Vdsat from -20 to 85 C and 63 to 512 mV in
 XRFD sfd vss vss sky130_fd_pr__res_high_po W=1 L=240
-* 80 kohm, the sinks' 0.2 V at 2.5 uA
+* 80 kohm, 0.2 V at 2.5 uA
 
 * follower bias, 2.5 uA each
 * A quarter of the PMOS unit with four times its resistor. The followers cancel this current's noise.

@@ -1,13 +1,15 @@
-* rebar_gain_bias: tail, folding sinks, cascodes, level shifters and output capacitors of the gain stage
+* rebar_gain_bias: tail, folding sinks, boosted cascodes, level shifters and output capacitors of the gain stage
 
-.subckt rebar_gain_bias vdd vss tail foldn foldp gn gp lsn lsp lsr vbp vbpc vbn vbnc
+.subckt rebar_gain_bias vdd vss tail foldn foldp gn gp lsn lsp lsr vbp vbpc vbn vbnc bgn bgp
 
-* tail reference, 10 uA from an NMOS copy of vbn
+* tail reference, 9.4 uA from an NMOS copy of vbn
 * The tail has its own reference unit because at 512 mV in and ss_cold only 33 mV of
 * degeneration fits above the tail, where the vbp copies keep 0.2 V. The unit is 64/2, eight
 * times the area of the 16/1 bias unit, which makes up for the lost degeneration in matching.
-XMNT ntc vbn nts vss sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XRNT nts vss vss sky130_fd_pr__res_high_po W=1 L=60
+XMNT ntc vbn nts vss sky130_fd_pr__nfet_01v8 W=15 L=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* 15/16 of a bias unit. The boosted cascodes lose nothing at the folding nodes, and this sets
+* ID / I2 back to 26 dB.
+XRNT nts vss vss sky130_fd_pr__res_high_po W=0.9375 L=60
 XMNTC vbpt vbnc ntc vss sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 XRPT vdd spt vss sky130_fd_pr__res_high_po W=1 L=10
 * 3.3 kohm, 33 mV
@@ -33,17 +35,39 @@ XMTC tail vbptc tc vdd sky130_fd_pr__pfet_01v8_lvt W=1248 L=1 nf=48 ad=361.92 as
 * cascode keeps ID flat against the input common mode, 26 units of 48/1
 
 * folding sinks, L = 2 for flicker area
-XMSN foldn vbn ssn vss sky130_fd_pr__nfet_01v8 W=229 L=2 nf=16 ad=66.41 as=66.41 pd=467.28 ps=467.28
-* 14.3 units, ID plus IL less the injectors' 6 uA, so the injectors stand in the middle of their range
-XRSN ssn vss vss sky130_fd_pr__res_high_po W=5.73 L=23.78
-* 0.2 V, cuts the sinks' flicker and thermal noise, limited by MD's drain at ff_hot with 63 mV in
-XMSP foldp vbn ssp vss sky130_fd_pr__nfet_01v8 W=229 L=2 nf=16 ad=66.41 as=66.41 pd=467.28 ps=467.28
-XRSP ssp vss vss sky130_fd_pr__res_high_po W=5.73 L=23.78
+XMSN foldn vbn ssn vss sky130_fd_pr__nfet_01v8 W=216 L=2 nf=16 ad=62.64 as=62.64 pd=441.28 ps=441.28
+* 13.5 units, ID plus IL less the injectors' 6 uA, so the injectors stand in the middle of their range
+XRSN ssn tapn vss sky130_fd_pr__res_high_po W=5.405 L=8.76
+XRSN2 tapn vss vss sky130_fd_pr__res_high_po W=5.405 L=13.77
+* 0.2 V in two parts, tapped at 0.6 of the drop for the booster. Each part has its own head
+* resistance, so the bodies are 1.3 um shorter than one resistor of the same value.
+XMSP foldp vbn ssp vss sky130_fd_pr__nfet_01v8 W=216 L=2 nf=16 ad=62.64 as=62.64 pd=441.28 ps=441.28
+XRSP ssp tapp vss sky130_fd_pr__res_high_po W=5.405 L=8.76
+XRSP2 tapp vss vss sky130_fd_pr__res_high_po W=5.405 L=13.77
 
 * NMOS cascodes, weak inversion for the most gm, L = 1 for flicker
-* Wide, so that the folding node loses less of MD's current to the sink and MD's own gds.
-XMCN gn vbnc foldn vss sky130_fd_pr__nfet_01v8 W=51.2 L=1 nf=4 ad=14.85 as=14.85 pd=104.72 ps=104.72
-XMCP gp vbnc foldp vss sky130_fd_pr__nfet_01v8 W=51.2 L=1 nf=4 ad=14.85 as=14.85 pd=104.72 ps=104.72
+XMCN gn vbcn foldn vss sky130_fd_pr__nfet_01v8 W=51.2 L=1 nf=4 ad=14.85 as=14.85 pd=104.72 ps=104.72
+XMCP gp vbcp foldp vss sky130_fd_pr__nfet_01v8 W=51.2 L=1 nf=4 ad=14.85 as=14.85 pd=104.72 ps=104.72
+
+* cascode boosters, 1.25 uA each
+* With 63 mV in, the folding node has little room at 85 C and 1.71 V, and MD's gds there took
+* up to 0.75 dB of the gain at high passives. Each booster holds its folding node one Vgs over
+* the tap of its sink's resistor, so MD's gds and the sink's no longer reach the output, and the
+* node follows the sink's own drop at every resistor corner. Its gate comes out as bgn so that
+* the boost bench can break the loop there.
+XMBn vbcn bgn tapn vss sky130_fd_pr__nfet_01v8_lvt W=100 L=1 nf=4 ad=29 as=29 pd=202.32 ps=202.32
+* weak inversion, Vgs 0.3 to 0.45 V, leaves the sink 80 mV over Vdsat and MD 89 mV at ff,
+* 1.71 V, 85 C with high passives. 100 um2 keeps its flicker under 1 % of the output noise.
+XMBp vbcp bgp tapp vss sky130_fd_pr__nfet_01v8_lvt W=100 L=1 nf=4 ad=29 as=29 pd=202.32 ps=202.32
+XMBLn vbcn vbp sbln vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* an eighth of XMP with eight times its resistor
+XRBLn vdd sbln vss sky130_fd_pr__res_high_po W=0.5 L=240
+XMBLp vbcp vbp sblp vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRBLp vdd sblp vss sky130_fd_pr__res_high_po W=0.5 L=240
+XCBn vbcn vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+* 0.4 pF, the booster's dominant pole: 3 to 6 MHz and 75 deg at every corner. With none, the
+* pole at the folding node came first and the loop oscillated near 6 MHz.
+XCBp vbcp vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 
 * level-shift sink bias, 4 uA
 * The level-shift sinks get their own 0.1 V mirror, fed from a 0.4-unit PMOS copy, because
