@@ -17,19 +17,12 @@ Itianp vss sensep dc 0 ac 0
 Vtiann outn sensen dc 0 ac 0
 Itiann vss sensen dc 0 ac 0
 
-* estimated wire loads
-Cw_act bolo_act vss 40f
-Cw_blind bolo_blind vss 40f
+* estimated wire loads between the blocks; the drawn blocks' own wiring comes from their extraction
 Cw_gp gp vss 30f
 Cw_gn gn vss 30f
-Cw_outp outp vss 20f
-Cw_outn outn vss 20f
 Cw_vbp vbp vss 50f
 Cw_vbpc vbpc vss 50f
 Cw_vbn vbn vss 50f
 Cw_vbnc vbnc vss 50f
-Cw_ibolo ibolo vss 30f
-Cw_ifolp ifolp vss 30f
-Cw_ifoln ifoln vss 30f
 
 .ends rebar_channel

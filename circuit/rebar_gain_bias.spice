@@ -82,8 +82,8 @@ XRKD skd vss vss sky130_fd_pr__res_high_po W=1 L=75
 XMLn lsn lsn gn gn sky130_fd_pr__pfet_01v8_lvt W=64 L=4 nf=2 ad=18.56 as=18.56 pd=129.16 ps=129.16
 * weak inversion, so gn sits at 1.1 to 1.45 V with M2 at W/L 2.5 and M1 keeps 0.17 V of room
 XMKn lsn kg skn vss sky130_fd_pr__nfet_01v8 W=8.5 L=2 ad=2.47 as=2.47 pd=17.58 ps=17.58
-* a third of XMKD. This current comes out of the NMOS cascode, whose gm sets the folding
-* node's loss at 85 C, so we keep it small. Less than this costs noise and lsn's pole.
+* a third of XMKD. This current comes out of the NMOS cascode, so we keep it small. Less than
+* this costs noise and lsn's pole.
 XRKn skn vss vss sky130_fd_pr__res_high_po W=1 L=225
 XMLp lsp lsp gp gp sky130_fd_pr__pfet_01v8_lvt W=64 L=4 nf=2 ad=18.56 as=18.56 pd=129.16 ps=129.16
 XMKp lsp kg skp vss sky130_fd_pr__nfet_01v8 W=8.5 L=2 ad=2.47 as=2.47 pd=17.58 ps=17.58

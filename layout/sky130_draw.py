@@ -140,8 +140,8 @@ def island_width(item):
     return len(item["gates"]) * item["l"] + (len(item["gates"]) + 1) * SD
 
 
-def row_width(islands):
-    return sum(map(island_width, islands)) + ISLAND_GAP * (len(islands) - 1)
+def row_width(islands, gap=ISLAND_GAP):
+    return sum(map(island_width, islands)) + gap * (len(islands) - 1)
 
 
 def row_tracks(d, islands):
@@ -169,13 +169,14 @@ def row_height(d, islands):
     return row_depth(d, islands) + max(item["w"] for item in islands) + BAR_GAP + BAR_H + 300
 
 
-def mos_row(d, cx, y0, islands, implant, array, lvt=True):
-    """Islands side by side with their diffusion bottom at y0. Returns the dummies' outer strips."""
+def mos_row(d, cx, y0, islands, implant, array, lvt=True, gap=ISLAND_GAP):
+    """Islands side by side with their diffusion bottom at y0, gap apart (wider to leave room for
+    a well and its taps around each island). Returns the dummies' outer strips."""
     assert islands[0].get("dummy") and islands[-1].get("dummy"), f"{array}: a row must end in dummies"
     track_y = {net: y0 + y for net, y in row_tracks(d, islands).items()}
 
     straps, stubs, outer = [], [], []
-    x = snap(cx - row_width(islands) // 2)
+    x = snap(cx - row_width(islands, gap) // 2)
     for index, item in enumerate(islands):
         l, top = item["l"], y0 + item["w"]
         width = island_width(item)
@@ -215,10 +216,10 @@ def mos_row(d, cx, y0, islands, implant, array, lvt=True):
         if item.get("dummy"):
             d.rect("m1", centres[0] - 130, y0, centres[-1] + 130, top + 530)
             outer.append(centres[0] if index == 0 else centres[-1])
-        x += width + ISLAND_GAP
+        x += width + gap
     if lvt:
-        row_x0 = snap(cx - row_width(islands) // 2)
-        d.rect("lvtn", row_x0 - 300, y0 - 400, row_x0 + row_width(islands) + 300,
+        row_x0 = snap(cx - row_width(islands, gap) // 2)
+        d.rect("lvtn", row_x0 - 300, y0 - 400, row_x0 + row_width(islands, gap) + 300,
                y0 + max(item["w"] for item in islands) + BAR_GAP + BAR_H + 250)
 
     # Every gate gets a stub over its whole length, whichever track it lands on, so that every

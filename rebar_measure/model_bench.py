@@ -13,6 +13,7 @@ import numpy as np
 from . import ac_post, thd_post
 from .errors import MeasureError, existing_file
 from .distortion import harmonic_distortion
+from .figures import parse_figures
 from .noise_share import contributions
 from .post import run
 from .raw import read_traces
@@ -25,7 +26,6 @@ WIRING = [ROOT / "circuit" / "rebar_gain.spice", ROOT / "circuit" / "rebar_chann
 WIRING_NAMES = [path.name for path in WIRING]
 
 TOKEN = re.compile(r"\$[A-Z_]+")
-FIGURE = re.compile(r"^\s*(?P<name>[a-z_][a-z0-9_]*)\s*=\s*(?P<value>\S+)\s*$", re.IGNORECASE)
 ERROR_LINE = re.compile(r"^\s*error\b", re.IGNORECASE)
 
 # the gain stage's sine and its record's traces
@@ -62,24 +62,9 @@ def fill(template, tokens):
     return text
 
 
-def read_figures(text, names):
-    """The last value printed as 'name = value' for each name; all must be numbers."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match and match["name"].lower() in names:
-            found[match["name"].lower()] = match["value"]
-    figures = {}
-    for name in names:
-        if name not in found:
-            raise MeasureError(f"no figure {name} in the log")
-        try:
-            figures[name] = float(found[name])
-        except ValueError:
-            raise MeasureError(f"{name} = {found[name]!r} is not a number") from None
-        if not math.isfinite(figures[name]):
-            raise MeasureError(f"{name} = {found[name]} is not finite")
-    return figures
+def read_figures(log, names):
+    """The figures printed in a run's log, with names read in either case."""
+    return parse_figures(log, names, fold_case=True)
 
 
 def simulate(folder, name, deck):

@@ -21,12 +21,12 @@ import sys
 from pathlib import Path
 
 from .errors import MeasureError, existing_file
+from .figures import read_log
 
 MOS_TOTAL = re.compile(r"^onoise\.m\.(?P<path>.+)\.msky130_fd_pr__[a-z0-9_]+$")
 KIT_RES_TOTAL = re.compile(r"^onoise_r\.(?P<path>.+)\.(rbody|rhead)$")
 TOP_RES_TOTAL = re.compile(r"^onoise_(?P<path>[a-z0-9_]+)$")
 RES_PART = re.compile(r"_(thermal|1overf)$")
-FIGURE = re.compile(r"^\s*(?P<name>[A-Za-z_][A-Za-z0-9_]*)\s*=\s*(?P<value>\S+)\s*$")
 
 # block instance names inside the channel, and the name each share is printed under
 BLOCKS = {"xbolo": "bolo", "xgain": "gain", "xfolp": "folp", "xfoln": "foln", "xbias": "bias"}
@@ -109,19 +109,8 @@ def shares(values, tolerance=0.02):
 
 
 def read_gains(log_path, names):
-    """Read figures printed as 'name = number' in the deck's log."""
-    log_path = existing_file(log_path)
-    found = {}
-    for line in log_path.read_text(errors="replace").splitlines():
-        match = FIGURE.match(line)
-        if match and match["name"] in names:
-            try:
-                found[match["name"]] = float(match["value"])
-            except ValueError:
-                raise MeasureError(f"{log_path}: {line.strip()!r} is not a number") from None
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise MeasureError(f"{log_path}: no {', '.join(missing)}")
+    """Read gains printed as 'name = number' in the deck's log."""
+    found = read_log(log_path, names)
     for name, value in found.items():
         if not value > 0:
             raise MeasureError(f"{log_path}: {name} = {value} is not a positive gain")

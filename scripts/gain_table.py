@@ -1,33 +1,27 @@
 """Type out doc/gain_table.rst from the gain_terms bench of a signoff sim run over both supply ends."""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+
+# The venv does not install rebar_measure, so the package is taken from this checkout.
+sys.path.insert(0, str(ROOT))
+from rebar_measure import MeasureError  # noqa: E402
+from rebar_measure.figures import read_log  # noqa: E402
+
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
-FIGURE = re.compile(r"^(?P<name>[a-z_0-9]+) = (?P<value>\S+)$")
 NEEDED = ["gmi_md", "gmi_m2", "r_db", "ratio_db", "ideal_db", "loss_db", "fol_db", "gain_db",
           "id_ua", "i2_ua", "inj_ua"]
 
 
 def read_point(folder):
     log = folder / "run.log"
-    if not log.is_file():
-        raise SystemExit(f"{log}: no such file")
-    values = {}
-    for line in log.read_text(errors="replace").splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                values[match["name"]] = float(match["value"])
-            except ValueError:
-                raise SystemExit(f"{log}: cannot read {line.strip()!r}") from None
-    missing = [name for name in NEEDED if name not in values]
-    if missing:
-        raise SystemExit(f"{log}: no {', '.join(missing)}")
-    return values
+    try:
+        return read_log(log, NEEDED)
+    except MeasureError as error:
+        raise SystemExit(str(error)) from None
 
 
 def points(run):

@@ -1,4 +1,4 @@
-"""Read the drawn core back from its GDS: nets, devices in their rows, metal cover and via cuts."""
+"""Read a drawn block back from its GDS: nets, devices in their rows, metal cover and via cuts."""
 
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -9,10 +9,12 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "polyres": (66, 13), "rpm": (86, 20), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20),
     "via": (68, 44), "m2": (69, 20), "via2": (69, 44), "m3": (70, 20), "m3_label": (70, 5),
+    "capm": (89, 44), "via3": (70, 44), "m4": (71, 20),
 }
-METALS = ["li", "m1", "m2", "m3"]
-CUTS = {"licon": ("diff", "tap", "poly"), "mcon": ("li",), "via": ("m1",), "via2": ("m2",)}
-UPPER = {"licon": "li", "mcon": "m1", "via": "m2", "via2": "m3"}
+METALS = ["li", "m1", "m2", "m3", "m4"]
+CUTS = {"licon": ("diff", "tap", "poly"), "mcon": ("li",), "via": ("m1",), "via2": ("m2",), "via3": ("m3", "capm")}
+UPPER = {"licon": "li", "mcon": "m1", "via": "m2", "via2": "m3", "via3": "m4"}
+KINDS = {"pfet": "pfet", "nfet": "nfet", "res": "res", "cap_mim": "cap"}
 BUCKET = 5000
 
 
@@ -51,7 +53,9 @@ def read_schematic(path):
             ports = tokens[2:]
         elif tokens[0][0] in "xX":
             model = next(k for k, token in enumerate(tokens) if token.startswith("sky130_fd_pr__"))
-            kind = next(k for k in ("pfet", "nfet", "res") if k in tokens[model])
+            kind = next((kind for key, kind in KINDS.items() if key in tokens[model]), None)
+            if kind is None:
+                raise TraceError(f"{path}: no device kind for {tokens[model]}")
             devices.append((tokens[0][1:], kind, tokens[1:model]))
     if ports is None or not devices:
         raise TraceError(f"{path}: no subcircuit with devices")
@@ -78,7 +82,8 @@ class Trace:
     def _connect(self):
         l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, self.top, []))
         layer = {name: l2n.make_layer(self.layout.layer(*LAYERS[name]), name)
-                 for name in ("diff", "tap", "poly", "polyres", "licon", "li", "mcon", "m1", "via", "m2", "via2", "m3")}
+                 for name in ("diff", "tap", "poly", "polyres", "licon", "li", "mcon", "m1", "via", "m2", "via2", "m3",
+                              "via3", "capm", "m4")}
         sd = layer["diff"] - layer["poly"]
         wire = layer["poly"] - layer["polyres"]
         l2n.register(sd, "sd")
@@ -93,6 +98,17 @@ class Trace:
         for lower, upper in zip(chain, chain[1:]):
             l2n.connect(layer[lower], layer[upper])
         l2n.connect(layer["m3"], labels)
+
+        # A via3 cut over capm lands on the MIM's top plate, not on the third metal under it.
+        on_plate, on_m3 = layer["via3"] & layer["capm"], layer["via3"] - layer["capm"]
+        l2n.register(on_plate, "via3_plate")
+        l2n.register(on_m3, "via3_m3")
+        for name in ("capm", "m4"):
+            l2n.connect(layer[name])
+        for cut, lower in ((on_m3, layer["m3"]), (on_plate, layer["capm"])):
+            l2n.connect(cut)
+            l2n.connect(lower, cut)
+            l2n.connect(cut, layer["m4"])
         l2n.extract_netlist()
         self.l2n, self.probe_layers = l2n, dict(layer, sd=sd, poly_wire=wire)
 
@@ -124,11 +140,21 @@ class Trace:
         if not self.fingers or not self.strips:
             raise TraceError("no transistor or no resistor found")
 
+        # MIM: top plate first, then the third metal under it
+        self.caps = []
+        for polygon in self.flat["capm"].merged().each():
+            box = polygon.bbox()
+            x, y = box.center().x, box.center().y
+            self.caps.append(dict(kind="cap", box=box, ends=(self.net_at("capm", x, y), self.net_at("m3", x, y)),
+                                  device=None))
+
     def _chains(self):
         """Series strips joined through a net that nothing else touches become one resistor."""
         ends, terminals = {}, set()
         for finger in self.fingers:
             terminals |= {finger["gate"], *finger["ends"]}
+        for cap in self.caps:
+            terminals |= set(cap["ends"])
         for strip in self.strips:
             if not strip["dummy"]:
                 for net in strip["ends"]:
@@ -155,12 +181,12 @@ class Trace:
     def _name(self, ports, devices):
         """Give every layout net its schematic name, device by device, from the labelled ports."""
         names = {n for f in self.fingers for n in (f["gate"], *f["ends"])}
-        names |= {n for s in self.strips for n in s["ends"]}
+        names |= {n for s in self.strips + self.caps for n in s["ends"]}
         missing = [port for port in ports if port not in names]
         if missing:
             raise TraceError(f"ports without a label: {missing}")
         mapping = {port: port for port in ports}
-        items = [f for f in self.fingers if not f["dummy"]] + self._chains()
+        items = [f for f in self.fingers if not f["dummy"]] + self._chains() + self.caps
 
         def bind(pairs):
             new = {}
@@ -181,7 +207,9 @@ class Trace:
             progress = False
             for device in list(pending):
                 name, kind, nets = device
-                if kind == "res":
+                if kind == "cap":
+                    (top, bottom), options = nets[:2], lambda i: [[(top, i["ends"][0]), (bottom, i["ends"][1])]]
+                elif kind == "res":
                     (a, b), options = nets[:2], lambda i: [[(a, i["ends"][0]), (b, i["ends"][1])],
                                                           [(a, i["ends"][1]), (b, i["ends"][0])]]
                 else:
@@ -248,6 +276,13 @@ class Trace:
             area = region.area()
             result[label] = {metal: (self.flat[metal] & region).area() / area for metal in METALS}
         return result
+
+    def mim_clashes(self):
+        """Gates, resistor bodies and diffusion that lie under a MIM."""
+        under = {"gate": self.flat["diff"] & self.flat["poly"], "resistor body": self.flat["polyres"],
+                 "diffusion": self.flat["diff"]}
+        return [f"{what} under the MIM at {cap['box']}" for cap in self.caps for what, region in under.items()
+                if not (region & db.Region(cap["box"])).is_empty()]
 
     def _vias(self):
         """A via is the cuts inside one overlap of the metal below and the metal above."""

@@ -3,7 +3,7 @@ import math
 import pytest
 
 from rebar_measure import MeasureError
-from rebar_measure import budget
+from rebar_measure import budget_doc, budget_items
 
 CORNERS = {"tt": ("tt", 1.8, 27.0), "ss_cold": ("ss", 1.71, -20.0), "ss_hot": ("ss", 1.71, 85.0),
            "ff_cold": ("ff", 1.89, -20.0), "ff_hot": ("ff", 1.89, 85.0)}
@@ -99,7 +99,7 @@ def write_linearity(path, positive=600.0, negative=600.0, corner="tt", comments=
     """DC transfer of slope 20, clipped at +positive and -negative mV out."""
     if comments is None:
         comments = ["# linearity record of the channel model", f"# corner = {corner}"]
-    lines = comments + [",".join(budget.LINEARITY_COLUMNS)]
+    lines = comments + [",".join(budget_items.LINEARITY_COLUMNS)]
     for index in range(-80, 81):
         x = 0.5 * index
         y = min(max(20 * x, -negative), positive)
@@ -117,7 +117,7 @@ def write_noise(path, corner="tt", comments=None, points=None):
         comments = [NOISE_TITLE, f"# corner = {corner}"]
     if points is None:
         points = [(0.1 * 10 ** decade, 10e-9, 5e-9, None, None) for decade in range(9)]
-    lines = comments + [",".join(budget.NOISE_COLUMNS)]
+    lines = comments + [",".join(budget_items.NOISE_COLUMNS)]
     for point in points:
         lines.append(",".join("" if cell is None else repr(cell) for cell in point))
     path.write_text("\n".join(lines) + "\n")
@@ -126,7 +126,7 @@ def write_noise(path, corner="tt", comments=None, points=None):
 
 @pytest.fixture
 def good(tmp_path):
-    return budget.Inputs(
+    return budget_items.Inputs(
         gain=write_gain_run(tmp_path / "gain"),
         drift=write_drift_run(tmp_path / "drift"),
         offset=write_offset_run(tmp_path / "offset"),
@@ -138,22 +138,22 @@ def good(tmp_path):
 # responsivity
 
 def test_responsivity_at_27_c_is_four_mv_per_kelvin():
-    assert budget.responsivity(27.0) == pytest.approx(4e-3, rel=1e-12)
+    assert budget_items.responsivity(27.0) == pytest.approx(4e-3, rel=1e-12)
 
 
 def test_responsivity_at_85_c():
-    assert budget.resistance(85.0) == pytest.approx(3134.9, rel=1e-4)
-    assert budget.responsivity(85.0) == pytest.approx(RESPONSIVITY_HOT, rel=1e-5)
+    assert budget_items.resistance(85.0) == pytest.approx(3134.9, rel=1e-4)
+    assert budget_items.responsivity(85.0) == pytest.approx(RESPONSIVITY_HOT, rel=1e-5)
 
 
 def test_responsivity_at_minus_20_c():
-    assert budget.resistance(-20.0) == pytest.approx(25599.8, rel=1e-4)
-    assert budget.responsivity(-20.0) == pytest.approx(RESPONSIVITY_COLD, rel=1e-5)
+    assert budget_items.resistance(-20.0) == pytest.approx(25599.8, rel=1e-4)
+    assert budget_items.responsivity(-20.0) == pytest.approx(RESPONSIVITY_COLD, rel=1e-5)
 
 
 def test_offset_is_referred_at_its_own_temperature(good):
     # samples 0, 1 and 2 mV: mean 1, sigma 1, so the bound is +4 mV at every corner
-    items = budget.budget(good).items
+    items = budget_items.budget(good).items
 
     assert items["offset_tt"].kelvin == pytest.approx(4e-3 / 4e-3, rel=1e-6)
     assert items["offset_ss_hot"].kelvin == pytest.approx(4e-3 / RESPONSIVITY_HOT, rel=1e-5)
@@ -164,7 +164,7 @@ def test_offset_is_referred_at_its_own_temperature(good):
 @pytest.mark.parametrize("values, bound", [([0.0, -1.0, -2.0], -4.0), ([-2.0, 0.0, 1.0], -4.9159)])
 def test_offset_bound_keeps_the_larger_side(good, values, bound):
     write_offset_run_over(good, {"tt": values, "ss_cold": [0.0, 0.1, 0.2], "ss_hot": [0.0, 0.1, 0.2]})
-    item = budget.budget(good).items["offset_tt"]
+    item = budget_items.budget(good).items["offset_tt"]
 
     assert item.figure == pytest.approx(bound, rel=1e-4)
     assert item.kelvin == pytest.approx(abs(bound) / 4.0, rel=1e-4)
@@ -179,7 +179,7 @@ def write_offset_run_over(inputs, offsets):
 
 @pytest.mark.parametrize("positive, negative", [(600.0, 500.0), (500.0, 600.0)])
 def test_linear_swing_takes_the_smaller_side(tmp_path, positive, negative):
-    record = budget.read_linearity(write_linearity(tmp_path / "linearity.csv", positive, negative))
+    record = budget_items.read_linearity(write_linearity(tmp_path / "linearity.csv", positive, negative))
 
     assert record.slope == pytest.approx(20.0, rel=1e-9)
     assert record.swing_mv == pytest.approx(500.0, rel=1e-6)
@@ -189,7 +189,7 @@ def test_linear_swing_ends_at_the_limit():
     # y = 20 x (1 - (x/20)^4) leaves its line by 5 % at x = 20 * 0.05^0.25 = 9.457 mV
     inputs = [0.25 * index for index in range(-60, 61)]
     outputs = [20 * x * (1 - (x / 20) ** 4) for x in inputs]
-    slope, swing, _ = budget.linear_swing(inputs, outputs)
+    slope, swing, _ = budget_items.linear_swing(inputs, outputs)
 
     assert slope == pytest.approx(20.0, rel=1e-4)
     assert swing == pytest.approx(20 * 20 * 0.05 ** 0.25 * 0.95, rel=2e-3)
@@ -198,19 +198,19 @@ def test_linear_swing_ends_at_the_limit():
 def test_linear_swing_needs_the_end_of_the_range():
     inputs = [0.5 * index for index in range(-40, 41)]
     with pytest.raises(MeasureError, match="does not show where"):
-        budget.linear_swing(inputs, [20 * x for x in inputs])
+        budget_items.linear_swing(inputs, [20 * x for x in inputs])
 
 
 def test_departure_within_the_span(good):
     # y = 20 x (1 - (x/20)^8) leaves its line by 5 % at 13.75 mV, so the input range is near
     # 9.06 mV; at -20 C the last point inside is 9 mV, which departs 180 * 0.45^8 mV, and at
     # 27 C the span stays under 3.6 mV, where it departs less than a microvolt
-    lines = ["# linearity record", "# corner = tt", ",".join(budget.LINEARITY_COLUMNS)]
+    lines = ["# linearity record", "# corner = tt", ",".join(budget_items.LINEARITY_COLUMNS)]
     for index in range(-60, 61):
         x = 0.5 * index
         lines.append(f"{x:.5f},{20 * x:.4f},0.0,{20 * x * (1 - (x / 20) ** 8):.6f}")
     good.linearity.write_text("\n".join(lines) + "\n")
-    result = budget.budget(good)
+    result = budget_items.budget(good)
     items = result.items
 
     assert result.facts["input_range_mv"] == pytest.approx(20 * 0.05 ** 0.125 * 0.95 - 4, rel=2e-3)
@@ -222,7 +222,7 @@ def test_departure_within_the_span(good):
 
 def test_linear_span_is_the_cold_end(good):
     # 600 mV / 20 = 30 mV, less the 4 mV offset, through 10.24 mV/K
-    facts = budget.budget(good).facts
+    facts = budget_items.budget(good).facts
 
     assert facts["input_range_mv"] == pytest.approx(26.0, rel=1e-6)
     assert facts["linear_span_k"] == pytest.approx(26e-3 / RESPONSIVITY_COLD, rel=1e-5)
@@ -234,7 +234,7 @@ def test_linear_span_is_the_cold_end(good):
 def test_input_range_takes_the_worst_offset(good, cold, hot):
     # bounds of +4 and +2 mV: the range is 30 - 4 mV whichever corner holds the larger
     write_offset_run_over(good, {"tt": [0.0, 0.25, 0.5], "ss_cold": cold, "ss_hot": hot})
-    facts = budget.budget(good).facts
+    facts = budget_items.budget(good).facts
 
     assert facts["worst_offset_mv"] == pytest.approx(4.0, rel=1e-9)
     assert facts["input_range_mv"] == pytest.approx(26.0, rel=1e-6)
@@ -243,12 +243,12 @@ def test_input_range_takes_the_worst_offset(good, cold, hot):
 def test_span_beyond_the_linear_range_is_refused(good):
     good.span_k = 2.55  # the linear span is 2.539 K
     with pytest.raises(MeasureError, match="beyond the linear range"):
-        budget.budget(good)
+        budget_items.budget(good)
 
 
 def test_span_inside_the_linear_range_is_taken(good):
     good.span_k = 2.5
-    assert budget.budget(good).facts["span_k"] == 2.5
+    assert budget_items.budget(good).facts["span_k"] == 2.5
 
 
 # noise bandwidth
@@ -258,14 +258,14 @@ def test_noise_bandwidth_of_two_real_poles():
     frequency = [100 * 10 ** (index / 20) for index in range(121)]
     curve = [26 - 10 * math.log10((1 + (f / 1e6) ** 2) * (1 + (f / 4e6) ** 2)) for f in frequency]
 
-    assert budget.noise_bandwidth(frequency, curve) == pytest.approx(math.pi / 2 * 0.8e6, rel=2e-3)
+    assert budget_items.noise_bandwidth(frequency, curve) == pytest.approx(math.pi / 2 * 0.8e6, rel=2e-3)
 
 
 def test_noise_bandwidth_of_a_peaking_pair():
     # a pole pair of quality 1 peaks by 1.25 dB and integrates to pi/2 f0 Q
     frequency, curve = zip(*two_pole_curve(2e6, 1.0))
 
-    assert budget.noise_bandwidth(list(frequency), list(curve)) == pytest.approx(math.pi * 1e6, rel=5e-3)
+    assert budget_items.noise_bandwidth(list(frequency), list(curve)) == pytest.approx(math.pi * 1e6, rel=5e-3)
 
 
 def test_noise_bandwidth_carries_on_past_the_curve():
@@ -273,19 +273,19 @@ def test_noise_bandwidth_carries_on_past_the_curve():
     frequency = [1e3 * 10 ** (index / 20) for index in range(81)]
     curve = [26 - 10 * math.log10(1 + (f / 1e6) ** 2) for f in frequency]
 
-    assert budget.noise_bandwidth(frequency, curve) == pytest.approx(math.pi / 2 * 1e6, rel=2e-3)
+    assert budget_items.noise_bandwidth(frequency, curve) == pytest.approx(math.pi / 2 * 1e6, rel=2e-3)
 
 
 def test_noise_bandwidth_needs_a_falling_end():
     frequency = [10 ** (index / 10) for index in range(20, 60)]
     with pytest.raises(MeasureError, match="too slowly"):
-        budget.noise_bandwidth(frequency, [26 - 10 * math.log10(1 + f / 1e4) for f in frequency])
+        budget_items.noise_bandwidth(frequency, [26 - 10 * math.log10(1 + f / 1e4) for f in frequency])
 
 
 def test_wide_noise_runs_to_the_noise_bandwidth(good):
     # a Butterworth pair at 1 MHz has a noise bandwidth of pi/(2 sqrt 2) MHz, not pi/2 MHz
     good.drift = write_drift_run(good.drift.parent / "drift_again", curve=two_pole_curve(1e6, 1 / math.sqrt(2)))
-    result = budget.budget(good)
+    result = budget_items.budget(good)
     bandwidth = math.pi / (2 * math.sqrt(2)) * 1e6
 
     assert result.facts["noise_bandwidth_t27_mhz"] == pytest.approx(bandwidth / 1e6, rel=5e-3)
@@ -296,7 +296,7 @@ def test_wide_noise_runs_to_the_noise_bandwidth(good):
 
 
 def test_readout_band_noise(good):
-    items = budget.budget(good).items
+    items = budget_items.budget(good).items
 
     assert items["noise_readout_t27"].kelvin == pytest.approx(10e-9 * math.sqrt(9.9) / 4e-3, rel=1e-6)
     bolometer = math.sqrt(4 * 1.380649e-23 * 300.15 * 20e3 * 9.9) / 4e-3
@@ -306,7 +306,7 @@ def test_readout_band_noise(good):
 def test_noise_record_at_the_hot_corner(good, tmp_path):
     # the ss_hot record takes its bandwidth from the ss_hot run at 1.71 V
     good.noise = [write_noise(tmp_path / "hot.csv", corner="ss_hot")]
-    items = budget.budget(good).items
+    items = budget_items.budget(good).items
 
     assert items["noise_readout_t85"].kelvin == pytest.approx(
         10e-9 * math.sqrt(9.9) / RESPONSIVITY_HOT, rel=1e-5)
@@ -325,7 +325,7 @@ def test_gain_item_is_the_worst_sample_at_one_point(good, first, second):
     # the worst is one sample at one supply end, +0.4 dB; box and mismatch are not added
     samples = {("tt", 1.71): [first[0], second[0]], ("tt", 1.89): [first[1], second[1]]}
     good.gain = write_gain_run(good.gain.parent / "gain_again", samples)
-    result = budget.budget(good)
+    result = budget_items.budget(good)
     item = result.items["gain_t27"]
 
     assert item.figure == pytest.approx(0.4)
@@ -338,7 +338,7 @@ def test_gain_item_ranks_in_kelvin(good, order):
     # +0.49 dB is 5.80 % high, -0.5 dB is 5.59 % low
     samples = {("ss_cold", 1.71): list(order)}
     good.gain = write_gain_run(good.gain.parent / "gain_again", samples)
-    result = budget.budget(good)
+    result = budget_items.budget(good)
     item = result.items["gain_tm20"]
 
     assert item.figure == pytest.approx(0.49)
@@ -348,7 +348,7 @@ def test_gain_item_ranks_in_kelvin(good, order):
 def test_gain_items_stay_at_their_temperature(good):
     samples = {("ss_hot", 1.89): [25.0, 26.0]}
     good.gain = write_gain_run(good.gain.parent / "gain_again", samples)
-    items = budget.budget(good).items
+    items = budget_items.budget(good).items
 
     assert items["gain_t85"].figure == pytest.approx(-1.0)
     assert items["gain_tm20"].figure == 0.0 and items["gain_t27"].figure == 0.0
@@ -358,7 +358,7 @@ def test_gain_samples_need_one_seed_each(good):
     write_run(good.gain, "ac", "ff_hot", vdd=1.71, sample=1, seed=1, figures=gain_figures(26.0), log="post.log")
     write_run(good.gain, "ac", "ff_hot", vdd=1.71, sample=2, seed=7, figures=gain_figures(26.0), log="post.log")
     with pytest.raises(MeasureError, match="sample 2"):
-        budget.budget(good)
+        budget_items.budget(good)
 
 
 # gain drift after calibration
@@ -369,7 +369,7 @@ def test_gain_drift_at_45_c(good, low, high):
     # -0.1 dB 1.145 % low, so the high end wins in kelvin
     gains = {(45.0, 1.71): low, (45.0, 1.8): 25.964, (45.0, 1.89): high}
     good.drift = write_drift_run(good.drift.parent / "drift_again", gains)
-    result = budget.budget(good)
+    result = budget_items.budget(good)
 
     assert result.facts["gain_drift_t45_mdb_per_k"] == pytest.approx(-2.0, rel=1e-6)
     assert result.facts["gain_supply_t45_db_per_v"] == pytest.approx((high - low) / 0.18, rel=1e-6)
@@ -381,7 +381,7 @@ def test_gain_drift_at_45_c(good, low, high):
 def test_gain_drift_needs_the_die_span_ends(good):
     good.die_span = (10.0, 45.0)
     with pytest.raises(MeasureError, match="10 C"):
-        budget.budget(good)
+        budget_items.budget(good)
 
 
 # offset drift from same-seed samples
@@ -396,7 +396,7 @@ def drift_offsets(drifts, cold=(1.0, -0.5, 0.25)):
 def test_offset_drift_from_same_seed_samples(good, drifts):
     # drifts 1, 2 and 6 uV/K: mean 3, sigma sqrt 7, bound 3 + 3 sqrt 7 = 10.94 uV/K
     write_offset_run_over(good, drift_offsets(drifts))
-    result = budget.budget(good)
+    result = budget_items.budget(good)
     bound = 3 + 3 * math.sqrt(7)
 
     assert result.facts["offset_drift_uv_per_k"] == pytest.approx(bound, rel=1e-6)
@@ -411,11 +411,11 @@ def test_offset_drift_from_same_seed_samples(good, drifts):
 def test_offset_drift_keeps_its_sign(good):
     # hot below cold: the drift is negative, and its bound is the negative side
     write_offset_run_over(good, drift_offsets((-1.0, -2.0, -6.0)))
-    result = budget.budget(good)
+    result = budget_items.budget(good)
 
     assert result.facts["offset_drift_uv_per_k"] == pytest.approx(-(3 + 3 * math.sqrt(7)), rel=1e-6)
     assert result.items["offset_drift_t15"].kelvin == pytest.approx(
-        (3 + 3 * math.sqrt(7)) * 12e-6 / budget.responsivity(15.0), rel=1e-6)
+        (3 + 3 * math.sqrt(7)) * 12e-6 / budget_items.responsivity(15.0), rel=1e-6)
 
 
 def test_offset_drift_needs_the_same_seed(good):
@@ -423,7 +423,7 @@ def test_offset_drift_needs_the_same_seed(good):
     deck = good.offset / "spec" / "offset" / "ss_hot_sample_2" / "run.sp"
     deck.write_text(deck.read_text().replace("seed=2", "seed=5"))
     with pytest.raises(MeasureError, match="sample 2 ran with seeds"):
-        budget.budget(good)
+        budget_items.budget(good)
 
 
 def test_offset_drift_needs_every_sample_at_both_ends(good):
@@ -431,14 +431,14 @@ def test_offset_drift_needs_every_sample_at_both_ends(good):
     offsets["ss_hot"] = offsets["ss_hot"][:2]
     write_offset_run_over(good, offsets)
     with pytest.raises(MeasureError, match="sample 3 has no run"):
-        budget.budget(good)
+        budget_items.budget(good)
 
 
 # report and command line
 
 def test_markdown_names_its_runs(good):
-    result = budget.budget(good)
-    text = budget.markdown(result, good)
+    result = budget_items.budget(good)
+    text = budget_doc.markdown(result, good)
 
     assert "Generated by `make budget`" in text
     assert "## Hot end, 85 C" in text
@@ -564,7 +564,7 @@ def test_bad_input_fails(good, run_post, breaks):
     breaks(good)
 
     with pytest.raises(MeasureError, match=FAILURES[breaks]):
-        budget.budget(good)
+        budget_items.budget(good)
 
     result = run_post("budget", None, *arguments(good))
     assert result.returncode == 1
@@ -574,9 +574,10 @@ def test_bad_input_fails(good, run_post, breaks):
 
 def test_datasheet_summary_replaces_its_block(good, tmp_path):
     sheet = tmp_path / "datasheet.md"
-    sheet.write_text(f"# Sheet\n\nbefore\n\n{budget.DATASHEET_START}\nold text\n{budget.DATASHEET_END}\n\nafter\n")
-    result = budget.budget(good)
-    budget.replace_summary(sheet, budget.datasheet_summary(result, good))
+    sheet.write_text(f"# Sheet\n\nbefore\n\n{budget_doc.DATASHEET_START}\nold text\n"
+                     f"{budget_doc.DATASHEET_END}\n\nafter\n")
+    result = budget_items.budget(good)
+    budget_doc.replace_summary(sheet, budget_doc.datasheet_summary(result, good))
     text = sheet.read_text()
 
     assert "old text" not in text
@@ -585,10 +586,10 @@ def test_datasheet_summary_replaces_its_block(good, tmp_path):
     assert "At the hot end, 85 C, a millivolt at the input is 0.8 K" in text
 
 
-@pytest.mark.parametrize("text", ["no markers\n", f"{budget.DATASHEET_START}\nonly the start\n"])
+@pytest.mark.parametrize("text", ["no markers\n", f"{budget_doc.DATASHEET_START}\nonly the start\n"])
 def test_datasheet_without_its_markers_fails(good, tmp_path, text):
     sheet = tmp_path / "datasheet.md"
     sheet.write_text(text)
     with pytest.raises(MeasureError, match="marker"):
-        budget.replace_summary(sheet, ["summary"])
+        budget_doc.replace_summary(sheet, ["summary"])
     assert sheet.read_text() == text

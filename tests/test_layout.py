@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from gds_trace import Trace
+from gds_trace import Trace, read_schematic
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -30,6 +30,27 @@ BLOCKS = {
         },
         array_nets={"tail", "foldn", "foldp", "vdd", "vss"},
         planted=("pair_rows_aabb.patch", "input pair"),
+    ),
+    "rebar_bolo_bias": dict(
+        expected={
+            "cascodes": [["dummy"] + row("M4 M6 M2 M6 M4", 6) + ["dummy"],
+                         ["dummy"] + row("M6 M4 M2 M4 M6", 6) + ["dummy"]],
+            "sources": [row("M3 M5 M1 M5 M3", 5), row("M5 M3 M1 M3 M5", 5)],
+            "resistors": [row("R3 R1 R2 R3 R4 R2 R1 R4", 1), row("R4 R1 R2 R4 R3 R2 R1 R3", 1)],
+        },
+        array_nets={"vdd", "vss"},
+        planted=("bolo_sources_aabb.patch", "sources"),
+    ),
+    "rebar_follower": dict(
+        expected={
+            "RT, RS and RB": [row("RT RT RT RT RS RB RB RS RT RT RT RT", 4)],
+            "MT and MS": [row("MT MT MS MT MT MT MT MS MT MT", 1)],
+            "MB": [row("MB", 2)],
+            "MI and MF": [row("MI MF MF MI MI MF MF MI", 6)],
+            "MPL and MO": [row("MO MPL MO MPL MO MO MPL MO MPL MO", 2)],
+        },
+        array_nets={"vdd", "vss", "tail", "st"},
+        planted=("follower_pair_aabb.patch", "MI and MF"),
     ),
 }
 
@@ -124,3 +145,15 @@ def test_planted_wrong_order_is_rejected(cell, tmp_path):
     errors = order_errors(trace, BLOCKS[cell]["expected"])
     assert [error for error in errors if error.startswith(array)], errors
     assert all(error.startswith(array) for error in errors), errors
+
+
+def has_mim(cell):
+    return any(kind == "cap" for _, kind, _ in read_schematic(ROOT / "circuit" / f"{cell}.spice")[1])
+
+
+@pytest.mark.parametrize("block", [cell for cell in sorted(BLOCKS) if has_mim(cell)], indirect=True)
+def test_mim_lies_over_no_device(block):
+    cell, _, trace = block
+    assert trace.caps, f"{cell}: no MIM traced"
+    clashes = trace.mim_clashes()
+    assert not clashes, "\n".join(clashes)

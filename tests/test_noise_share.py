@@ -105,8 +105,9 @@ def test_largest_devices_listed_first(tmp_path, monkeypatch, capsys, devices):
     assert [line.split()[2] for line in listed] == ["xchan.xbolo.xr3", "xchan.xgain.xmsn"]
 
 
-@pytest.mark.parametrize("gains", ["gain_1k = 20\n", "gain_1k = 20\ngain_100k = -20\n"])
-def test_missing_or_negative_gain_fails(tmp_path, monkeypatch, gains):
+@pytest.mark.parametrize("gains", ["gain_1k = 20\n", "gain_1k = 20\ngain_100k = -20\n",
+                                   "gain_1k = 2O\ngain_100k = 20\n"])
+def test_missing_negative_or_garbled_gain_fails(tmp_path, monkeypatch, gains):
     monkeypatch.setenv("SIGNOFF_DIR", str(write_folder(tmp_path, gains)))
     assert noise_share.main([]) == 1
 
