@@ -10,7 +10,7 @@ JOBS ?=
 SIGNOFF_JOBS := $(if $(JOBS),-j $(JOBS))
 
 .PHONY: venv sim test pytest signoff model op bench layout crossings gain-table headroom plots \
-	linearity noise-spectrum ocm budget budget-runs results clean
+	linearity noise-spectrum ocm budget budget-runs results rejection clean
 
 sim: venv model
 	signoff sim $(CONFIG) step --corner $(CORNER) --schematic $(SIGNOFF_JOBS)
@@ -71,9 +71,18 @@ gain-table: venv model
 	signoff sim $(CONFIG) gain_terms --schematic --at vdd=1.71,1.8,1.89 $(SIGNOFF_JOBS) --out build/gain_terms
 	$(PYTHON) scripts/gain_table.py build/gain_terms
 
-# results table of the last sign-off run, typed into README.md and doc/datasheet.md
+# results tables of the last sign-off runs, typed into README.md and doc/datasheet.md
 results: venv
-	$(PYTHON) scripts/results_table.py --run build/signoff/rebar --config $(CONFIG)
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    $(PYTHON) scripts/results_table.py --run build/signoff/$$name --config $$config || exit 1; \
+	done
+
+# common-mode and supply rejection with mismatch at the five corners, typed into doc/datasheet.md
+rejection: venv layout model
+	signoff sim $(CONFIG) cmrr psrr --samples 30 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot \
+	    $(SIGNOFF_JOBS) --out build/rejection
+	$(PYTHON) scripts/rejection_table.py build/rejection
 
 # datasheet plots from the last sign-off run; matplotlib only for this
 plots: venv

@@ -2,14 +2,12 @@
 
 .subckt rebar_gain_bias vdd vss tail foldn foldp gn gp lsn lsp lsr vbp vbpc vbn vbnc bgn bgp
 
-* tail reference, 9.4 uA from an NMOS copy of vbn
+* tail reference, 10 uA from an NMOS copy of vbn
 * The tail has its own reference unit because at 512 mV in and ss_cold only 33 mV of
 * degeneration fits above the tail, where the vbp copies keep 0.2 V. The unit is 64/2, eight
 * times the area of the 16/1 bias unit, which makes up for the lost degeneration in matching.
-XMNT ntc vbn nts vss sky130_fd_pr__nfet_01v8 W=15 L=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
-* 15/16 of a bias unit. The boosted cascodes lose nothing at the folding nodes, and this sets
-* ID / I2 back to 26 dB.
-XRNT nts vss vss sky130_fd_pr__res_high_po W=0.9375 L=60
+XMNT ntc vbn nts vss sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRNT nts vss vss sky130_fd_pr__res_high_po W=1 L=60
 XMNTC vbpt vbnc ntc vss sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 XRPT vdd spt vss sky130_fd_pr__res_high_po W=1 L=10
 * 3.3 kohm, 33 mV
@@ -27,27 +25,30 @@ XRPTB vdd sptb vss sky130_fd_pr__res_high_po W=1 L=40
 XMPTB vbptc vbptc sptb vdd sky130_fd_pr__pfet_01v8_lvt W=4.6 L=4 ad=1.33 as=1.33 pd=9.78 ps=9.78
 * W=4.6 leaves XMT 53 mV and XMTC 65 mV at ss_cold with 512 mV in, and XMPTC 50 mV at ff_hot
 
-* tail, 26 reference units
-XRT vdd st vss sky130_fd_pr__res_high_po W=26 L=10
-* 128 ohm, 33 mV at 260 uA
-XMT tc vbpt st vdd sky130_fd_pr__pfet_01v8_lvt W=1664 L=2 nf=64 ad=482.56 as=482.56 pd=3365.12 ps=3365.12
-XMTC tail vbptc tc vdd sky130_fd_pr__pfet_01v8_lvt W=1248 L=1 nf=48 ad=361.92 as=361.92 pd=2523.84 ps=2523.84
-* cascode keeps ID flat against the input common mode, 26 units of 48/1
+* tail, 24 reference units
+* The boosted cascodes lose nothing at the folding nodes, so two units fewer than the 26 of the
+* unboosted stage set ID / I2 back to 26 dB.
+XRT vdd st vss sky130_fd_pr__res_high_po W=24 L=10
+* 139 ohm, 33 mV at 240 uA
+XMT tc vbpt st vdd sky130_fd_pr__pfet_01v8_lvt W=1536 L=2 nf=64 ad=445.44 as=445.44 pd=3109.12 ps=3109.12
+XMTC tail vbptc tc vdd sky130_fd_pr__pfet_01v8_lvt W=1152 L=1 nf=48 ad=334.08 as=334.08 pd=2331.84 ps=2331.84
+* cascode keeps ID flat against the input common mode, 24 units of 48/1
 
 * folding sinks, L = 2 for flicker area
-XMSN foldn vbn ssn vss sky130_fd_pr__nfet_01v8 W=216 L=2 nf=16 ad=62.64 as=62.64 pd=441.28 ps=441.28
-* 13.5 units, ID plus IL less the injectors' 6 uA, so the injectors stand in the middle of their range
-XRSN ssn tapn vss sky130_fd_pr__res_high_po W=5.405 L=8.76
-XRSN2 tapn vss vss sky130_fd_pr__res_high_po W=5.405 L=13.77
+XMSN foldn vbn ssn vss sky130_fd_pr__nfet_01v8 W=213 L=2 nf=16 ad=61.77 as=61.77 pd=435.28 ps=435.28
+* 13.3 units, ID plus IL less the injectors' 6 uA, so the injectors stand in the middle of their range
+XRSN ssn tapn vss sky130_fd_pr__res_high_po W=5.33 L=8.77
+XRSN2 tapn vss vss sky130_fd_pr__res_high_po W=5.33 L=13.79
 * 0.2 V in two parts, tapped at 0.6 of the drop for the booster. Each part has its own head
 * resistance, so the bodies are 1.3 um shorter than one resistor of the same value.
-XMSP foldp vbn ssp vss sky130_fd_pr__nfet_01v8 W=216 L=2 nf=16 ad=62.64 as=62.64 pd=441.28 ps=441.28
-XRSP ssp tapp vss sky130_fd_pr__res_high_po W=5.405 L=8.76
-XRSP2 tapp vss vss sky130_fd_pr__res_high_po W=5.405 L=13.77
+XMSP foldp vbn ssp vss sky130_fd_pr__nfet_01v8 W=213 L=2 nf=16 ad=61.77 as=61.77 pd=435.28 ps=435.28
+XRSP ssp tapp vss sky130_fd_pr__res_high_po W=5.33 L=8.77
+XRSP2 tapp vss vss sky130_fd_pr__res_high_po W=5.33 L=13.79
 
 * NMOS cascodes, weak inversion for the most gm, L = 1 for flicker
-XMCN gn vbcn foldn vss sky130_fd_pr__nfet_01v8 W=51.2 L=1 nf=4 ad=14.85 as=14.85 pd=104.72 ps=104.72
-XMCP gp vbcp foldp vss sky130_fd_pr__nfet_01v8 W=51.2 L=1 nf=4 ad=14.85 as=14.85 pd=104.72 ps=104.72
+* Low threshold, so that the booster's output sits low enough for its load at ss_cold with 512 mV in.
+XMCN gn vbcn foldn vss sky130_fd_pr__nfet_01v8_lvt W=51.2 L=1 nf=4 ad=14.85 as=14.85 pd=104.72 ps=104.72
+XMCP gp vbcp foldp vss sky130_fd_pr__nfet_01v8_lvt W=51.2 L=1 nf=4 ad=14.85 as=14.85 pd=104.72 ps=104.72
 
 * cascode boosters, 1.25 uA each
 * With 63 mV in, the folding node has little room at 85 C and 1.71 V, and MD's gds there took
@@ -64,10 +65,11 @@ XMBLn vbcn vbp sbln vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4
 XRBLn vdd sbln vss sky130_fd_pr__res_high_po W=0.5 L=240
 XMBLp vbcp vbp sblp vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRBLp vdd sblp vss sky130_fd_pr__res_high_po W=0.5 L=240
-XCBn vbcn vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20
-* 0.4 pF, the booster's dominant pole: 3 to 6 MHz and 75 deg at every corner. With none, the
-* pole at the folding node came first and the loop oscillated near 6 MHz.
-XCBp vbcp vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+XCBn vbcn vss sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+* 0.4 pF, the booster's dominant pole: 6 to 12 MHz and 65 deg or more at every corner. With none,
+* the pole at the folding node came first and the loop oscillated near 6 MHz. More capacitance
+* slows the booster's recovery after a folding node has been pulled away.
+XCBp vbcp vss sky130_fd_pr__cap_mim_m3_1 W=14 L=14
 
 * level-shift sink bias, 4 uA
 * The level-shift sinks get their own 0.1 V mirror, fed from a 0.4-unit PMOS copy, because
@@ -102,9 +104,9 @@ XCP gp vdd sky130_fd_pr__cap_mim_m3_1 W=40 L=40
 * replica current, 1.8 NMOS bias units like the folding sinks
 XMRS lsr vbn srs vss sky130_fd_pr__nfet_01v8 W=28.8 L=2 nf=2 ad=8.35 as=8.35 pd=58.76 ps=58.76
 * sets I2 and so the gain, centred by simulation over the corners and both supply ends
-XRRS srs vss vss sky130_fd_pr__res_high_po W=1 L=32.84
-* Centred between two limits: the step row at tt with 1.89 V above, and the gain with mismatch at
-* ff_hot with 1.71 V below, about 0.02 dB from each.
+XRRS srs vss vss sky130_fd_pr__res_high_po W=1 L=33.2
+* Centred between two limits: the step error at tt with 1.89 V and low passives above, and the
+* gain with mismatch at ff_cold with 1.71 V and high passives below.
 
 * common-mode sense, 1 Mohm from each gate of M2
 * Sensing at M2's gates needs no replica of the level shifter. The resistors load lsn by 3 %.

@@ -133,9 +133,18 @@ def test_row_missing_from_the_report_fails(tmp_path):
 
 def test_splice_replaces_between_markers_and_needs_them(tmp_path):
     document = tmp_path / "doc.md"
-    document.write_text(f"intro\n{results_table.BEGIN}\nold\n{results_table.END}\noutro\n")
-    results_table.splice(document, f"{results_table.BEGIN}\nnew\n{results_table.END}")
-    assert document.read_text() == f"intro\n{results_table.BEGIN}\nnew\n{results_table.END}\noutro\n"
+    begin, end = results_table.markers("signoff/rebar.toml")
+    document.write_text(f"intro\n{begin}\nold\n{end}\noutro\n")
+    results_table.splice(document, f"{begin}\nnew\n{end}", begin, end)
+    assert document.read_text() == f"intro\n{begin}\nnew\n{end}\noutro\n"
     document.write_text("no markers\n")
     with pytest.raises(TableError, match="markers"):
-        results_table.splice(document, "block")
+        results_table.splice(document, "block", begin, end)
+
+
+def test_each_configuration_has_its_own_markers(tmp_path):
+    document = tmp_path / "doc.md"
+    main, crossings = results_table.markers("signoff/rebar.toml"), results_table.markers("signoff/rebar_crossings.toml")
+    document.write_text(f"{main[0]}\nold\n{main[1]}\n{crossings[0]}\nkept\n{crossings[1]}\n")
+    results_table.splice(document, f"{main[0]}\nnew\n{main[1]}", *main)
+    assert document.read_text() == f"{main[0]}\nnew\n{main[1]}\n{crossings[0]}\nkept\n{crossings[1]}\n"
