@@ -73,9 +73,13 @@ gain-table: venv model
 
 # results tables of the last sign-off runs, typed into README.md and doc/datasheet.md
 results: venv
-	for config in $(CONFIGS); do \
-	    name=$$(basename $$config .toml); \
-	    $(PYTHON) scripts/results_table.py --run build/signoff/$$name --config $$config || exit 1; \
+	for name in rebar rebar_crossings; do \
+	    $(PYTHON) scripts/results_table.py --run build/signoff/$$name --config signoff/$$name.toml \
+	        README.md doc/datasheet.md || exit 1; \
+	done
+	for cell in $(DRAWN); do \
+	    $(PYTHON) scripts/results_table.py --run build/signoff/$$cell --config signoff/$$cell.toml \
+	        doc/datasheet.md || exit 1; \
 	done
 
 # common-mode and supply rejection with mismatch at the five corners, typed into doc/datasheet.md

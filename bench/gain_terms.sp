@@ -26,7 +26,7 @@ let gm_md = @m.xchan.xgain.xcore.xmdn.msky130_fd_pr__pfet_01v8_lvt[gm]
 let id_m2 = abs(@m.xchan.xgain.xcore.xm2n.msky130_fd_pr__pfet_01v8_lvt[id])
 let gm_m2 = @m.xchan.xgain.xcore.xm2n.msky130_fd_pr__pfet_01v8_lvt[gm]
 let id_m1 = abs(@m.xchan.xgain.xcore.xm1n.msky130_fd_pr__pfet_01v8_lvt[id])
-let id_il = @m.xchan.xgain.xgbias.xmcn.msky130_fd_pr__nfet_01v8[id]
+let id_il = @m.xchan.xgain.xgbias.xmcn.msky130_fd_pr__nfet_01v8_lvt[id]
 let inj_ua = @m.xchan.xgain.xgbias.xmjn.msky130_fd_pr__nfet_01v8[id]*1e6
 let irep_ua = @m.xchan.xgain.xgbias.xmrs.msky130_fd_pr__nfet_01v8[id]*1e6
 let m1_margin_mv = 1000*(abs(@m.xchan.xgain.xcore.xm1n.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xchan.xgain.xcore.xm1n.msky130_fd_pr__pfet_01v8_lvt[vdsat]))

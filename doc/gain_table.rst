@@ -2,31 +2,31 @@ Gain terms
 ==========
 
 Typed out by scripts/gain_table.py from the gain_terms bench of `build/gain_terms`, on the
-schematic with the core drawn as in its layout (the extracted core gives the same gain within
-0.01 dB), since the bench reads device operating points. Each row splits the gain of side n
+schematic, since the bench reads device operating points (the sign-off run with the drawn
+blocks extracted gives the same gain within 0.01 dB). Each row splits the gain of side n
 into the terms of G = (gm/I of MD) / (gm/I of M2) x ID / I2. Here r is the ratio of the gm/I
-values, gmD/g'm is their product with ID/I2 and the composite's mirror ratio, the loss is what
-the output conductance and the folding node take from it, and the follower term is the two
-followers' gain.
+values, gmD/g'm is their product with ID/I2 and the composite's mirror ratio, the nodes term is
+what the folding and output nodes add to it or take from it (with the folding nodes boosted it
+is the level shift's share at the output), and the follower term is the two followers' gain.
 
-The gain spans 25.622 to 26.147 dB over these 15 points, 0.525 dB peak to peak.
+The gain spans 25.726 to 26.159 dB over these 15 points, 0.433 dB peak to peak.
 
-=======  =======  =======  =======  ======  ==========  ============  =========  =============  =========  =======  =============
-Corner   vdd (V)  gm/I MD  gm/I M2  r (dB)  ID/I2 (dB)  gmD/g'm (dB)  loss (dB)  follower (dB)  gain (dB)  I2 (uA)  injector (uA)
-=======  =======  =======  =======  ======  ==========  ============  =========  =============  =========  =======  =============
-tt       1.71     11.97    4.18     9.13    17.07       26.20         -0.05      -0.14          26.014     18.14    5.96         
-tt       1.80     12.08    4.18     9.22    17.05       26.25         -0.03      -0.14          26.081     18.19    6.10         
-tt       1.89     12.19    4.18     9.30    17.03       26.30         -0.02      -0.14          26.147     18.24    6.23         
-ss_cold  1.71     13.19    4.72     8.92    17.04       26.07         -0.08      -0.15          25.840     18.02    5.49         
-ss_cold  1.80     13.35    4.72     9.03    17.03       26.15         -0.07      -0.15          25.935     18.07    5.78         
-ss_cold  1.89     13.50    4.72     9.13    17.01       26.22         -0.06      -0.15          26.021     18.12    5.98         
-ss_hot   1.71     11.00    3.79     9.26    17.05       26.31         -0.18      -0.15          25.988     18.09    6.11         
-ss_hot   1.80     11.08    3.79     9.33    17.03       26.35         -0.15      -0.15          26.049     18.14    6.23         
-ss_hot   1.89     11.15    3.78     9.39    17.01       26.38         -0.13      -0.15          26.107     18.18    6.35         
-ff_cold  1.71     12.55    4.55     8.82    17.06       25.88         -0.01      -0.14          25.730     18.22    5.71         
-ff_cold  1.80     12.71    4.54     8.94    17.05       25.96         0.01       -0.14          25.827     18.27    5.89         
-ff_cold  1.89     12.87    4.54     9.05    17.03       26.03         0.02       -0.14          25.922     18.32    6.05         
-ff_hot   1.71     10.56    3.68     9.15    17.05       26.08         -0.32      -0.14          25.622     18.31    6.07         
-ff_hot   1.80     10.65    3.68     9.23    17.03       26.13         -0.26      -0.14          25.732     18.36    6.19         
-ff_hot   1.89     10.75    3.68     9.31    17.01       26.17         -0.20      -0.14          25.832     18.41    6.31         
-=======  =======  =======  =======  ======  ==========  ============  =========  =============  =========  =======  =============
+=======  =======  =======  =======  ======  ==========  ============  ==========  =============  =========  =======  =============
+Corner   vdd (V)  gm/I MD  gm/I M2  r (dB)  ID/I2 (dB)  gmD/g'm (dB)  nodes (dB)  follower (dB)  gain (dB)  I2 (uA)  injector (uA)
+=======  =======  =======  =======  ======  ==========  ============  ==========  =============  =========  =======  =============
+tt       1.71     12.26    4.20     9.31    16.44       25.76         0.38        -0.14          26.000     17.99    5.95         
+tt       1.80     12.37    4.19     9.40    16.42       25.81         0.39        -0.14          26.062     18.04    6.10         
+tt       1.89     12.48    4.19     9.48    16.41       25.86         0.41        -0.14          26.122     18.09    6.24         
+ss_cold  1.71     13.53    4.74     9.11    16.41       25.64         0.27        -0.15          25.761     17.87    5.43         
+ss_cold  1.80     13.69    4.74     9.22    16.40       25.72         0.28        -0.15          25.852     17.92    5.72         
+ss_cold  1.89     13.84    4.73     9.32    16.39       25.79         0.29        -0.15          25.935     17.97    5.92         
+ss_hot   1.71     11.25    3.80     9.42    16.42       25.85         0.37        -0.15          26.072     17.94    6.23         
+ss_hot   1.80     11.33    3.80     9.49    16.41       25.89         0.37        -0.15          26.116     17.98    6.37         
+ss_hot   1.89     11.41    3.80     9.56    16.39       25.92         0.38        -0.15          26.159     18.03    6.50         
+ff_cold  1.71     12.89    4.56     9.03    16.44       25.46         0.41        -0.14          25.726     18.07    5.60         
+ff_cold  1.80     13.05    4.56     9.14    16.42       25.54         0.42        -0.14          25.818     18.12    5.79         
+ff_cold  1.89     13.21    4.55     9.26    16.40       25.61         0.43        -0.14          25.907     18.17    5.96         
+ff_hot   1.71     10.77    3.69     9.30    16.42       25.60         0.50        -0.14          25.962     18.17    6.31         
+ff_hot   1.80     10.88    3.69     9.39    16.40       25.66         0.52        -0.14          26.032     18.21    6.45         
+ff_hot   1.89     10.98    3.69     9.48    16.39       25.71         0.53        -0.14          26.096     18.26    6.59         
+=======  =======  =======  =======  ======  ==========  ============  ==========  =============  =========  =======  =============

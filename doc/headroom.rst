@@ -14,11 +14,11 @@ The least margin at ff_hot is 50 mV (gbias_mptc).
 =======  ======================  =========  =================
 Corner   Input common mode (mV)  Tail (mV)  Folding node (mV)
 =======  ======================  =========  =================
-tt       199                     984        386              
-ss_cold  508                     1359       398              
-ss_hot   62                      849        442              
-ff_cold  512                     1255       334              
-ff_hot   63                      736        373              
+tt       199                     979        492              
+ss_cold  508                     1355       570              
+ss_hot   62                      844        483              
+ff_cold  512                     1251       493              
+ff_hot   63                      730        404              
 =======  ======================  =========  =================
 
 ======  =====================  ==========  =================  ===============  ======================  ==============  =====================  ===============  ======================  ==============  =====================  ==============
@@ -54,58 +54,62 @@ M3      rebar_bolo_bias        19.95       97                 19.84            6
 M4      rebar_bolo_bias        19.95       665                19.84            242                     19.91           585                    19.99            568                     20.08           927                    18.9          
 M5      rebar_bolo_bias        19.95       97                 19.84            66                      19.91           86                     19.99            98                      20.08           115                    16.0          
 M6      rebar_bolo_bias        19.95       665                19.84            242                     19.91           585                    19.99            568                     20.08           927                    18.9          
-MDN     rebar_gain_core        129.49      446                128.09           832                     128.77          240                    130.11           780                     130.50          185                    12.1          
-MDP     rebar_gain_core        129.49      446                128.09           832                     128.77          240                    130.11           780                     130.50          185                    12.1          
-M2N     rebar_gain_core        18.19       726                18.02            644                     18.09           588                    18.32            857                     18.41           801                    4.2           
-M2R     rebar_gain_core        18.15       569                18.05            735                     18.08           550                    18.25            568                     18.29           382                    4.2           
-M2P     rebar_gain_core        18.19       726                18.02            644                     18.09           588                    18.32            857                     18.41           801                    4.2           
-M3N     rebar_gain_core        18.19       430                18.02            491                     18.09           407                    18.32            448                     18.41           363                    17.4          
-M4N     rebar_gain_core        18.35       809                18.04            541                     18.18           669                    18.57            960                     18.71           1093                   17.4          
-M5N     rebar_gain_core        18.35       485                18.04            672                     18.18           463                    18.57            489                     18.71           279                    12.8          
-M1N     rebar_gain_core        18.22       240                17.79            176                     18.08           247                    18.42            236                     18.73           309                    12.8          
-M3P     rebar_gain_core        18.19       430                18.02            491                     18.09           407                    18.32            448                     18.41           363                    17.4          
-M4P     rebar_gain_core        18.35       809                18.04            541                     18.18           669                    18.57            960                     18.71           1093                   17.4          
-M5P     rebar_gain_core        18.35       485                18.04            672                     18.18           463                    18.57            489                     18.71           279                    12.8          
-M1P     rebar_gain_core        18.22       240                17.79            176                     18.08           247                    18.42            236                     18.73           309                    12.8          
+MDN     rebar_gain_core        119.50      340                118.21           659                     118.83          199                    120.08           621                     120.44          154                    12.4          
+MDP     rebar_gain_core        119.50      340                118.21           659                     118.83          199                    120.08           621                     120.44          154                    12.4          
+M2N     rebar_gain_core        18.04       729                17.87            648                     17.94           591                    18.17            859                     18.26           805                    4.2           
+M2R     rebar_gain_core        18.00       568                17.89            735                     17.93           550                    18.09            568                     18.14           381                    4.2           
+M2P     rebar_gain_core        18.04       729                17.87            648                     17.94           591                    18.17            859                     18.26           805                    4.2           
+M3N     rebar_gain_core        18.04       430                17.87            491                     17.94           407                    18.17            448                     18.26           363                    17.5          
+M4N     rebar_gain_core        18.20       813                17.89            545                     18.03           673                    18.43            963                     18.56           1097                   17.4          
+M5N     rebar_gain_core        18.20       485                17.89            671                     18.03           463                    18.43            488                     18.56           278                    12.8          
+M1N     rebar_gain_core        18.07       240                17.64            176                     17.93           247                    18.27            236                     18.58           308                    12.8          
+M3P     rebar_gain_core        18.04       430                17.87            491                     17.94           407                    18.17            448                     18.26           363                    17.5          
+M4P     rebar_gain_core        18.20       813                17.89            545                     18.03           673                    18.43            963                     18.56           1097                   17.4          
+M5P     rebar_gain_core        18.20       485                17.89            671                     18.03           463                    18.43            488                     18.56           278                    12.8          
+M1P     rebar_gain_core        18.07       240                17.64            176                     17.93           247                    18.27            236                     18.58           308                    12.8          
 MNT     rebar_gain_bias        9.97        65                 9.96             67                      9.96            68                     9.97             61                      9.98            59                     16.5          
 MNTC    rebar_gain_bias        9.97        757                9.96             498                     9.96            611                    9.97             913                     9.98            1033                   20.9          
 MPT     rebar_gain_bias        9.97        65                 9.96             55                      9.96            68                     9.97             61                      9.98            72                     12.8          
 MPTC    rebar_gain_bias        9.97        285                9.96             498                     9.96            244                    9.97             305                     9.98            50                     14.6          
 MNTB    rebar_gain_bias        2.50        693                2.48             466                     2.49            548                    2.52             846                     2.53            931                    16.7          
 MPTB    rebar_gain_bias        2.50        513                2.48             686                     2.49            492                    2.52             514                     2.53            319                    6.5           
-MT      rebar_gain_bias        258.98      76                 256.18           53                      257.54          76                     260.23           73                      261.00          92                     12.9          
-MTC     rebar_gain_bias        258.98      484                256.18           67                      257.54          502                    260.23           325                     261.00          770                    14.7          
-MSN     rebar_gain_bias        140.25      83                 139.05           88                      139.39          87                     141.11           77                      141.54          73                     16.7          
-MSP     rebar_gain_bias        140.25      83                 139.05           88                      139.39          87                     141.11           77                      141.54          73                     16.7          
-MCN     rebar_gain_bias        16.85       809                16.45            790                     16.73           606                    17.05            999                     17.35           821                    21.2          
-MCP     rebar_gain_bias        16.85       809                16.45            790                     16.73           606                    17.05            999                     17.35           821                    21.2          
+MT      rebar_gain_bias        239.00      76                 236.42           53                      237.66          76                     240.16           73                      240.89          92                     12.9          
+MTC     rebar_gain_bias        239.00      489                236.42           71                      237.66          507                    240.16           329                     240.89          776                    14.7          
+MSN     rebar_gain_bias        130.11      188                129.07           260                     129.18          127                    131.02           236                     131.05          103                    16.9          
+MSP     rebar_gain_bias        130.11      188                129.07           260                     129.18          127                    131.02           236                     131.05          103                    16.9          
+MCN     rebar_gain_bias        16.70       706                16.29            620                     16.57           569                    16.90            843                     17.20           795                    21.8          
+MCP     rebar_gain_bias        16.70       706                16.29            620                     16.57           569                    16.90            843                     17.20           795                    21.8          
+MBN     rebar_gain_bias        1.37        891                1.33             1027                    1.36            840                    1.39             927                     1.42            739                    27.2          
+MBP     rebar_gain_bias        1.37        891                1.33             1027                    1.36            840                    1.39             927                     1.42            739                    27.2          
+MBLN    rebar_gain_bias        1.37        366                1.33             146                     1.36            252                    1.39             490                     1.42            600                    10.6          
+MBLP    rebar_gain_bias        1.37        366                1.33             146                     1.36            252                    1.39             490                     1.42            600                    10.6          
 MKB     rebar_gain_bias        4.05        108                4.03             88                      4.05            114                    4.05             104                     4.07            129                    11.0          
 MKBC    rebar_gain_bias        4.05        550                4.03             438                     4.05            402                    4.05             694                     4.07            663                    15.0          
 MKD     rebar_gain_bias        4.05        529                4.03             591                     4.05            494                    4.05             555                     4.07            458                    21.5          
 MLN     rebar_gain_bias        1.36        395                1.34             578                     1.35            362                    1.37             410                     1.38            194                    16.3          
-MKN     rebar_gain_bias        1.36        632                1.34             445                     1.35            496                    1.37             775                     1.38            828                    21.4          
+MKN     rebar_gain_bias        1.36        634                1.34             447                     1.35            498                    1.37             777                     1.38            830                    21.4          
 MLP     rebar_gain_bias        1.36        395                1.34             578                     1.35            362                    1.37             410                     1.38            194                    16.3          
-MKP     rebar_gain_bias        1.36        632                1.34             445                     1.35            496                    1.37             775                     1.38            828                    21.4          
-MRS     rebar_gain_bias        18.15       493                18.05            300                     18.08           333                    18.25            657                     18.29           694                    16.8          
-MAT     rebar_gain_bias        6.56        143                6.71             78                      6.62            138                    6.48             152                     6.37            214                    9.4           
-MAA     rebar_gain_bias        3.28        451                3.36             414                     3.31            307                    3.24             586                     3.18            481                    14.6          
-MAB     rebar_gain_bias        3.28        450                3.36             406                     3.31            302                    3.24             591                     3.18            504                    14.6          
-MAM     rebar_gain_bias        3.28        556                3.36             616                     3.31            522                    3.24             583                     3.18            489                    8.3           
-MAO     rebar_gain_bias        3.28        558                3.36             624                     3.31            526                    3.24             579                     3.18            466                    8.3           
-MJN     rebar_gain_bias        6.10        166                5.49             194                     6.11            184                    6.05             149                     6.31            147                    18.8          
-MJP     rebar_gain_bias        6.10        166                5.49             194                     6.11            184                    6.05             149                     6.31            147                    18.8          
+MKP     rebar_gain_bias        1.36        634                1.34             447                     1.35            498                    1.37             777                     1.38            830                    21.4          
+MRS     rebar_gain_bias        18.00       495                17.89            302                     17.93           335                    18.09            658                     18.14           696                    16.8          
+MAT     rebar_gain_bias        6.56        141                6.71             76                      6.61            135                    6.48             150                     6.37            212                    9.4           
+MAA     rebar_gain_bias        3.28        453                3.35             416                     3.31            309                    3.24             588                     3.18            483                    14.6          
+MAB     rebar_gain_bias        3.28        452                3.35             411                     3.31            300                    3.24             596                     3.18            497                    14.6          
+MAM     rebar_gain_bias        3.28        556                3.35             616                     3.31            522                    3.24             583                     3.18            489                    8.3           
+MAO     rebar_gain_bias        3.28        558                3.35             621                     3.31            531                    3.24             575                     3.18            475                    8.3           
+MJN     rebar_gain_bias        6.10        272                5.43             368                     6.23            220                    5.96             311                     6.59            170                    18.8          
+MJP     rebar_gain_bias        6.10        272                5.43             368                     6.23            220                    5.96             311                     6.59            170                    18.8          
 MB      rebar_follower (outp)  2.62        581                2.58             643                     2.62            554                    2.61             602                     2.67            512                    12.7          
-MT      rebar_follower (outp)  24.82       300                24.22            238                     24.65           159                    24.91            439                     25.44           362                    12.7          
-MS      rebar_follower (outp)  6.27        917                6.14             899                     6.24            723                    6.29             1099                    6.41            926                    12.7          
-MI      rebar_follower (outp)  12.35       628                12.45            439                     12.19           633                    12.46            634                     12.28           829                    25.3          
-MF      rebar_follower (outp)  12.47       572                11.77            624                     12.46           510                    12.45            622                     13.16           510                    25.3          
-MPL     rebar_follower (outp)  12.35       398                12.45            585                     12.19           365                    12.46            413                     12.28           193                    16.2          
-MO      rebar_follower (outp)  18.74       454                17.91            400                     18.71           489                    18.74            424                     19.57           511                    16.2          
+MT      rebar_follower (outp)  24.82       302                24.22            239                     24.65           161                    24.91            440                     25.44           364                    12.7          
+MS      rebar_follower (outp)  6.27        919                6.14             901                     6.24            725                    6.29             1101                    6.41            929                    12.7          
+MI      rebar_follower (outp)  12.36       626                12.45            437                     12.19           631                    12.47            632                     12.28           827                    25.3          
+MF      rebar_follower (outp)  12.46       572                11.77            624                     12.46           510                    12.45            622                     13.16           510                    25.3          
+MPL     rebar_follower (outp)  12.36       398                12.45            585                     12.19           365                    12.47            413                     12.28           193                    16.2          
+MO      rebar_follower (outp)  18.74       452                17.90            398                     18.70           486                    18.74            423                     19.57           509                    16.2          
 MB      rebar_follower (outn)  2.62        581                2.58             643                     2.62            554                    2.61             602                     2.67            512                    12.7          
-MT      rebar_follower (outn)  24.82       300                24.22            238                     24.65           159                    24.91            439                     25.44           362                    12.7          
-MS      rebar_follower (outn)  6.27        917                6.14             899                     6.24            723                    6.29             1099                    6.41            926                    12.7          
-MI      rebar_follower (outn)  12.35       628                12.45            439                     12.19           633                    12.46            634                     12.28           829                    25.3          
-MF      rebar_follower (outn)  12.47       572                11.77            624                     12.46           510                    12.45            622                     13.16           510                    25.3          
-MPL     rebar_follower (outn)  12.35       398                12.45            585                     12.19           365                    12.46            413                     12.28           193                    16.2          
-MO      rebar_follower (outn)  18.74       454                17.91            400                     18.71           489                    18.74            424                     19.57           511                    16.2          
+MT      rebar_follower (outn)  24.82       302                24.22            239                     24.65           161                    24.91            440                     25.44           364                    12.7          
+MS      rebar_follower (outn)  6.27        919                6.14             901                     6.24            725                    6.29             1101                    6.41            929                    12.7          
+MI      rebar_follower (outn)  12.36       626                12.45            437                     12.19           631                    12.47            632                     12.28           827                    25.3          
+MF      rebar_follower (outn)  12.46       572                11.77            624                     12.46           510                    12.45            622                     13.16           510                    25.3          
+MPL     rebar_follower (outn)  12.36       398                12.45            585                     12.19           365                    12.47            413                     12.28           193                    16.2          
+MO      rebar_follower (outn)  18.74       452                17.90            398                     18.70           486                    18.74            423                     19.57           509                    16.2          
 ======  =====================  ==========  =================  ===============  ======================  ==============  =====================  ===============  ======================  ==============  =====================  ==============

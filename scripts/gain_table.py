@@ -45,7 +45,7 @@ def main():
 
     rows = points(options.run)
     header = ["Corner", "vdd (V)", "gm/I MD", "gm/I M2", "r (dB)", "ID/I2 (dB)", "gmD/g'm (dB)",
-              "loss (dB)", "follower (dB)", "gain (dB)", "I2 (uA)", "injector (uA)"]
+              "nodes (dB)", "follower (dB)", "gain (dB)", "I2 (uA)", "injector (uA)"]
     table = []
     for corner, vdd, v in rows:
         table.append([corner, f"{vdd:.2f}", f"{v['gmi_md']:.2f}", f"{v['gmi_m2']:.2f}", f"{v['r_db']:.2f}",
@@ -59,12 +59,12 @@ def main():
         "==========",
         "",
         f"Typed out by scripts/gain_table.py from the gain_terms bench of `{options.run}`, on the",
-        "schematic with the core drawn as in its layout (the extracted core gives the same gain within",
-        "0.01 dB), since the bench reads device operating points. Each row splits the gain of side n",
+        "schematic, since the bench reads device operating points (the sign-off run with the drawn",
+        "blocks extracted gives the same gain within 0.01 dB). Each row splits the gain of side n",
         "into the terms of G = (gm/I of MD) / (gm/I of M2) x ID / I2. Here r is the ratio of the gm/I",
-        "values, gmD/g'm is their product with ID/I2 and the composite's mirror ratio, the loss is what",
-        "the output conductance and the folding node take from it, and the follower term is the two",
-        "followers' gain.",
+        "values, gmD/g'm is their product with ID/I2 and the composite's mirror ratio, the nodes term is",
+        "what the folding and output nodes add to it or take from it (with the folding nodes boosted it",
+        "is the level shift's share at the output), and the follower term is the two followers' gain.",
         "",
         f"The gain spans {min(gains):.3f} to {max(gains):.3f} dB over these {len(gains)} points, "
         f"{max(gains) - min(gains):.3f} dB peak to peak.",

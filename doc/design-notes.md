@@ -1,17 +1,19 @@
 # Design notes
 
 These notes describe the gain stage as it is built, how its gain adds up, and the work that
-brought it to the whole input range, then keep the failures met on the way, each with its cause
-and fix. Figures are from `signoff sim` or `signoff run` of signoff/rebar.toml, named with each
-entry, with the gain-stage core extracted from its layout and the other leaves in schematic
-unless the entry says schematic.
+brought it to the whole input range and the passive crossings, then keep the failures met on the
+way, each with its cause and fix. Figures are from `signoff sim` or `signoff run` of
+signoff/rebar.toml, named with each entry, with the gain-stage core, the followers and the
+bolometer sources extracted from their layouts and the other leaves in schematic unless the entry
+says schematic.
 
 ## The gain stage as built
 
 Each side of the stage is one folded-cascode branch. MD (the input device of the pair) folds its
 current into the folding node, where an NMOS sink and the load servo's injector take current out
-and an NMOS cascode passes the rest, IL, up to the output node. The output node gn is loaded by
-the composite, a sense device M2 whose gate sits one level-shift diode below gn, followed by two
+and an NMOS cascode passes the rest, IL, up to the output node. A booster holds each folding node
+still, so the cascode passes MD's whole signal current. The output node gn is loaded by the
+composite, a sense device M2 whose gate sits one level-shift diode below gn, followed by two
 unity mirrors (M3 to M4, M5 to M1) that return M2's current to gn. A common-mode servo holds the
 mean of M2's gates (lsn, lsp) at the gate of a replica M2r fed with a fixed NMOS current, so the
 composite current I2 is set by the replica and the injectors carry whatever IL misses.
@@ -23,29 +25,44 @@ composite current I2 is set by the replica and the injectors carry whatever IL m
           |                       |  |       |    |   |    |
    inp -| MD                      |  lsn --ML-+   m5n  |   gn --> follower
           |                       |            (diode)   |    |
-        foldn ----XMCN (vbnc)-----+---------------------+---- gn
-          |        |                M3 -> M4 (a1 = 1)
+        foldn -+--XMCN (vbcn)-----+---------------------+---- gn
+          |    |     ^              M3 -> M4 (a1 = 1)
+          |    +-| XMBn (booster, load XMBLn, 0.4 pF)
       XMJN (vy)  XMSN (vbn)
           |        |
-         22k      1.4k
-          |        |
-         vss      vss
+         22k      ssn
+          |        |  0.57 kohm
+         vss      tapn --- XMBn's source
+                   |  0.85 kohm
+                  vss
 ```
 
 | Device | Size (W/L in um) | Current at tt | What sets it |
 |---|---|---|---|
-| MD (XMDN, XMDP), drawn | 400/2, pfet_01v8_lvt, body on vdd | 129.5 uA | half the tail, gm/ID 12.1 /V |
-| Tail XMT, cascode XMTC | 1664/2 and 1248/1 | 259 uA | 26 copies of the 64/2 unit XMPT, 33 mV of degeneration |
-| Folding sinks XMSN, XMSP | 229/2 | 140 uA | vbn family, 0.2 V of degeneration |
-| Folding cascodes XMCN, XMCP | 51.2/1 | IL = 16.9 uA | gate vbnc from XRFD and XMFD, a replica of the sinks' need |
+| MD (XMDN, XMDP), drawn | 400/2, pfet_01v8_lvt, body on vdd | 119.5 uA | half the tail, gm/ID 12.4 /V |
+| Tail XMT, cascode XMTC | 1536/2 and 1152/1 | 239 uA | 24 copies of the 64/2 unit XMPT, 33 mV of degeneration |
+| Folding sinks XMSN, XMSP | 213/2 | 130 uA | vbn family, 0.2 V of degeneration, tapped at 0.6 of it |
+| Folding cascodes XMCN, XMCP | 51.2/1, nfet_01v8_lvt | IL = 16.7 uA | the boosters |
+| Boosters XMBN, XMBP | 100/1, nfet_01v8_lvt | 1.37 uA | XMBLn, an eighth of the PMOS bias unit; 0.4 pF MIM at the cascode gate |
 | Injectors XMJN, XMJP | 32/4 on 22 kohm | 6.1 uA | the servo's output vy |
-| M2, drawn | 10/4 | I2 = 18.2 uA | the servo, against M2r fed by XMRS (1.8 bias units) |
-| M3, M4 and M5, M1, drawn | 80/4 on 6.7 kohm, 96/2 on 9.2 kohm | 18.2 uA | a1 = a2 = 1 |
+| M2, drawn | 10/4 | I2 = 18.0 uA | the servo, against M2r fed by XMRS (1.8 bias units) |
+| M3, M4 and M5, M1, drawn | 80/4 on 6.7 kohm, 96/2 on 9.2 kohm | 18.0 uA | a1 = a2 = 1 |
 | Level shift ML, sink MK | 64/4, 8.5/2 | 1.36 uA | a local diode fed from a vbp copy |
 | Output capacitors XCN, XCP | 40 x 40 MIM, 1.6 pF each | | output pole near 4 MHz |
 | Servo capacitor XCC | 70 x 70 MIM, 9.8 pF | | the servo's dominant pole |
 
 Figures from `signoff sim signoff/rebar.toml op --schematic --corner tt`.
+
+Each booster is a common-source NMOS with its gate on the folding node and its source on a tap
+of its sink's degeneration resistor, 0.6 of the way up. It holds the folding node one of its own
+Vgs (0.3 to 0.45 V in weak inversion) over the tap, so the node follows the sink's own resistor
+drop at every resistor corner, and its 37 to 43 dB of loop gain at 1 kHz (boost bench) divides
+whatever MD's and the sink's output conductance would otherwise take from the signal. Its loop
+closes through the cascode as a follower. The 0.4 pF at the cascode gate is its dominant pole,
+which puts the unity-gain frequency at 6 to 12 MHz with 65 to 69 deg of margin (booster_pm, Tian's
+probe at the booster gate, which rebar_gain.spice brings out as bgn and bgp). The cascodes are
+low-threshold devices so that the booster's output, one cascode Vgs over the folding node, leaves
+the booster's PMOS load room at ss_cold with 512 mV in.
 
 ## How the gain adds up
 
@@ -54,29 +71,124 @@ with the gm/I values it is
 
     G = r x (ID / I2) / (a1 a2),   r = (gm/I of MD) / (gm/I of M2)
 
-and the channel's gain is G less the loss at the folding node and the output, and the two
+and the channel's gain is G with the terms of the folding and output nodes, and the two
 followers' gain. At tt (`signoff sim signoff/rebar.toml gain_terms --schematic --corner tt`):
 
 | Term | Value | dB |
 |---|---|---|
-| gm/I of MD at ID = 129.5 uA | 12.08 /V | |
-| gm/I of M2 at I2 = 18.19 uA | 4.18 /V | |
-| r | 2.890 | 9.22 |
-| ID / I2 | 7.12 | 17.05 |
-| a1 a2 (I1 / I2) | 1.0014 | -0.01 |
-| Ideal stage gain | | 26.25 |
-| Loss at the folding node and the output | | -0.03 |
+| gm/I of MD at ID = 119.5 uA | 12.37 /V | |
+| gm/I of M2 at I2 = 18.04 uA | 4.19 /V | |
+| r | 2.951 | 9.40 |
+| ID / I2 | 6.62 | 16.42 |
+| a1 a2 (I1 / I2) | 1.0015 | -0.01 |
+| Ideal stage gain | | 25.81 |
+| Folding and output nodes | | +0.39 |
 | Followers | 0.984 | -0.14 |
-| Channel | | 26.08 |
+| Channel | | 26.06 |
+
+With the folding nodes boosted, the term of the folding and output nodes is positive: M2's gate
+sees a little less than the output's swing, because the level-shift diode's 1/gm (about 25 kohm
+at 1.36 uA) works against the servo's 1 Mohm sense resistors and MK's output conductance, so the
+composite's conductance is a few percent under a1 a2 gm2. Before the boosters, the folding node
+took about as much again, and the term was near zero at tt and -0.2 dB at the hot corners.
 
 doc/gain_table.rst gives the same terms at every corner and both supply ends (`make
-gain-table`). Over the five corners and both supply ends the channel spans 25.62 to 26.15 dB
-(gain table, schematic; the extracted core in the sign-off run gives the same within 0.01 dB),
-and ID / I2 stays within 0.06 dB, so what is left is r (8.8 to 9.4 dB, the devices' own process,
-supply and temperature terms) and the loss, which grows at 85 C and 63 mV in, where MD has the
-least room (below).
+gain-table`). Over the five corners the channel spans 25.76 to 26.10 dB, and 25.73 to 26.16 dB
+with both supply ends (signoff run, extracted blocks). ID / I2 hardly moves, so what is left is
+r, the devices' own process, supply and temperature terms, and the term of the output node.
+
+## The gain over the passive crossings
+
+The specification holds the gain across process, and the kit's resistor and capacitor corners are
+independent of its MOS corners. signoff/rebar_crossings.toml runs the gain at nine crossings (MOS
+corners against the other passive corner and the other supply end) and 30 mismatch samples at the
+lowest and the highest of them. Before the boosters, the gain at ff, 1.71 V, 85 C with high
+passives was 25.17 dB. A study of the unboosted stage at that point and at the same point with low
+passives (gain_terms and a bench printing each conductance at the folding node, schematic) found
+the folding node 58 mV higher with high passives (0.428 against 0.370 V), so MD had 103 mV over
+Vdsat instead of 161 and its gds was 42.7 uS instead of 24.3 uS, against the cascode's 380 uS of
+gm and gmb. The loss term was -0.75 dB against -0.32 dB, and r lost another 0.11 dB as MD
+neared the edge. Across that point the room for MD and the sink together is only 172 mV, and MD
+needs about 160 mV for the loss of the low-passive case, so no bias level alone gives it back.
+Two more ways were open: less output conductance at the folding node (a longer MD, which the input
+capacitance budget of 5 pF a side does not allow, or a boosted cascode) or more gm in the cascode
+(more IL, which moves the gain law and costs supply current). We boosted the cascodes.
+
+Each attempt below was run on the schematic with today's benches (`signoff sim` of a study
+configuration with the five corners and nine crossings, gain_terms, op, boost, noise, thd and
+idle), except the design as built, whose figures are from the sign-off runs.
+
+**Booster on the sink's source node.** An NMOS booster (nfet_01v8_lvt 20/4 at 1.25 uA) with its
+source on the sink's own source node regulates the sink's Vds to its own Vgs, 0.47 V at tt. The
+folding node rose by 60 mV at tt and by more at 85 C, where MD went into triode: the gain was
+26.44 dB at tt, 24.35 dB at ff, 1.71 V, 85 C and 21.58 dB there with high passives. Nothing else
+was run. A low-threshold device in weak inversion still needs 0.30 to 0.48 V of Vgs (a one-device
+deck at 1.25 uA), so the booster's source has to sit lower than the sink's source.
+
+**Booster on a tap, no compensation.** With the booster's source on a tap at half the sink's
+drop and a 200/2 booster, the gain over the fourteen points was 26.23 to 26.61 dB, but two
+faults showed. The two halves of the split resistor each carry the kit's head resistance, so the
+sinks' resistance rose by 5 %, the sinks lost 5.6 uA and the servo's injectors stood at 11.7 uA
+instead of 6. And the idle transient oscillated at 6.4 MHz, 0.43 Vpp at the folding node at tt,
+because the booster's output node had no capacitance of its own and the folding node's pole came
+first. The ring bench read 270 to 2400 % overshoot. The resistors were made 1.3 um shorter than
+one resistor of the same value, and the booster got a MIM at the cascode gate as its dominant
+pole.
+
+**Tap at 0.6, first commit.** With the tap at 0.6 of the drop, a 100/1 booster, 0.8 pF at the
+cascode gate (a 20 x 20 MIM) and the tail feed cut to 15/16 of a bias unit to bring the gain back
+to 26 dB, every row of the sign-off and the crossings was met. The design review of this commit
+found the step error at tt, 1.89 V, low passives at 2.15 % (the gain was 26.19 dB there), the
+booster's load 17 mV over Vdsat at ss_cold, and the MIM twice the 0.4 pF its comment named, which
+slowed the booster's recovery from overdrive. XMPTC had also fallen to 41 mV over Vdsat at ff_hot,
+because its room is Vsg of XMPT less Vsd of XMPT, and the smaller tail feed lowered XMPT's Vsg.
+
+**As built.** The cascodes became nfet_01v8_lvt (the booster's output sits about 0.1 V lower, and
+its load keeps 146 mV at ss_cold), the MIM 14 x 14 (0.4 pF), the tail feed went back to a whole
+unit and the tail to 24 units, the sinks to 213/2 so that the injectors stand at 6.1 uA, and the
+replica current came down 1 % so that the gain sits about 0.06 dB over 26 dB at tt.
+
+| Figure | Before the boosters | Tap at 0.6, first commit | As built |
+|---|---|---|---|
+| Gain tt, ss_cold, ss_hot, ff_cold, ff_hot (dB) | 26.08, 25.84, 25.99, 25.92, 25.83 | 26.11, 25.82, 26.13, 25.95, 26.14 | 26.06, 25.76, 26.07, 25.91, 26.10 |
+| Gain over the crossings (dB) | 25.17 to 26.08 | 25.76 to 26.27 | 25.73 to 26.21 |
+| Gain with 30 samples at the lowest and highest crossing (dB) | not run | 25.65 to 26.41 | 25.57 to 26.37 |
+| MD at ff, 1.71 V, 85 C, high passives (mV over Vdsat) | 103 | 89 | 87 |
+| ss_cold, 512 mV in: MD, sinks, booster load, XMT (mV over Vdsat) | 832, 88, none, 53 | 662, 258, 17, 62 | 659, 260, 146, 53 |
+| ff_cold, 512 mV in: MD, sinks, booster load (mV over Vdsat) | 780, 77, none | 622, 234, not printed | 621, 236, 490 |
+| noise_100k at tt (sources, gain stage), nV/rtHz | 11.49 (9.13, 6.85) | 11.57 (9.13, 6.98) | 11.55 (9.08, 7.01) |
+| THD at ff_cold, 1.89 V (dB) | -53.8 | -54.3 | -54.2 |
+| Bolometer currents (uA) | 19.84 to 20.08 | 19.84 to 20.08 | 19.84 to 20.08 |
+| Supply current at tt (uA) | 514.8 | 500.6 | 497.4 |
+| Booster phase margin (deg) | none | 73.2 to 78.0 | 65.5 to 69.1 |
+
+The first column is the landed design's sign-off run with the bench bolometers that follow the
+die (core extracted), its crossing from the crossing study of that design (schematic). The other two come from
+`signoff run` of signoff/rebar.toml and signoff/rebar_crossings.toml: the first commit with the
+core extracted, the design as built with the three drawn blocks extracted. The op figures are
+from `signoff sim ... op --schematic` of each netlist.
+
+Three things are left. The gain at the five corners spans 0.34 dB, more than the unboosted stage's
+0.26 dB, because the loss that the boosters removed had grown at 85 C and so partly cancelled r's
+rise with temperature. The stretch row gain_tight (25.8 to 26.2 dB) therefore misses at ss_cold
+(25.76 dB). Centring 0.04 dB higher would meet it with no margin and put the step error at tt,
+1.89 V, low passives at 2.0 %, so the gain was centred for the step. A replica sink at a quarter of
+the bias unit's density (115.2/2) would give I2 a temperature coefficient that cancels most of r's,
+and it brought the five corners to 0.26 dB, but its current then followed the resistor corner:
+tt with low and high passives read 25.94 and 26.21 dB, a wider spread over the crossings than
+before, so it was not kept. noise_100k at tt with low passives is 12.25 nV/rtHz (12.19 before the
+boosters): low passives lower every degeneration resistor, so the sources' and the sinks' noise
+currents grow, and the sources alone give 9.74 nV/rtHz there.
+The gain's random sigma over 30 samples is 0.063 to 0.076 dB at the five corners. Over 100
+samples at tt it is 0.0646 dB with the boosters and 0.0604 dB without (study run of the design
+review, core extracted), so the 0.045 to 0.055 dB that the landed design reported over 30
+samples was a low draw, and the boosters add little. All three are listed in signoff/pending.
 
 ## The input range from 63 to 512 mV
+
+This work came before the boosters, and its sizes and figures are of that time (tail at 26
+units, sinks at 229/2, folding cascodes on vbnc). The replica bias of vbnc now serves only the
+cascodes of the tail feed and the bolometer replica sink.
 
 The bench bolometers follow the die (bench/bolometer.inc, 10 kohm at 27 C and -2 %/K, so
 25.6 kohm at -20 C and 3.13 kohm at 85 C), and at 20 uA the pins sit at 512 mV when cold and at
@@ -101,12 +213,11 @@ Three things hold the stage over that range.
 Every saturated device keeps at least 50 mV over Vdsat at the five corners (doc/headroom.rst,
 `make headroom`, schematic), the least being XMPTC at ff_hot with 50 mV.
 
-What the stage does not hold is MD's output conductance at the hot end. At ff, 85 C and 1.71 V,
-MD has 161 mV over Vdsat and its gds is about three times what it is at tt, so the folding node
-loses 0.3 dB more of MD's current than at tt. This sets the low end of the gain (25.62 dB there)
-and, with the supply term of r, the spread. At the crossing of ff, 1.71 V, 85 C with high
-passives (`make crossings`, schematic) the high resistors lift the folding nodes and the gain is
-25.17 dB, under the specification's 25.5 dB. That case is listed in signoff/pending.
+What the stage did not hold was MD's output conductance at the hot end. At ff, 85 C and 1.71 V,
+MD had 161 mV over Vdsat and its gds was about three times what it is at tt, so the folding node
+lost 0.3 dB more of MD's current than at tt. That set the low end of the gain (25.62 dB there),
+and at the crossing with high passives the gain was 25.17 dB. The boosters (section The gain
+over the passive crossings) took that loss away.
 
 ### Attempts
 
@@ -385,7 +496,39 @@ cascode was left at about 0.09 V of Vsg, 8 mV above Vdsat. A cascoded replica ne
 than the long mirror device, so with both gates on vbo the mirror device sat in triode by 30 to
 80 mV. A 30 kohm resistor (XRZ) now lifts the cascode gates 0.15 V above vbo.
 
-## Follower
+## Drawn follower and bolometer sources
+
+Both blocks are drawn by their own klayout.db scripts (layout/rebar_follower.py and
+layout/rebar_bolo_bias.py) with the drawing helpers of layout/sky130_draw.py, which the core's
+script shares. Their configurations (signoff/rebar_follower.toml and rebar_bolo_bias.toml) pass
+DRC, LVS and their one row with the block extracted, and every bench of the channel now runs all
+three drawn blocks extracted.
+
+**No common unit in the follower's bias mirror.** The tail, sink and bias diode are 76, 19 and
+8 um wide at L = 8, and their resistors 9.5, 2.375 and 1 um wide. No unit divides all three above
+1 um, and the resistor unit would be under the kit's 0.35 um minimum width. The tail and sink,
+whose ratio sets the currents in MI and MF, are drawn as 8 and 2 fingers of one 9.5 um unit, and
+their resistors as 4 and 1 parallel chains of one 2.375 um strip. The bias diode and its resistor
+keep their own widths at the centre of their rows, with dummies of their own. Each resistor is
+8 series strips of 30 um, and every strip adds a head resistance in simulation, so the extracted
+resistors read about 3.8 % above the schematic's, with the ratios exact.
+
+**Via rows past the track ends.** The follower's first DRC run flagged m2.4_a (KLayout) and
+met2.2 and met2.5 (Magic): the guard rings' via rows ran past second-metal tracks that ended at
+the ring's inner edge. The tracks now span each ring's whole width.
+
+**One well per source unit.** Every PMOS of the bolometer sources has its well on its own source
+(XM3 on sact, XM4 on dact and so on), so a common-centroid array needs a well per unit, tapped on
+both sides, on a 3.75 um pitch that keeps wells of different nets 1.27 um apart. Wells shared by
+the units of one device would put that device's units side by side and break the centroid. The
+end dummies take the source net of their neighbour, in their own wells, so no vdd line crosses the
+rows.
+
+**A resistor merged by the tracer.** The replica's two resistors in series (XR1, XR2) meet at
+rep1, which nothing else touches, so the layout test's tracer merged them into one resistor and
+then found no match for the schematic's two. rep1 carries a label now, as a port-like name for the
+tracer; LVS was not affected.
+
 
 **No loop gain with a 1:1 mirror.** With the mirror load of the input pair at 1:1, the loop gain
 seen at sense stayed near one and the loop bench found no unity crossing. The mirror now returns
