@@ -41,7 +41,7 @@ def header(settings, record, target):
             f"under make {target}: signoff sim signoff/rebar.toml {record} --corner {settings['SIGNOFF_CORNER']}",
             f"# corner = {settings['SIGNOFF_CORNER']}",
             "# model parameters from the gain-stage and follower runs of that command; "
-            "transistor figures from the channel with the extracted core"]
+            "transistor figures from the channel with the drawn blocks extracted"]
 
 
 def line_error(vd, vout):

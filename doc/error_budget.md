@@ -6,15 +6,15 @@ Every item is an error of the bolometer temperature difference, in kelvin. The b
 
 | Die | Bolometer | Responsivity | Linear span |
 |---|---|---|---|
-| -20 C | 25.6 kohm | 10.2 mV/K | 2.47 K |
-| 15 C | 12.7 kohm | 5.08 mV/K | 4.98 K |
-| 27 C | 10 kohm | 4 mV/K | 6.33 K |
-| 45 C | 6.98 kohm | 2.79 mV/K | 9.08 K |
-| 85 C | 3.13 kohm | 1.25 mV/K | 20.2 K |
+| -20 C | 25.6 kohm | 10.2 mV/K | 3.53 K |
+| 15 C | 12.7 kohm | 5.08 mV/K | 7.1 K |
+| 27 C | 10 kohm | 4 mV/K | 9.03 K |
+| 45 C | 6.98 kohm | 2.79 mV/K | 12.9 K |
+| 85 C | 3.13 kohm | 1.25 mV/K | 28.8 K |
 
 ## Input range and span
 
-The transistor channel's DC transfer (doc/records/linearity_dc_tt.csv) has a slope of 20.12 at zero and leaves that straight line by 5 % at 562 mV of differential output. Less the worst three-sigma offset (2.61 mV), the input range is +-25.3 mV between the bolometer pins. At -20 C that is 2.47 K, and the gain items below are taken on the whole linear span at the cold end, 2.47 K. A larger span is refused.
+The transistor channel's DC transfer (doc/records/linearity_dc_tt.csv) has a slope of 20.08 at zero and leaves that straight line by 5 % at 773 mV of differential output. Less the worst three-sigma offset (2.38 mV), the input range is +-36.1 mV between the bolometer pins. At -20 C that is 3.53 K, and the gain items below are taken on the whole linear span at the cold end, 3.53 K. A larger span is refused.
 
 ## Before calibration
 
@@ -22,12 +22,12 @@ Without calibration the offset and the gain error stand as they are. The gain er
 
 | Item | Figure | Die | Responsivity | Error | Source |
 |---|---|---|---|---|---|
-| Untrimmed offset, 3 sigma | -2.61 mV | -20 C | 10.2 mV/K | 255 mK | build/budget/offset, ss_cold, 3 sigma of 30 samples |
-| Untrimmed offset, 3 sigma | -1.87 mV | 27 C | 4 mV/K | 467 mK | build/budget/offset, tt, 3 sigma of 30 samples |
-| Gain error, worst sample over corners and supply ends | -0.355 dB | -20 C | 10.2 mV/K | 99 mK | build/budget/gain, ff_cold_vdd_1.71_sample_7 |
-| Gain error, worst sample over corners and supply ends | 0.254 dB | 27 C | 4 mV/K | 73.5 mK | build/budget/gain, tt_vdd_1.89_sample_4 |
-| Departure from a straight line at the span's end | 15.9 mV out | -20 C | 10.2 mV/K | 77.2 mK | doc/records/linearity_dc_tt.csv (tt), transistor_out_mv within 25.3 mV of zero at the input |
-| Departure from a straight line at the span's end | 0.724 mV out | 27 C | 4 mV/K | 8.99 mK | doc/records/linearity_dc_tt.csv (tt), transistor_out_mv within 9.9 mV of zero at the input |
+| Untrimmed offset, 3 sigma | 2.38 mV | -20 C | 10.2 mV/K | 232 mK | build/budget/offset, ss_cold, 3 sigma of 30 samples |
+| Untrimmed offset, 3 sigma | 2.13 mV | 27 C | 4 mV/K | 533 mK | build/budget/offset, tt, 3 sigma of 30 samples |
+| Gain error, worst sample over corners and supply ends | -0.428 dB | -20 C | 10.2 mV/K | 170 mK | build/budget/gain, ff_cold_vdd_1.71_sample_8 |
+| Gain error, worst sample over corners and supply ends | 0.285 dB | 27 C | 4 mV/K | 118 mK | build/budget/gain, tt_vdd_1.89_sample_3 |
+| Departure from a straight line at the span's end | 22.3 mV out | -20 C | 10.2 mV/K | 108 mK | doc/records/linearity_dc_tt.csv (tt), transistor_out_mv within 36.1 mV of zero at the input |
+| Departure from a straight line at the span's end | 2.13 mV out | 27 C | 4 mV/K | 26.5 mK | doc/records/linearity_dc_tt.csv (tt), transistor_out_mv within 14.1 mV of zero at the input |
 
 ## After a one-point calibration
 
@@ -35,62 +35,62 @@ The channel is calibrated once, at 27 C and 1.8 V, for offset and gain. What is 
 
 | Die | Gain drift from the calibration point | Gain against supply |
 |---|---|---|
-| -20 C | 4.67 mdB/K | 1.04 dB/V |
-| 15 C | 1.31 mdB/K | 0.786 dB/V |
-| 27 C | calibration point | 0.741 dB/V |
-| 45 C | -0.467 mdB/K | 0.706 dB/V |
-| 85 C | -3.02 mdB/K | 0.877 dB/V |
+| -20 C | 5.37 mdB/K | 0.994 dB/V |
+| 15 C | 2.27 mdB/K | 0.728 dB/V |
+| 27 C | calibration point | 0.677 dB/V |
+| 45 C | 0.978 mdB/K | 0.624 dB/V |
+| 85 C | 0.0948 mdB/K | 0.605 dB/V |
 
-The offset drift of each of 30 mismatch samples is taken between the two offset corners that differ in temperature alone, with the same seed at both. It is 0.174 uV/K on average with a sigma of 5.1 uV/K, the largest sample (sample 1) drifts 15.2 uV/K, and the budget takes the three-sigma bound of 15.5 uV/K. The drift is taken as linear between the two ends, although the share of the bias sources' mismatch follows the bolometer.
+The offset drift of each of 30 mismatch samples is taken between the two offset corners that differ in temperature alone, with the same seed at both. It is -0.886 uV/K on average with a sigma of 4.03 uV/K, the largest sample (sample 13) drifts 11.2 uV/K, and the budget takes the three-sigma bound of -13 uV/K. The drift is taken as linear between the two ends, although the share of the bias sources' mismatch follows the bolometer.
 
 | Item | Figure | Die | Responsivity | Error | Source |
 |---|---|---|---|---|---|
-| Offset drift after calibration, 3 sigma | 727 uV | -20 C | 10.2 mV/K | 71 mK | build/budget/offset, ss_cold and ss_hot, 30 samples of one seed each |
-| Offset drift after calibration, 3 sigma | 186 uV | 15 C | 5.08 mV/K | 36.5 mK | build/budget/offset, ss_cold and ss_hot, 30 samples of one seed each |
-| Offset drift after calibration, 3 sigma | 278 uV | 45 C | 2.79 mV/K | 99.8 mK | build/budget/offset, ss_cold and ss_hot, 30 samples of one seed each |
-| Gain drift after calibration, worst supply end | -0.316 dB | -20 C | 10.2 mV/K | 88.3 mK | build/budget/drift, tt at -20 C and 1.71 V against 27 C and 1.8 V |
-| Gain drift after calibration, worst supply end | -0.0873 dB | 15 C | 5.08 mV/K | 24.7 mK | build/budget/drift, tt at 15 C and 1.71 V against 27 C and 1.8 V |
-| Gain drift after calibration, worst supply end | -0.0675 dB | 27 C | 4 mV/K | 19.2 mK | build/budget/drift, tt at 27 C and 1.71 V against 27 C and 1.8 V |
-| Gain drift after calibration, worst supply end | -0.0728 dB | 45 C | 2.79 mV/K | 20.7 mK | build/budget/drift, tt at 45 C and 1.71 V against 27 C and 1.8 V |
+| Offset drift after calibration, 3 sigma | -610 uV | -20 C | 10.2 mV/K | 59.5 mK | build/budget/offset, ss_cold and ss_hot, 30 samples of one seed each |
+| Offset drift after calibration, 3 sigma | -156 uV | 15 C | 5.08 mV/K | 30.6 mK | build/budget/offset, ss_cold and ss_hot, 30 samples of one seed each |
+| Offset drift after calibration, 3 sigma | -233 uV | 45 C | 2.79 mV/K | 83.6 mK | build/budget/offset, ss_cold and ss_hot, 30 samples of one seed each |
+| Gain drift after calibration, worst supply end | -0.344 dB | -20 C | 10.2 mV/K | 137 mK | build/budget/drift, tt at -20 C and 1.71 V against 27 C and 1.8 V |
+| Gain drift after calibration, worst supply end | -0.0932 dB | 15 C | 5.08 mV/K | 37.7 mK | build/budget/drift, tt at 15 C and 1.71 V against 27 C and 1.8 V |
+| Gain drift after calibration, worst supply end | -0.0613 dB | 27 C | 4 mV/K | 24.8 mK | build/budget/drift, tt at 27 C and 1.71 V against 27 C and 1.8 V |
+| Gain drift after calibration, worst supply end | 0.0735 dB | 45 C | 2.79 mV/K | 30 mK | build/budget/drift, tt at 45 C and 1.89 V against 27 C and 1.8 V |
 
 ## Noise
 
-At 27 C the noise bandwidth of the recorded ac curve is 4.16 MHz, 1.18 times its -3 dB frequency of 3.52 MHz.
-At -20 C the noise bandwidth of the recorded ac curve is 2.73 MHz, 1.01 times its -3 dB frequency of 2.7 MHz.
-At 85 C the noise bandwidth of the recorded ac curve is 3.88 MHz, 1.21 times its -3 dB frequency of 3.2 MHz.
+At 27 C the noise bandwidth of the recorded ac curve is 4.19 MHz, 1.19 times its -3 dB frequency of 3.51 MHz.
+At -20 C the noise bandwidth of the recorded ac curve is 2.8 MHz, 1.02 times its -3 dB frequency of 2.74 MHz.
+At 85 C the noise bandwidth of the recorded ac curve is 3.84 MHz, 1.22 times its -3 dB frequency of 3.16 MHz.
 
 The readout band is 0.1 to 10 Hz: body temperature changes over seconds to minutes, so a reading averaged over 0.1 s loses nothing, and anything slower than 10 s is drift, which the calibration items carry. The noise is the Verilog-A model's, set at the record's corner from block runs, and the bias sources' share is part of the channel noise. The bolometers' own noise is listed for comparison and is not part of the channel.
 
 | Item | Figure | Die | Responsivity | Error | Source |
 |---|---|---|---|---|---|
-| Channel noise, readout band | 0.977 uV rms | -20 C | 10.2 mV/K | 0.0954 mK | doc/records/noise_spectrum_ss_cold.csv, 0.1 to 10 Hz, model_vn |
-| Channel noise, readout band | 1.03 uV rms | 27 C | 4 mV/K | 0.258 mK | doc/records/noise_spectrum_tt.csv, 0.1 to 10 Hz, model_vn |
-| of which the bias sources | 0.308 uV rms | -20 C | 10.2 mV/K | 0.0301 mK | doc/records/noise_spectrum_ss_cold.csv, 0.1 to 10 Hz, model_bias_vn |
-| of which the bias sources | 0.141 uV rms | 27 C | 4 mV/K | 0.0354 mK | doc/records/noise_spectrum_tt.csv, 0.1 to 10 Hz, model_bias_vn |
+| Channel noise, readout band | 0.997 uV rms | -20 C | 10.2 mV/K | 0.0973 mK | doc/records/noise_spectrum_ss_cold.csv, 0.1 to 10 Hz, model_vn |
+| Channel noise, readout band | 1.05 uV rms | 27 C | 4 mV/K | 0.263 mK | doc/records/noise_spectrum_tt.csv, 0.1 to 10 Hz, model_vn |
+| of which the bias sources | 0.305 uV rms | -20 C | 10.2 mV/K | 0.0297 mK | doc/records/noise_spectrum_ss_cold.csv, 0.1 to 10 Hz, model_bias_vn |
+| of which the bias sources | 0.14 uV rms | 27 C | 4 mV/K | 0.035 mK | doc/records/noise_spectrum_tt.csv, 0.1 to 10 Hz, model_bias_vn |
 | Bolometers' own thermal noise, readout band | 0.0842 uV rms | -20 C | 10.2 mV/K | 0.00822 mK | 2 x 25.6 kohm at -20 C, 0.1 to 10 Hz |
 | Bolometers' own thermal noise, readout band | 0.0573 uV rms | 27 C | 4 mV/K | 0.0143 mK | 2 x 10 kohm at 27 C, 0.1 to 10 Hz |
-| Channel noise, to the noise bandwidth | 35.1 uV rms | -20 C | 10.2 mV/K | 3.43 mK | doc/records/noise_spectrum_ss_cold.csv, 0.1 to 2.73e+06 Hz, noise bandwidth of build/budget/gain/spec/ac/ss_cold_vdd_1.71, model_vn |
-| Channel noise, to the noise bandwidth | 22.8 uV rms | 27 C | 4 mV/K | 5.7 mK | doc/records/noise_spectrum_tt.csv, 0.1 to 4.156e+06 Hz, noise bandwidth of build/budget/drift/spec/ac/tt_temp_27.0_vdd_1.8, model_vn |
-| of which the bias sources | 33.8 uV rms | -20 C | 10.2 mV/K | 3.31 mK | doc/records/noise_spectrum_ss_cold.csv, 0.1 to 2.73e+06 Hz, noise bandwidth of build/budget/gain/spec/ac/ss_cold_vdd_1.71, model_bias_vn |
-| of which the bias sources | 18.6 uV rms | 27 C | 4 mV/K | 4.65 mK | doc/records/noise_spectrum_tt.csv, 0.1 to 4.156e+06 Hz, noise bandwidth of build/budget/drift/spec/ac/tt_temp_27.0_vdd_1.8, model_bias_vn |
-| Bolometers' own thermal noise, to the noise bandwidth | 44.2 uV rms | -20 C | 10.2 mV/K | 4.32 mK | 2 x 25.6 kohm at -20 C, 0.1 to 2.73e+06 Hz |
-| Bolometers' own thermal noise, to the noise bandwidth | 37.1 uV rms | 27 C | 4 mV/K | 9.28 mK | 2 x 10 kohm at 27 C, 0.1 to 4.156e+06 Hz |
+| Channel noise, to the noise bandwidth | 35.4 uV rms | -20 C | 10.2 mV/K | 3.46 mK | doc/records/noise_spectrum_ss_cold.csv, 0.1 to 2.804e+06 Hz, noise bandwidth of build/budget/gain/spec/ac/ss_cold_vdd_1.71, model_vn |
+| Channel noise, to the noise bandwidth | 22.9 uV rms | 27 C | 4 mV/K | 5.74 mK | doc/records/noise_spectrum_tt.csv, 0.1 to 4.187e+06 Hz, noise bandwidth of build/budget/drift/spec/ac/tt_temp_27.0_vdd_1.8, model_vn |
+| of which the bias sources | 34.1 uV rms | -20 C | 10.2 mV/K | 3.33 mK | doc/records/noise_spectrum_ss_cold.csv, 0.1 to 2.804e+06 Hz, noise bandwidth of build/budget/gain/spec/ac/ss_cold_vdd_1.71, model_bias_vn |
+| of which the bias sources | 18.6 uV rms | 27 C | 4 mV/K | 4.64 mK | doc/records/noise_spectrum_tt.csv, 0.1 to 4.187e+06 Hz, noise bandwidth of build/budget/drift/spec/ac/tt_temp_27.0_vdd_1.8, model_bias_vn |
+| Bolometers' own thermal noise, to the noise bandwidth | 44.8 uV rms | -20 C | 10.2 mV/K | 4.38 mK | 2 x 25.6 kohm at -20 C, 0.1 to 2.804e+06 Hz |
+| Bolometers' own thermal noise, to the noise bandwidth | 37.3 uV rms | 27 C | 4 mV/K | 9.31 mK | 2 x 10 kohm at 27 C, 0.1 to 4.187e+06 Hz |
 
 ## Hot end, 85 C
 
 | Item | Figure | Die | Responsivity | Error | Source |
 |---|---|---|---|---|---|
-| Untrimmed offset, 3 sigma | -1.72 mV | 85 C | 1.25 mV/K | 1.37 K | build/budget/offset, ss_hot, 3 sigma of 30 samples |
-| Gain error, worst sample over corners and supply ends | -0.476 dB | 85 C | 1.25 mV/K | 132 mK | build/budget/gain, ff_hot_vdd_1.71_sample_7 |
-| Departure from a straight line at the span's end | 0.0375 mV out | 85 C | 1.25 mV/K | 1.48 mK | doc/records/linearity_dc_tt.csv (tt), transistor_out_mv within 3.1 mV of zero at the input |
-| Offset drift after calibration, 3 sigma | 897 uV | 85 C | 1.25 mV/K | 716 mK | build/budget/offset, ss_cold and ss_hot, 30 samples of one seed each |
-| Gain drift after calibration, worst supply end | -0.256 dB | 85 C | 1.25 mV/K | 72 mK | build/budget/drift, tt at 85 C and 1.71 V against 27 C and 1.8 V |
-| Channel noise, readout band | 1.04 uV rms | 85 C | 1.25 mV/K | 0.831 mK | doc/records/noise_spectrum_ss_hot.csv, 0.1 to 10 Hz, model_vn |
-| of which the bias sources | 0.0398 uV rms | 85 C | 1.25 mV/K | 0.0317 mK | doc/records/noise_spectrum_ss_hot.csv, 0.1 to 10 Hz, model_bias_vn |
+| Untrimmed offset, 3 sigma | 2.21 mV | 85 C | 1.25 mV/K | 1.76 K | build/budget/offset, ss_hot, 3 sigma of 30 samples |
+| Gain error, worst sample over corners and supply ends | 0.313 dB | 85 C | 1.25 mV/K | 129 mK | build/budget/gain, ss_hot_vdd_1.89_sample_3 |
+| Departure from a straight line at the span's end | 0.0345 mV out | 85 C | 1.25 mV/K | 1.37 mK | doc/records/linearity_dc_tt.csv (tt), transistor_out_mv within 4.42 mV of zero at the input |
+| Offset drift after calibration, 3 sigma | -752 uV | 85 C | 1.25 mV/K | 600 mK | build/budget/offset, ss_cold and ss_hot, 30 samples of one seed each |
+| Gain drift after calibration, worst supply end | 0.059 dB | 85 C | 1.25 mV/K | 24 mK | build/budget/drift, tt at 85 C and 1.89 V against 27 C and 1.8 V |
+| Channel noise, readout band | 1.06 uV rms | 85 C | 1.25 mV/K | 0.845 mK | doc/records/noise_spectrum_ss_hot.csv, 0.1 to 10 Hz, model_vn |
+| of which the bias sources | 0.0394 uV rms | 85 C | 1.25 mV/K | 0.0314 mK | doc/records/noise_spectrum_ss_hot.csv, 0.1 to 10 Hz, model_bias_vn |
 | Bolometers' own thermal noise, readout band | 0.035 uV rms | 85 C | 1.25 mV/K | 0.0279 mK | 2 x 3.13 kohm at 85 C, 0.1 to 10 Hz |
-| Channel noise, to the noise bandwidth | 15.5 uV rms | 85 C | 1.25 mV/K | 12.4 mK | doc/records/noise_spectrum_ss_hot.csv, 0.1 to 3.881e+06 Hz, noise bandwidth of build/budget/gain/spec/ac/ss_hot_vdd_1.71, model_vn |
-| of which the bias sources | 5.71 uV rms | 85 C | 1.25 mV/K | 4.55 mK | doc/records/noise_spectrum_ss_hot.csv, 0.1 to 3.881e+06 Hz, noise bandwidth of build/budget/gain/spec/ac/ss_hot_vdd_1.71, model_bias_vn |
-| Bolometers' own thermal noise, to the noise bandwidth | 21.9 uV rms | 85 C | 1.25 mV/K | 17.5 mK | 2 x 3.13 kohm at 85 C, 0.1 to 3.881e+06 Hz |
+| Channel noise, to the noise bandwidth | 15.7 uV rms | 85 C | 1.25 mV/K | 12.5 mK | doc/records/noise_spectrum_ss_hot.csv, 0.1 to 3.839e+06 Hz, noise bandwidth of build/budget/gain/spec/ac/ss_hot_vdd_1.71, model_vn |
+| of which the bias sources | 5.65 uV rms | 85 C | 1.25 mV/K | 4.51 mK | doc/records/noise_spectrum_ss_hot.csv, 0.1 to 3.839e+06 Hz, noise bandwidth of build/budget/gain/spec/ac/ss_hot_vdd_1.71, model_bias_vn |
+| Bolometers' own thermal noise, to the noise bandwidth | 21.8 uV rms | 85 C | 1.25 mV/K | 17.4 mK | 2 x 3.13 kohm at 85 C, 0.1 to 3.839e+06 Hz |
 
 ## Runs
 
@@ -98,10 +98,10 @@ The run folders are written by `make budget-runs`, the DC transfer by `make line
 
 | Run | Bench | Simulations | Netlist |
 |---|---|---|---|
-| build/budget/gain | ac | 310 runs: ff_cold, ff_hot, ss_cold, ss_hot, tt, 1.71, 1.89 V, -20, 27, 85 C, 30 mismatch samples at each point | rebar_gain_core extracted, the rest schematic |
-| build/budget/drift | ac | 15 runs: tt, 1.71, 1.8, 1.89 V, -20, 15, 27, 45, 85 C | rebar_gain_core extracted, the rest schematic |
-| build/budget/offset | offset | 90 runs: ss_cold, ss_hot, tt, 1.71, 1.8 V, -20, 27, 85 C, 30 mismatch samples at each point | rebar_gain_core extracted, the rest schematic |
-| doc/records/linearity_dc_tt.csv | linearity | linearity record of the REBAR channel model, written by rebar_measure.model_records under make linearity: signoff sim signoff/rebar.toml linearity --corner tt | model parameters from the gain-stage and follower runs of that command; transistor figures from the channel with the extracted core |
-| doc/records/noise_spectrum_tt.csv | noise_spectrum | noise_spectrum record of the REBAR channel model, written by rebar_measure.model_records under make noise-spectrum: signoff sim signoff/rebar.toml noise_spectrum --corner tt | model parameters from the gain-stage and follower runs of that command; transistor figures from the channel with the extracted core |
-| doc/records/noise_spectrum_ss_cold.csv | noise_spectrum | noise_spectrum record of the REBAR channel model, written by rebar_measure.model_records under make noise-spectrum: signoff sim signoff/rebar.toml noise_spectrum --corner ss_cold | model parameters from the gain-stage and follower runs of that command; transistor figures from the channel with the extracted core |
-| doc/records/noise_spectrum_ss_hot.csv | noise_spectrum | noise_spectrum record of the REBAR channel model, written by rebar_measure.model_records under make noise-spectrum: signoff sim signoff/rebar.toml noise_spectrum --corner ss_hot | model parameters from the gain-stage and follower runs of that command; transistor figures from the channel with the extracted core |
+| build/budget/gain | ac | 310 runs: ff_cold, ff_hot, ss_cold, ss_hot, tt, 1.71, 1.89 V, -20, 27, 85 C, 30 mismatch samples at each point | rebar_bolo_bias, rebar_follower, rebar_gain_core extracted, the rest schematic |
+| build/budget/drift | ac | 15 runs: tt, 1.71, 1.8, 1.89 V, -20, 15, 27, 45, 85 C | rebar_bolo_bias, rebar_follower, rebar_gain_core extracted, the rest schematic |
+| build/budget/offset | offset | 90 runs: ss_cold, ss_hot, tt, 1.71, 1.8 V, -20, 27, 85 C, 30 mismatch samples at each point | rebar_bolo_bias, rebar_follower, rebar_gain_core extracted, the rest schematic |
+| doc/records/linearity_dc_tt.csv | linearity | linearity record of the REBAR channel model, written by rebar_measure.model_records under make linearity: signoff sim signoff/rebar.toml linearity --corner tt | model parameters from the gain-stage and follower runs of that command; transistor figures from the channel with the drawn blocks extracted |
+| doc/records/noise_spectrum_tt.csv | noise_spectrum | noise_spectrum record of the REBAR channel model, written by rebar_measure.model_records under make noise-spectrum: signoff sim signoff/rebar.toml noise_spectrum --corner tt | model parameters from the gain-stage and follower runs of that command; transistor figures from the channel with the drawn blocks extracted |
+| doc/records/noise_spectrum_ss_cold.csv | noise_spectrum | noise_spectrum record of the REBAR channel model, written by rebar_measure.model_records under make noise-spectrum: signoff sim signoff/rebar.toml noise_spectrum --corner ss_cold | model parameters from the gain-stage and follower runs of that command; transistor figures from the channel with the drawn blocks extracted |
+| doc/records/noise_spectrum_ss_hot.csv | noise_spectrum | noise_spectrum record of the REBAR channel model, written by rebar_measure.model_records under make noise-spectrum: signoff sim signoff/rebar.toml noise_spectrum --corner ss_hot | model parameters from the gain-stage and follower runs of that command; transistor figures from the channel with the drawn blocks extracted |
