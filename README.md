@@ -160,8 +160,8 @@ samples, against the 0.05 dB of the architecture's gain budget, which no row gat
 rows gain_tight (25.76 dB at ss_cold) and noise_1k_low (26.9 nV/rtHz at tt), and noise_100k at tt
 with low passives (12.25 nV/rtHz, a row of the crossings). doc/design-notes.md explains the gain
 stage as built, its gain term by term, and the work over the input range and the crossings. The
-error budget in kelvin is in doc/error_budget.md, and the datasheet gives it with the model's
-records, and the common-mode and supply rejection over mismatch.
+error budget in kelvin is in doc/error_budget.md. The datasheet gives it with the model's records
+and with the common-mode and supply rejection over mismatch.
 
 ![Gain from the bolometer sources at the five corners](doc/img/ac_gain.png)
 
