@@ -1,12 +1,10 @@
 #!/usr/bin/env python3
 """Draw rebar_bolo_bias (the two bolometer sources and their replica) from the sky130A layers with klayout.db."""
 
-import argparse
-from pathlib import Path
 
 from sky130_draw import (CLEAR, RES_GAP, RES_HEAD, RING, STRAP, STRAP_GAP, TRACK, TRACK_PITCH, TRACK_SPACE, TRUNK,
                          TRUNK_SPACE, Drawing, check_matching, dummy, guard_ring, island, island_width, mos_row, nm,
-                         row_depth, row_height, row_tracks, row_width, save, snap, strip, tap_strip)
+                         main, row_depth, row_height, row_tracks, row_width, snap, strip, tap_strip)
 
 # Device sizes in um: w is the whole device's width, split into units of equal fingers.
 SIZES = {
@@ -287,13 +285,5 @@ def build():
     return d
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--gds", type=Path, required=True)
-    parser.add_argument("--png", type=Path)
-    args = parser.parse_args()
-    save(build(), args.gds, args.png)
-
-
 if __name__ == "__main__":
-    main()
+    main(build, __doc__)

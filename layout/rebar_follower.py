@@ -1,13 +1,11 @@
 #!/usr/bin/env python3
 """Draw rebar_follower (pair, mirror, tail, resistors and MIM) from the sky130A layers with klayout.db."""
 
-import argparse
 from itertools import groupby
-from pathlib import Path
 
 from sky130_draw import (CLEAR, ISLAND_GAP, RES_GAP, RES_HEAD, RING, SD, SLOT, TRACK, TRACK_SPACE, TRUNK,
                          TRUNK_SPACE, Drawing, check_matching, dummy, guard_ring, island, island_width, mos_block,
-                         nm, row_depth, row_width, save, snap, strip)
+                         main, nm, row_depth, row_width, snap, strip)
 
 # Device sizes in um. A resistor is `strips` parallel chains of SEGMENTS equal series strips.
 SIZES = {
@@ -302,13 +300,5 @@ def build():
     return d
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--gds", type=Path, required=True)
-    parser.add_argument("--png", type=Path)
-    args = parser.parse_args()
-    save(build(), args.gds, args.png)
-
-
 if __name__ == "__main__":
-    main()
+    main(build, __doc__)

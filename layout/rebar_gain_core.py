@@ -1,11 +1,9 @@
 #!/usr/bin/env python3
 """Draw rebar_gain_core (input pair and composite loads) from the sky130A layers with klayout.db."""
 
-import argparse
-from pathlib import Path
 
-from sky130_draw import (CLEAR, RING, TRUNK, TRUNK_SPACE, Drawing, ResistorArray, check_matching, dummy, island,
-                         mos_block, nm, resistor_block, resistor_block_width, row_width, save, snap)
+from sky130_draw import (CLEAR, RING, TRUNK, TRUNK_SPACE, Drawing, ResistorArray, check_matching, dummy, island, main,
+                         mos_block, nm, resistor_block, resistor_block_width, row_width, snap)
 
 # Device sizes, one side, in um: w is the whole device's width, split into units of equal fingers.
 # Each resistor is two equal straight segments, one in each row of its array.
@@ -160,13 +158,5 @@ def build():
     return d
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--gds", type=Path, required=True)
-    parser.add_argument("--png", type=Path)
-    args = parser.parse_args()
-    save(build(), args.gds, args.png)
-
-
 if __name__ == "__main__":
-    main()
+    main(build, __doc__)

@@ -1,5 +1,6 @@
 """Drawing helpers shared by REBAR's layout scripts: finger rows, poly resistor arrays, guard rings, vias."""
 
+import argparse
 import os
 from pathlib import Path
 
@@ -444,6 +445,15 @@ def check_matching(d):
 
 
 # Output
+
+def main(build, description):
+    """Command line of a layout script: --gds for the GDS, --png for its picture."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--gds", type=Path, required=True)
+    parser.add_argument("--png", type=Path)
+    args = parser.parse_args()
+    save(build(), args.gds, args.png)
+
 
 def save(d, gds, png=None):
     gds.parent.mkdir(parents=True, exist_ok=True)
