@@ -50,14 +50,14 @@ XRSP2 tapp vss vss sky130_fd_pr__res_high_po W=5.33 L=13.79
 XMCN gn vbcn foldn vss sky130_fd_pr__nfet_01v8_lvt W=51.2 L=1 nf=4 ad=14.85 as=14.85 pd=104.72 ps=104.72
 XMCP gp vbcp foldp vss sky130_fd_pr__nfet_01v8_lvt W=51.2 L=1 nf=4 ad=14.85 as=14.85 pd=104.72 ps=104.72
 
-* cascode boosters, 1.25 uA each
+* cascode boosters, about 1.3 uA each
 * With 63 mV in, the folding node has little room at 85 C and 1.71 V, and MD's gds there took
 * up to 0.75 dB of the gain at high passives. Each booster holds its folding node one Vgs over
 * the tap of its sink's resistor, so MD's gds and the sink's no longer reach the output, and the
 * node follows the sink's own drop at every resistor corner. Its gate comes out as bgn so that
 * the boost bench can break the loop there.
 XMBn vbcn bgn tapn vss sky130_fd_pr__nfet_01v8_lvt W=100 L=1 nf=4 ad=29 as=29 pd=202.32 ps=202.32
-* weak inversion, Vgs 0.3 to 0.45 V, leaves the sink 80 mV over Vdsat and MD 89 mV at ff,
+* weak inversion, Vgs 0.3 to 0.45 V, leaves the sink 84 mV over Vdsat and MD 87 mV at ff,
 * 1.71 V, 85 C with high passives. 100 um2 keeps its flicker under 1 % of the output noise.
 XMBp vbcp bgp tapp vss sky130_fd_pr__nfet_01v8_lvt W=100 L=1 nf=4 ad=29 as=29 pd=202.32 ps=202.32
 XMBLn vbcn vbp sbln vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -66,7 +66,7 @@ XRBLn vdd sbln vss sky130_fd_pr__res_high_po W=0.5 L=240
 XMBLp vbcp vbp sblp vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRBLp vdd sblp vss sky130_fd_pr__res_high_po W=0.5 L=240
 XCBn vbcn vss sky130_fd_pr__cap_mim_m3_1 W=14 L=14
-* 0.4 pF, the booster's dominant pole: 6 to 12 MHz and 65 deg or more at every corner. With none,
+* 0.4 pF, the booster's dominant pole: 5.9 to 11.2 MHz and 65 deg or more at every corner. With none,
 * the pole at the folding node came first and the loop oscillated near 6 MHz. More capacitance
 * slows the booster's recovery after a folding node has been pulled away.
 XCBp vbcp vss sky130_fd_pr__cap_mim_m3_1 W=14 L=14

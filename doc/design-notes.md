@@ -56,10 +56,11 @@ Figures from `signoff sim signoff/rebar.toml op --schematic --corner tt`.
 Each booster is a common-source NMOS with its gate on the folding node and its source on a tap
 of its sink's degeneration resistor, 0.6 of the way up. It holds the folding node one of its own
 Vgs (0.3 to 0.45 V in weak inversion) over the tap, so the node follows the sink's own resistor
-drop at every resistor corner, and its 37 to 43 dB of loop gain at 1 kHz (boost bench) divides
-whatever MD's and the sink's output conductance would otherwise take from the signal. Its loop
-closes through the cascode as a follower. The 0.4 pF at the cascode gate is its dominant pole,
-which puts the unity-gain frequency at 6 to 12 MHz with 65 to 69 deg of margin (booster_pm, Tian's
+drop at every resistor corner, and its 37.5 to 44.3 dB of loop gain at 1 kHz (boost bench, five
+corners and crossings) divides whatever MD's and the sink's output conductance would otherwise take
+from the signal. Its loop closes through the cascode as a follower. The 0.4 pF at the cascode gate
+is its dominant pole, which puts the unity-gain frequency at 5.9 to 11.2 MHz with 65 to 69 deg of
+margin (booster_pm, Tian's
 probe at the booster gate, which rebar_gain.spice brings out as bgn and bgp). The cascodes are
 low-threshold devices so that the booster's output, one cascode Vgs over the folding node, leaves
 the booster's PMOS load room at ss_cold with 512 mV in.
