@@ -2,6 +2,7 @@
 """Draw rebar_bolo_bias (the two bolometer sources and their replica) from the sky130A layers with klayout.db."""
 
 
+from sky130_draw import finger as finger_size
 from sky130_draw import (CLEAR, RES_GAP, RES_HEAD, RING, STRAP, STRAP_GAP, TRACK, TRACK_PITCH, TRACK_SPACE, TRUNK,
                          TRUNK_SPACE, Drawing, check_matching, dummy, guard_ring, island, island_width, mos_row, nm,
                          main, row_depth, row_height, row_tracks, row_width, snap, strip, tap_strip)
@@ -60,12 +61,7 @@ PORTS = ["vdd", "vss", "ibolo", "act", "blind"]
 
 
 def finger(name):
-    size = SIZES[name]
-    count = size["units"] * size["fingers"]
-    w = nm(size["w"]) // count
-    assert w * count == nm(size["w"]) and w % 10 == 0, f"{name}: finger width off the grid"
-    assert w <= 26000, f"{name}: fingers over 26 um leave diffusion beyond 15 um of a tap (LU.2, LU.3)"
-    return w, nm(size["l"])
+    return finger_size(name, SIZES[name])
 
 
 def end_dummy(net, w, l):

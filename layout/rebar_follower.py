@@ -3,9 +3,10 @@
 
 from itertools import groupby
 
+from sky130_draw import finger as finger_size
 from sky130_draw import (CLEAR, ISLAND_GAP, RES_GAP, RES_HEAD, RING, SD, SLOT, TRACK, TRACK_SPACE, TRUNK,
                          TRUNK_SPACE, Drawing, check_matching, dummy, guard_ring, island, island_width, mos_block,
-                         main, nm, row_depth, row_width, snap, strip)
+                         main, nm, patterned, row_depth, row_width, snap, strip)
 
 # Device sizes in um. A resistor is `strips` parallel chains of SEGMENTS equal series strips.
 SIZES = {
@@ -45,11 +46,7 @@ PORTS = ["vdd", "vss", "in", "out", "sense", "ibias"]
 
 
 def finger(name):
-    size = SIZES[name]
-    w = nm(size["w"]) // size["fingers"]
-    assert w * size["fingers"] == nm(size["w"]) and w % 10 == 0, f"{name}: finger width off the grid"
-    assert w <= 26000, f"{name}: fingers over 26 um leave diffusion beyond 15 um of a tap (LU.2, LU.3)"
-    return w, nm(size["l"])
+    return finger_size(name, SIZES[name])
 
 
 def strip_width(name):
@@ -67,14 +64,8 @@ def pair_row():
     wiring = {"A": ("in", "drive", "MI"), "B": ("sense", "sense", "MF")}
     per_unit = SIZES["MI"]["fingers"] // PAIR_ORDER.count("A")
     assert per_unit % 2 == 0 and PAIR_ORDER.count("B") * per_unit == SIZES["MF"]["fingers"]
-    gates, sds, names = [], ["tail"], []
-    for unit in PAIR_ORDER:
-        gate, drain, name = wiring[unit]
-        gates += [gate] * per_unit
-        sds += [drain if k % 2 == 0 else "tail" for k in range(per_unit)]
-        names += [name] * per_unit
-    main = dict(w=w, l=l, gates=gates, sds=sds, units=names)
-    return "MI/MF", [dummy("vss", w, l), main, dummy("vss", w, l)]
+    pair = patterned(PAIR_ORDER, wiring, per_unit, "tail", w, l)
+    return "MI/MF", [dummy("vss", w, l), pair, dummy("vss", w, l)]
 
 
 def mirror_row():

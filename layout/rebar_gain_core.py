@@ -2,8 +2,9 @@
 """Draw rebar_gain_core (input pair and composite loads) from the sky130A layers with klayout.db."""
 
 
+from sky130_draw import finger as finger_size
 from sky130_draw import (CLEAR, RING, TRUNK, TRUNK_SPACE, Drawing, ResistorArray, check_matching, dummy, island, main,
-                         mos_block, nm, resistor_block, resistor_block_width, row_width, snap)
+                         mos_block, nm, patterned, resistor_block, resistor_block_width, row_width, snap)
 
 # Device sizes, one side, in um: w is the whole device's width, split into units of equal fingers.
 # Each resistor is two equal straight segments, one in each row of its array.
@@ -43,12 +44,7 @@ def trunk_width(net):
 # The core
 
 def finger(name):
-    size = SIZES[name]
-    count = size["units"] * size["fingers"]
-    w = nm(size["w"]) // count
-    assert w * count == nm(size["w"]) and w % 10 == 0, f"{name}: finger width off the grid"
-    assert w <= 26000, f"{name}: fingers over 26 um leave diffusion beyond 15 um of a tap (LU.2, LU.3)"
-    return w, nm(size["l"])
+    return finger_size(name, SIZES[name])
 
 
 def pair_rows():
@@ -59,14 +55,8 @@ def pair_rows():
     rows = []
     for row in range(2):
         pattern = "".join("AB" if (group + row) % 2 else "BA" for group in range(units // 2))
-        gates, sds, names = [], ["tail"], []
-        for unit in pattern:
-            gate, drain, name = side[unit]
-            gates += [gate] * fingers
-            sds += [drain if k % 2 == 0 else "tail" for k in range(fingers)]
-            names += [name] * fingers
-        main = dict(w=w, l=l, gates=gates, sds=sds, units=names)
-        rows.append(("MD", [dummy("vdd", w, l), main, dummy("vdd", w, l)]))
+        pair = patterned(pattern, side, fingers, "tail", w, l)
+        rows.append(("MD", [dummy("vdd", w, l), pair, dummy("vdd", w, l)]))
     return rows
 
 

@@ -128,6 +128,28 @@ class Drawing:
 
 # MOS finger rows
 
+def finger(name, size):
+    """Width and length of one finger in nm, from a device's whole width split over units of
+    equal fingers (one unit where size has no units)."""
+    count = size.get("units", 1) * size["fingers"]
+    w = nm(size["w"]) // count
+    assert w * count == nm(size["w"]) and w % 10 == 0, f"{name}: finger width off the grid"
+    assert w <= 26000, f"{name}: fingers over 26 um leave diffusion beyond 15 um of a tap (LU.2, LU.3)"
+    return w, nm(size["l"])
+
+
+def patterned(pattern, wiring, fingers, common, w, l):
+    """One island of units in the order of pattern, each unit's letter giving (gate, drain, name)
+    in wiring, with every other strip on the common source."""
+    gates, sds, names = [], [common], []
+    for unit in pattern:
+        gate, drain, name = wiring[unit]
+        gates += [gate] * fingers
+        sds += [drain if k % 2 == 0 else common for k in range(fingers)]
+        names += [name] * fingers
+    return dict(w=w, l=l, gates=gates, sds=sds, units=names)
+
+
 def island(gate, source, drain, w, l, fingers, unit, flip=False):
     sds = [source if k % 2 == 0 else drain for k in range(fingers + 1)]
     return dict(w=w, l=l, gates=[gate] * fingers, sds=sds[::-1] if flip else sds, units=[unit] * fingers)
