@@ -12,6 +12,7 @@ from .budget_items import (
     LINEARITY_LIMIT,
     READOUT_STOP,
     TCR,
+    read_corners,
     resistance,
     responsivity,
     temperature_key,
@@ -47,6 +48,12 @@ def kelvin_text(kelvin):
     return f"{1e3 * kelvin:.3g} mK" if kelvin < 1 else f"{kelvin:.3g} K"
 
 
+def range_point(result, inputs):
+    """Where the input range was read: the linearity record's corner and its temperature."""
+    corner = result.linearity.corner
+    return f"{corner} and {read_corners(inputs.limits)[corner][2]:g} C"
+
+
 def item_table(items, kinds):
     rows = ["| Item | Figure | Die | Responsivity | Error | Source |", "|---|---|---|---|---|---|"]
     chosen = [item for item in items if item.kind in kinds]
@@ -66,6 +73,7 @@ def markdown(result, inputs):
     low, high = inputs.die_span
     span_words = ("the whole linear span at the cold end" if inputs.span_k is None
                   else f"a span of {inputs.span_k:g} K, given to the budget")
+    read_at = range_point(result, inputs)
     lines = [
         "# Error budget at the bolometer",
         "",
@@ -79,7 +87,7 @@ def markdown(result, inputs):
         f"Items at {hot:g} C are listed apart, because there a millivolt is "
         f"{1e-3 / responsivity(hot):.2g} K.",
         "",
-        "| Die | Bolometer | Responsivity | Linear span |",
+        f"| Die | Bolometer | Responsivity | Linear span, range read at {read_at} |",
         "|---|---|---|---|",
     ]
     for celsius in sorted(set(temperatures) | {low, high}):
@@ -94,9 +102,11 @@ def markdown(result, inputs):
         f"The transistor channel's DC transfer ({inputs.linearity}) has a slope of {facts['slope']:.4g} at zero "
         f"and leaves that straight line by {100 * LINEARITY_LIMIT:g} % at {facts['swing_mv']:.0f} mV of "
         f"differential output. Less the worst three-sigma offset ({facts['worst_offset_mv']:.3g} mV), the input "
-        f"range is +-{facts['input_range_mv']:.1f} mV between the bolometer pins. At {coldest:g} C that is "
-        f"{facts['linear_span_k']:.3g} K, and the gain items below are taken on {span_words}, "
-        f"{facts['span_k']:.3g} K. A larger span is refused.",
+        f"range is +-{facts['input_range_mv']:.1f} mV between the bolometer pins at {read_at}. At {coldest:g} C "
+        f"that range is a span of {facts['linear_span_k']:.3g} K, and the gain items below are taken on "
+        f"{span_words}, {facts['span_k']:.3g} K. A span beyond the range read at {read_at} is refused. The range "
+        f"itself is narrower at {coldest:g} C, most at slow process and 1.71 V, so the span that fits "
+        "there is smaller than the table gives.",
     ]
 
     for title, kinds in SECTIONS:
@@ -203,7 +213,7 @@ SUMMARY_ROWS = [
 ]
 
 
-def summary_table(result, temperatures):
+def summary_table(result, temperatures, read_at):
     by_kind = {}
     for item in result.items.values():
         by_kind.setdefault(item.kind, {})[item.celsius] = item
@@ -211,8 +221,9 @@ def summary_table(result, temperatures):
             "|---|" + "---|" * len(temperatures),
             "| Responsivity | " + " | ".join(f"{1e3 * responsivity(celsius):.3g} mV/K"
                                             for celsius in temperatures) + " |",
-            "| Linear span | " + " | ".join(f"{1e-3 * result.facts['input_range_mv'] / responsivity(celsius):.3g} K"
-                                           for celsius in temperatures) + " |"]
+            f"| Linear span, range read at {read_at} | "
+            + " | ".join(f"{1e-3 * result.facts['input_range_mv'] / responsivity(celsius):.3g} K"
+                         for celsius in temperatures) + " |"]
     for kind, label in SUMMARY_ROWS:
         cells = []
         for celsius in temperatures:
@@ -231,14 +242,17 @@ def datasheet_summary(result, inputs):
     hot = result.hot
     temperatures = sorted({item.celsius for item in result.items.values()} - {hot})
     low, high = inputs.die_span
+    read_at = range_point(result, inputs)
     lines = [
         DATASHEET_START,
         "",
-        f"The input range is +-{facts['input_range_mv']:.1f} mV between the bolometer pins: the channel "
-        f"leaves its straight line by {100 * LINEARITY_LIMIT:g} % at {facts['swing_mv']:.0f} mV of "
-        f"differential output, less the worst three-sigma offset of {facts['worst_offset_mv']:.3g} mV. "
-        f"The budget's span is {facts['span_k']:.3g} K, the bolometer temperature difference that "
-        f"still fits at {min(temperatures):g} C. After a one-point calibration at {CALIBRATION_CELSIUS:g} C "
+        f"The input range read at {read_at} is +-{facts['input_range_mv']:.1f} mV between the bolometer "
+        f"pins: the channel leaves its straight line by {100 * LINEARITY_LIMIT:g} % at "
+        f"{facts['swing_mv']:.0f} mV of differential output, less the worst three-sigma offset of "
+        f"{facts['worst_offset_mv']:.3g} mV. The budget's span is {facts['span_k']:.3g} K, that range over "
+        f"the responsivity at {min(temperatures):g} C. At {min(temperatures):g} C the range itself is "
+        "narrower, most at slow process and 1.71 V, so the span that fits there is smaller. "
+        f"After a one-point calibration at {CALIBRATION_CELSIUS:g} C "
         f"and {CALIBRATION_VDD:g} V, the gain moves {facts['gain_drift_' + temperature_key(low) + '_mdb_per_k']:.3g} "
         f"mdB/K between {CALIBRATION_CELSIUS:g} and {low:g} C, "
         f"{facts['gain_drift_' + temperature_key(high) + '_mdb_per_k']:.3g} mdB/K between "
@@ -257,13 +271,13 @@ def datasheet_summary(result, inputs):
         + " (" + ", ".join(f"{ratio:.3g}" for _, _, ratio in bandwidths) + " times the -3 dB frequency).",
         "",
     ]
-    lines += summary_table(result, temperatures)
+    lines += summary_table(result, temperatures, read_at)
     lines += [
         "",
         f"At the hot end, {hot:g} C, a millivolt at the input is {1e-3 / responsivity(hot):.2g} K:",
         "",
     ]
-    lines += summary_table(result, [hot])
+    lines += summary_table(result, [hot], read_at)
     lines += ["", DATASHEET_END]
     return lines
 

@@ -628,7 +628,7 @@ def budget(inputs):
     for celsius in temperatures:
         facts[f"responsivity_{temperature_key(celsius)}_mv_per_k"] = 1e3 * responsivity(celsius)
 
-    # linear range, less the worst three-sigma offset
+    # linear range read at the linearity record's corner, less the worst three-sigma offset
     offsets = offset_items(offset_runs)
     worst_corner = max(offsets, key=lambda corner: abs(offsets[corner][0]))
     worst_offset = abs(offsets[worst_corner][0])
@@ -644,8 +644,8 @@ def budget(inputs):
         raise MeasureError(f"a span of {span} K is not a positive temperature difference")
     if span > linear_span * (1 + 1e-9):
         raise MeasureError(
-            f"a span of {span:g} K is beyond the linear range: {input_range:.3g} mV at the input, "
-            f"{linear_span:.3g} K at {coldest:g} C")
+            f"a span of {span:g} K is beyond the linear range read at {linearity.corner}: "
+            f"{input_range:.3g} mV at the input, {linear_span:.3g} K at {coldest:g} C")
     facts.update({
         "swing_mv": linearity.swing_mv,
         "slope": linearity.slope,

@@ -242,7 +242,7 @@ def test_input_range_takes_the_worst_offset(good, cold, hot):
 
 def test_span_beyond_the_linear_range_is_refused(good):
     good.span_k = 2.55  # the linear span is 2.539 K
-    with pytest.raises(MeasureError, match="beyond the linear range"):
+    with pytest.raises(MeasureError, match="beyond the linear range read at tt"):
         budget_items.budget(good)
 
 
@@ -445,6 +445,8 @@ def test_markdown_names_its_runs(good):
     assert str(good.gain) in text and str(good.offset) in text and str(good.linearity) in text
     assert "rebar_gain_core extracted, the rest schematic" in text
     assert "Verilog-A model" in text
+    assert "+-26.0 mV between the bolometer pins at tt and 27 C" in text
+    assert "| Die | Bolometer | Responsivity | Linear span, range read at tt and 27 C |" in text
 
 
 def arguments(inputs):
@@ -582,7 +584,8 @@ def test_datasheet_summary_replaces_its_block(good, tmp_path):
 
     assert "old text" not in text
     assert text.startswith("# Sheet\n\nbefore\n\n") and text.endswith("\n\nafter\n")
-    assert "The input range is +-26.0 mV" in text
+    assert "The input range read at tt and 27 C is +-26.0 mV" in text
+    assert "| Linear span, range read at tt and 27 C | 2.54 K |" in text
     assert "At the hot end, 85 C, a millivolt at the input is 0.8 K" in text
 
 
