@@ -12,7 +12,6 @@ from .budget_items import (
     LINEARITY_LIMIT,
     READOUT_STOP,
     TCR,
-    read_corners,
     resistance,
     responsivity,
     temperature_key,
@@ -48,10 +47,15 @@ def kelvin_text(kelvin):
     return f"{1e3 * kelvin:.3g} mK" if kelvin < 1 else f"{kelvin:.3g} K"
 
 
-def range_point(result, inputs):
+def range_point(result):
     """Where the input range was read: the linearity record's corner and its temperature."""
-    corner = result.linearity.corner
-    return f"{corner} and {read_corners(inputs.limits)[corner][2]:g} C"
+    return f"{result.linearity.corner} and {result.range_celsius:g} C"
+
+
+def narrower_at(celsius):
+    """The range was read at one point only; where it is known to narrow, without figures."""
+    return (f"The range itself is narrower at {celsius:g} C, most at slow process and 1.71 V, "
+            "so the span that fits there is smaller")
 
 
 def item_table(items, kinds):
@@ -73,7 +77,7 @@ def markdown(result, inputs):
     low, high = inputs.die_span
     span_words = ("the whole linear span at the cold end" if inputs.span_k is None
                   else f"a span of {inputs.span_k:g} K, given to the budget")
-    read_at = range_point(result, inputs)
+    read_at = range_point(result)
     lines = [
         "# Error budget at the bolometer",
         "",
@@ -104,9 +108,8 @@ def markdown(result, inputs):
         f"differential output. Less the worst three-sigma offset ({facts['worst_offset_mv']:.3g} mV), the input "
         f"range is +-{facts['input_range_mv']:.1f} mV between the bolometer pins at {read_at}. At {coldest:g} C "
         f"that range is a span of {facts['linear_span_k']:.3g} K, and the gain items below are taken on "
-        f"{span_words}, {facts['span_k']:.3g} K. A span beyond the range read at {read_at} is refused. The range "
-        f"itself is narrower at {coldest:g} C, most at slow process and 1.71 V, so the span that fits "
-        "there is smaller than the table gives.",
+        f"{span_words}, {facts['span_k']:.3g} K. A span beyond the range read at {read_at} is "
+        f"refused. {narrower_at(coldest)} than the table gives.",
     ]
 
     for title, kinds in SECTIONS:
@@ -242,7 +245,7 @@ def datasheet_summary(result, inputs):
     hot = result.hot
     temperatures = sorted({item.celsius for item in result.items.values()} - {hot})
     low, high = inputs.die_span
-    read_at = range_point(result, inputs)
+    read_at = range_point(result)
     lines = [
         DATASHEET_START,
         "",
@@ -250,8 +253,7 @@ def datasheet_summary(result, inputs):
         f"pins: the channel leaves its straight line by {100 * LINEARITY_LIMIT:g} % at "
         f"{facts['swing_mv']:.0f} mV of differential output, less the worst three-sigma offset of "
         f"{facts['worst_offset_mv']:.3g} mV. The budget's span is {facts['span_k']:.3g} K, that range over "
-        f"the responsivity at {min(temperatures):g} C. At {min(temperatures):g} C the range itself is "
-        "narrower, most at slow process and 1.71 V, so the span that fits there is smaller. "
+        f"the responsivity at {min(temperatures):g} C. {narrower_at(min(temperatures))}. "
         f"After a one-point calibration at {CALIBRATION_CELSIUS:g} C "
         f"and {CALIBRATION_VDD:g} V, the gain moves {facts['gain_drift_' + temperature_key(low) + '_mdb_per_k']:.3g} "
         f"mdB/K between {CALIBRATION_CELSIUS:g} and {low:g} C, "

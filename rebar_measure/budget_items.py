@@ -599,6 +599,7 @@ class Budget:
     records: list
     hot: float
     keys: dict
+    range_celsius: float  # temperature of the linearity record's corner, where the input range is read
 
 
 def budget(inputs):
@@ -744,4 +745,5 @@ def budget(inputs):
         (inputs.offset, "offset", offset_runs, netlists(offset_runs, inputs.offset)),
     ]
     keys = {temperature_key(celsius): celsius for celsius in set(temperatures) | set(drift_temperatures)}
-    return Budget(facts, items, runs, linearity, records, max(temperatures), keys)
+    return Budget(facts, items, runs, linearity, records, max(temperatures), keys,
+                  corners[linearity.corner][2])
